@@ -1,0 +1,28 @@
+IVERILOG ?= iverilog
+IVERILOG_FLAGS ?= -g2012 -Wall
+
+BUILD ?= build
+RTL_BUILD := $(BUILD)/rtl
+
+CAL_SOURCES := rtl/mira_cal.sv
+CAL_VVP := $(RTL_BUILD)/mira_cal.vvp
+CAL_COSIM := $(RTL_BUILD)/cal_cosim.inc
+
+.PHONY: rtl clean
+
+rtl: $(CAL_VVP) $(CAL_COSIM)
+
+$(CAL_VVP): $(CAL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(CAL_SOURCES)
+
+# decks run in other folders, so the vvp path must be absolute
+$(CAL_COSIM): benches/cal_cosim.inc.in $(CAL_VVP)
+	printf '* made by make rtl from benches/cal_cosim.inc.in, edit the template instead\n' > $@.tmp
+	sed -e 's|@MIRA_CAL_VVP@|$(abspath $(CAL_VVP))|g' $< >> $@.tmp
+	mv $@.tmp $@
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

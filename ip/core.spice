@@ -1,0 +1,129 @@
+.subckt mira_core avdd avss g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
+
+* main follower, 8 units of 200 uA
+xfm1 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16 ; 320u at 0.45u gives gm/id near 20 at 27 C, gm + gmb above 25 mS at slow_hot
+xfm2 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm3 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm4 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm5 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm6 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm7 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfm8 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+
+* main sinks
+xsmc1 vrefp vcn smn1 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm1 smn1 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc2 vrefp vcn smn2 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm2 smn2 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc3 vrefp vcn smn3 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm3 smn3 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc4 vrefp vcn smn4 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm4 smn4 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc5 vrefp vcn smn5 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm5 smn5 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc6 vrefp vcn smn6 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm6 smn6 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc7 vrefp vcn smn7 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm7 smn7 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+xsmc8 vrefp vcn smn8 avss sg13_hv_nmos w=40u l=1u ng=4
+xsmm8 smn8 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+
+* replica follower and its sink, one unit
+xfr avdd g sr avss sg13_hv_nmos w=320u l=0.45u ng=16
+xsrc sr vcn srn avss sg13_hv_nmos w=40u l=1u ng=4
+xsrm srn vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
+
+* trim resistor, 650 ohm for a linear 0.65 mV of the lsb
+xrtrim sr vfb avss rppd w=2u l=4.9u b=0
+
+* mid-scale source, 32 lsb into vfb, so code 32 drops nothing across rtrim
+xmid1 midm vbp avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2
+xmid2 vfb vcp midm avdd sg13_hv_pmos w=25.6u l=1u ng=2
+
+* binary trim dac, one cell an lsb
+xtc0_0 vfb vcn vgn trim0 avss mira_trim_cell
+xtc1_0 vfb vcn vgn trim1 avss mira_trim_cell
+xtc1_1 vfb vcn vgn trim1 avss mira_trim_cell
+xtc2_0 vfb vcn vgn trim2 avss mira_trim_cell
+xtc2_1 vfb vcn vgn trim2 avss mira_trim_cell
+xtc2_2 vfb vcn vgn trim2 avss mira_trim_cell
+xtc2_3 vfb vcn vgn trim2 avss mira_trim_cell
+xtc3_0 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_1 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_2 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_3 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_4 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_5 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_6 vfb vcn vgn trim3 avss mira_trim_cell
+xtc3_7 vfb vcn vgn trim3 avss mira_trim_cell
+xtc4_0 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_1 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_2 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_3 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_4 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_5 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_6 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_7 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_8 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_9 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_10 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_11 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_12 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_13 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_14 vfb vcn vgn trim4 avss mira_trim_cell
+xtc4_15 vfb vcn vgn trim4 avss mira_trim_cell
+xtc5_0 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_1 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_2 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_3 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_4 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_5 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_6 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_7 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_8 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_9 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_10 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_11 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_12 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_13 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_14 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_15 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_16 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_17 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_18 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_19 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_20 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_21 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_22 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_23 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_24 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_25 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_26 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_27 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_28 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_29 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_30 vfb vcn vgn trim5 avss mira_trim_cell
+xtc5_31 vfb vcn vgn trim5 avss mira_trim_cell
+xth vfb vcn vgn trim_half avss mira_trim_half
+
+* loop compensation, 10 pF of hv nmos in inversion at 1.8 V
+xcg avss g avss avss sg13_hv_nmos w=10u l=10u ng=1 m=24 ; with the main gate's own load, ugb near 4 MHz and 80 deg
+
+* wire estimates
+cwg g avss 300f
+cwsr sr avss 50f
+.ends mira_core
+
+.subckt mira_trim_cell d vcn vgn en avss
+xc d vcn m avss sg13_hv_nmos w=1u l=5u ng=1
+xm m vgn s avss sg13_hv_nmos w=2u l=10u ng=1
+* 1 uA at the sinks' density, 20 um2 for 1% sigma
+xs s en avss avss sg13_lv_nmos w=2u l=0.13u ng=1
+* lv foot switch takes the 1.2 V code, its drain stays below 0.5 V
+.ends mira_trim_cell
+
+.subckt mira_trim_half d vcn vgn en avss
+xc d vcn m avss sg13_hv_nmos w=1u l=10u ng=1
+xm m vgn s avss sg13_hv_nmos w=1u l=10u ng=1
+xs s en avss avss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends mira_trim_half

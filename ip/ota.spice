@@ -1,0 +1,27 @@
+.subckt mira_ota avdd avss vbp vcp vbn vcn inp inm out
+
+* tail, 50 uA
+xt1 tt vbp avdd avdd sg13_hv_pmos w=40u l=2u ng=4
+xt2 tail vcp tt avdd sg13_hv_pmos w=40u l=1u ng=4
+
+* input pair, 25 uA each, wide for gm/id near 15 and low flicker
+xi1 f1 inp tail tail sg13_hv_pmos w=160u l=1u ng=8
+xi2 f2 inm tail tail sg13_hv_pmos w=160u l=1u ng=8
+
+* folding sinks, 50 uA each
+xs1 f1 vbn avss avss sg13_hv_nmos w=20u l=2u ng=2
+xs2 f2 vbn avss avss sg13_hv_nmos w=20u l=2u ng=2
+
+* folded cascodes, 25 uA each
+xc1 o1 vcn f1 avss sg13_hv_nmos w=5u l=1u ng=1
+xc2 out vcn f2 avss sg13_hv_nmos w=5u l=1u ng=1
+
+* low-voltage cascode load
+xl1 p1 o1 avdd avdd sg13_hv_pmos w=20u l=2u ng=2
+xl2 p2 o1 avdd avdd sg13_hv_pmos w=20u l=2u ng=2
+xlc1 o1 vcp p1 avdd sg13_hv_pmos w=20u l=1u ng=2
+xlc2 out vcp p2 avdd sg13_hv_pmos w=20u l=1u ng=2
+
+* wire estimate
+cwout out avss 100f
+.ends mira_ota
