@@ -1,0 +1,43 @@
+MIRA replica loop gain by Tian's method at the OTA's feedback input
+.include benches/fixture.inc
+.include benches/code.inc
+.include benches/idle.inc
+
+* replica loop with its probe between vfb and the OTA's inverting input
+xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
+xota avdd 0 vbp vcp vbn vcn vref_in probe g mira_ota
+xcore avdd 0 g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xdecap vrefp vrefn 0 mira_decap
+xcomp avdd 0 icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
+xlsaz dvdd avdd 0 az azh azhb mira_lsup
+xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup
+xlsdn avdd dvdd 0 cout coutb comp mira_lsdn
+vinj probe vfb dc 0 ac 1
+iinj 0 vfb dc 0 ac 0
+
+.control
+op
+
+* voltage injection
+ac dec 20 1k 1g
+let tv = -v(vfb)/v(probe)
+
+* current injection
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1k 1g
+let ti = (1 + i(vinj))/(-i(vinj))
+
+* middlebrook's combination of the two
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain = db(loop)
+let phase = 180*cph(loop)/pi
+meas ac ugb_hz when gain=0
+meas ac phase_ugb find phase when gain=0
+meas ac gain_1khz_db find gain at=1k
+let pm = 180 + phase_ugb
+echo "phase_margin_deg = $&pm"
+let ugb_mhz = ugb_hz/1e6
+echo "ugb_mhz = $&ugb_mhz"
+.endc
+.end
