@@ -1,0 +1,47 @@
+"""Waveform measurements of the MIRA testbenches."""
+
+from measure.waveform import WaveformError, read_trace, read_wrdata
+from measure.settling import (
+    bit_window_deviation,
+    load_shift,
+    msb_error,
+    msb_error_pct,
+    quiet_level,
+    time_mean,
+    value_at,
+)
+from measure.charge import conversion_charges, integrate, largest, sample_charges
+from measure.ready import dc_error, error_before_trim, ready_error, ready_time
+
+# files written by the decks with wrdata, one vector each
+WAVEFORMS = {
+    "vrefp": ("vrefp.txt", "v(vrefp)"),
+    "vref_in": ("vref_in.txt", "v(vref_in)"),
+    "icdac": ("icdac.txt", "i(v.xcdac.vam)"),
+    "ready": ("ready.txt", "v(ready)"),
+    "avdd_current": ("avdd_current.txt", "current of the AVDD source"),
+}
+FILES = {name: entry[0] for name, entry in WAVEFORMS.items()}
+
+__all__ = [
+    "FILES",
+    "WAVEFORMS",
+    "WaveformError",
+    "bit_window_deviation",
+    "conversion_charges",
+    "dc_error",
+    "error_before_trim",
+    "integrate",
+    "largest",
+    "load_shift",
+    "msb_error",
+    "msb_error_pct",
+    "quiet_level",
+    "read_trace",
+    "read_wrdata",
+    "ready_error",
+    "ready_time",
+    "sample_charges",
+    "time_mean",
+    "value_at",
+]

@@ -1,0 +1,74 @@
+"""Reading waveform files written by ngspice wrdata."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform file that is empty or cannot be read as numbers."""
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    """Time and value columns of a wrdata file, as (time, values[row, vector]).
+
+    Both layouts are read: pairs of time and value (wr_singlescale unset) and one
+    time column (wr_singlescale set). A first line of vector names (wr_vecnames)
+    is skipped.
+    """
+    path = Path(path)
+    text = path.read_text()
+    rows = []
+    header = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if not rows and header is None and not any(_is_number(token) for token in tokens):
+            header = tokens
+            continue
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not numeric: {line.strip()!r}") from None
+        if rows and len(row) != len(rows[0]):
+            raise WaveformError(f"{path}:{number}: {len(row)} columns, expected {len(rows[0])}")
+        rows.append(row)
+
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if data.shape[1] < 2:
+        raise WaveformError(f"{path}: no value column")
+    if header is not None and len(header) != data.shape[1]:
+        raise WaveformError(f"{path}: header has {len(header)} names for {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite sample")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time decreases")
+    columns = data.shape[1]
+    paired = columns % 2 == 0 and all(
+        np.array_equal(data[:, column], time) for column in range(2, columns, 2))
+    if paired:
+        values = data[:, 1::2]
+    else:
+        values = data[:, 1:]
+    return time, values
+
+
+def read_trace(path):
+    """Time and values of a wrdata file that holds exactly one vector."""
+    time, values = read_wrdata(path)
+    if values.shape[1] != 1:
+        raise WaveformError(f"{path}: {values.shape[1]} vectors, expected one")
+    return time, values[:, 0]
