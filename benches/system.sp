@@ -1,0 +1,37 @@
+MIRA whole circuit from the supply ramp through calibration, READY and 20 conversions
+.include ip/mira.spice
+.include benches/cdac.spice
+.include benches/fixture.inc
+.include build/rtl/cal_cosim.inc
+.include tests/cases/system_pattern.inc
+.param cdac_t0=18u ramped=1
+
+* clock and reset through kit cells on dvdd, reset released at 2 us
+vclk clk_src 0 pulse(0 {dvdd} 50n 0.1n 0.1n 49.9n 100n)
+xrclk clk_src clk_in 0 rppd w=0.5u l=1.8u b=0
+xbclk clk clk_in dvdd 0 sg13g2_buf_1
+vrst rst_src 0 pwl(0 0 2u 0 2.0001u {dvdd})
+xrrst rst_src rst_in 0 rppd w=0.5u l=1.8u b=0
+xbrst rst_n rst_in dvdd 0 sg13g2_buf_1
+
+xcal dvdd 0 clk rst_n comp trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch ready mira_cal_cosim
+xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
+xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_d4p cdac_d5p cdac_d6p cdac_d7p cdac_d8p cdac_d9p cdac_d1n cdac_d2n cdac_d3n cdac_d4n cdac_d5n cdac_d6n cdac_d7n cdac_d8n cdac_d9n mira_cdac
+.option method=trap rshunt=1e12
+
+.control
+save v(vrefp) v(vref_in) v(ready) i(vavdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)
+tran 0.5n 20.1u 0 0.5n
+wrdata vrefp.txt v(vrefp)
+wrdata vref_in.txt v(vref_in)
+wrdata ready.txt v(ready)
+wrdata avdd_current.txt i(vavdd)
+meas tran code0 find v(trim0) at=17u
+meas tran code1 find v(trim1) at=17u
+meas tran code2 find v(trim2) at=17u
+meas tran code3 find v(trim3) at=17u
+meas tran code4 find v(trim4) at=17u
+meas tran code5 find v(trim5) at=17u
+meas tran half find v(trim_half) at=17u
+.endc
+.end
