@@ -10,6 +10,8 @@ CAL_COSIM := $(RTL_BUILD)/cal_cosim.inc
 
 .PHONY: rtl clean
 
+.DEFAULT_GOAL := system
+
 rtl: $(CAL_VVP) $(CAL_COSIM)
 
 $(CAL_VVP): $(CAL_SOURCES) | $(RTL_BUILD)
@@ -26,3 +28,15 @@ $(RTL_BUILD):
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: system check test
+
+# system testbench at the typical corner
+system: rtl
+	signoff sim signoff/mira.toml system --corner typical
+
+test: rtl
+	python3 -m pytest -q tests
+
+check: test
+	signoff run signoff/mira.toml

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work. The table keeps each fault that was shown with a failing case, its fix and the test or run that covers it. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated. C4 is a change of the plan found while sizing the trim DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - AZ fell on the edge that fired LATCH, so the preamp had a gain of 1 to 12 when the latch decided and a 7 mV latch offset survived the search.
+     - high
+     - AZ in cycles 6 to 9, LATCH in cycle 12, inputs move when AZ falls.
+     - tests/cal_tb.sv asserts the gap of two cycles. dcsearch (16 seeds) and system drive AZ and LATCH through mira_lsup.
+   * - DR2
+     - A fixed half-LSB cell only relabels the codes, leaving a residual of (-1, 0] LSB.
+     - high
+     - TRIM_HALF is off during the search and on after the last decision.
+     - tests/cal_tb.sv sweeps the error across one LSB in 0.1 LSB steps. dcsearch and system print the final DC error.
+   * - DR3
+     - The trim reach above the nominal code was about 16 mV at slow_cold because of the body effect, the compression of VGS and the high cold gm/ID.
+     - high
+     - Replaced by C4, which makes the step linear and centred on code 32.
+     - trim at every corner, with the LSB at codes 0 and 63.
+   * - DR4
+     - The worst conversion draws 0.63 to 0.69 pC, and with a follower time constant above 100 ns the droop piled up to 0.7 mV at slow_hot.
+     - high
+     - Main follower of 1.6 mA at gm/ID near 20, codes 510 to 513 repeated in the kick pattern.
+     - kick at every corner prints the charge per conversion.
+   * - DR5
+     - The reference level of the accuracy figures was not defined, so ready_error could include the load shift.
+     - medium
+     - Every accuracy figure is read against the quiet CDAC-idle level before the first conversion.
+     - tests/test_measure.py (1 mV standing shift with 0.2 mV dips), system.
+   * - DR6
+     - Closing the sampling switches before the bottom plates return draws up to 1.07 pC.
+     - medium
+     - The bench CDAC returns the bottom plates while the top plates float.
+     - kick prints the sampling-phase charge.
+   * - DR7
+     - Trim DNL was missing from the DC error budget.
+     - medium
+     - Unit cells of 20 um2 each, separate instances.
+     - dcsearch over 16 seeds.
+   * - DR8
+     - The first bit window has no kick, so an MSB figure read there compares two numbers near zero.
+     - low
+     - The MSB window is the second window of the first conversion.
+     - measure.settling.msb_error and its tests.
+   * - DR9
+     - One inverter a CDAC unit multiplies the CPU time by five.
+     - low
+     - One lv inverter a binary group.
+     - CPU time of system, 5 minutes at typical.
+   * - C1
+     - The deviation rows have only an upper limit, so a signed droop of -3 mV passed.
+     - high
+     - deviation_mv is the largest absolute deviation, ready_error_mv and msb_error_pct are absolute.
+     - tests/test_measure.py with known negative errors.
+   * - C2
+     - Decision noise of the single latch decision per step is missing from the DC error.
+     - medium
+     - VREFP noise is 0.035 mV rms (noise, typical). The comparator's own noise is not yet estimated.
+     - still open, listed as decision_noise in signoff/pending.
+   * - C3
+     - No run combined AVDD 3.6 V with DVDD 1.08 V, the hardest case for mira_lsup.
+     - medium
+     - mira_lsup sized for slow, -40 C, 3.6 V and 1.08 V.
+     - row comparator_supply_crossings runs comp at AVDD 3.0 and 3.6 V with DVDD 1.08 and 1.32 V at every corner.
+   * - C4
+     - With a plain current DAC in a follower near weak inversion, a reach of 22 mV at slow_cold and an LSB below 1.3 mV at slow_hot cannot both hold: the LSB at code 0 reached about 2 mV by hand calculation.
+     - high
+     - The trim current flows through a 650 ohm trim resistor between the replica source and VFB, with a mid-scale source of 32 LSB into VFB. This change of the plan has not yet had an independent review.
+     - trim at every corner.
