@@ -9,14 +9,44 @@ xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 
 
 .control
 * rshunt above keeps the cold operating points from stalling on the switched-off trim cells
+op
+set dvddlevel = "$&v(dvdd)"
+setplot const
 let level = vector(5)
 let k = 0
 foreach c 0 1 32 62 63
-  alterparam code = $c
-  reset
+  * the sources are altered in place, because a reset before each cold
+  * operating point at code 0 stalled with every trim cell switched off
+  setplot const
+  let b0 = ($c - 2*floor($c/2))*$dvddlevel
+  let b1 = (floor($c/2) - 2*floor($c/4))*$dvddlevel
+  let b2 = (floor($c/4) - 2*floor($c/8))*$dvddlevel
+  let b3 = (floor($c/8) - 2*floor($c/16))*$dvddlevel
+  let b4 = (floor($c/16) - 2*floor($c/32))*$dvddlevel
+  let b5 = floor($c/32)*$dvddlevel
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  alter vc4 dc = $&b4
+  alter vc5 dc = $&b5
   op
-  let level[k] = v(vrefp)
+  set found = "$&v(vrefp)"
+  setplot const
+  let level[k] = $found
   let k = k + 1
+end
+
+* a level far from 1 V is a failed operating point, so no figure is printed
+let lowest = vecmin(level)
+let highest = vecmax(level)
+if lowest < 0.9
+  echo "trim: operating point failed"
+  quit 1
+end
+if highest > 1.1
+  echo "trim: operating point failed"
+  quit 1
 end
 let reach_down = (level[2] - level[0])*1000
 let reach_up = (level[4] - level[2])*1000
