@@ -29,3 +29,6 @@ Charge integral
 
 Icarus and d_cosim
   The vvp image is compiled without the ivlng module because the module needs a symbol of the ngspice shim, which ivlng.so supplies at run time. The input bridges have one threshold so that an analog clock edge is never two Verilog edges.
+
+Failed operating point read as a level
+  At slow_cold the trim testbench's operating point at code 0 failed, ngspice went on, and the reach read 999 mV. The testbench now quits with an error when a level lies outside 0.9 to 1.1 V, so the run fails instead. The operating point itself still stops with "timestep too small" at slow_cold in the trim and loop testbenches, which is listed in signoff/pending. The development sweep of all 64 codes at slow_cold, which alters the sources without a reset, converged and gave 29.4 and 27.9 mV.

@@ -35,7 +35,7 @@ Schematic figures at the typical corner (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), each
 | trim reach from code 32, down and up | 29.8 and 28.1 mV | 20 mV | trim |
 | charge of the worst conversion (codes 510 to 513) | 0.653 pC | reported | kick |
 
-At slow_hot the kick testbench gave 0.316 mV of deviation and 0.712 pC a conversion (schematic). The other corners are run by the sign-off and reported in build/signoff/mira/.
+Over the four corners of `signoff run signoff/mira.toml` (schematic) the system testbench gave a deviation of 0.245 to 0.317 mV, a DC error of -0.47 to +0.01 mV, READY at 16.65 us and at most 7.83 mW (fast_hot). The 16 mismatch seeds of dcsearch at typical gave DC errors of -0.47 to +0.38 mV from errors before trim of -5.6 to +7.4 mV. The phase margin was 79.9 to 81.3 deg and the noise 0.033 to 0.042 mV. At slow_cold the loop and trim testbenches do not reach an operating point, which is listed in signoff/pending.
 
 ## Use
 
