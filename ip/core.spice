@@ -106,9 +106,6 @@ xtc5_30 vfb vcn vgn trim5 avss mira_trim_cell
 xtc5_31 vfb vcn vgn trim5 avss mira_trim_cell
 xth vfb vcn vgn trim_half avss mira_trim_half
 
-* loop compensation, 10 pF of hv nmos in inversion at 1.8 V
-xcg avss g avss avss sg13_hv_nmos w=10u l=10u ng=1 m=24 ; with the main gate's own load, ugb near 4 MHz and 80 deg
-
 * wire estimates
 cwg g avss 300f
 cwsr sr avss 50f

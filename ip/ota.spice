@@ -22,6 +22,9 @@ xl2 p2 o1 avdd avdd sg13_hv_pmos w=20u l=2u ng=2
 xlc1 o1 vcp p1 avdd sg13_hv_pmos w=20u l=1u ng=2
 xlc2 out vcp p2 avdd sg13_hv_pmos w=20u l=1u ng=2
 
+* loop compensation, 10 pF of hv nmos in inversion at 1.8 V
+xcg avss out avss avss sg13_hv_nmos w=10u l=10u ng=1 m=24 ; with the main gate's own load, ugb near 4 MHz and 80 deg
+
 * wire estimate
 cwout out avss 100f
 .ends mira_ota
