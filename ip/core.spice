@@ -1,4 +1,4 @@
-.subckt mira_core avdd avss g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
+.subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
 
 * main follower, 8 units of 200 uA
 xfm1 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16 ; 320u at 0.45u gives gm/id near 20 at 27 C, gm + gmb above 25 mS at slow_hot
@@ -40,87 +40,106 @@ xrtrim sr vfb avss rppd w=2u l=4.9u b=0
 xmid1 midm vbp avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2
 xmid2 vfb vcp midm avdd sg13_hv_pmos w=25.6u l=1u ng=2
 
-* binary trim dac, one cell an lsb
-xtc0_0 vfb vcn vgn trim0 avss mira_trim_cell
-xtc1_0 vfb vcn vgn trim1 avss mira_trim_cell
-xtc1_1 vfb vcn vgn trim1 avss mira_trim_cell
-xtc2_0 vfb vcn vgn trim2 avss mira_trim_cell
-xtc2_1 vfb vcn vgn trim2 avss mira_trim_cell
-xtc2_2 vfb vcn vgn trim2 avss mira_trim_cell
-xtc2_3 vfb vcn vgn trim2 avss mira_trim_cell
-xtc3_0 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_1 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_2 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_3 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_4 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_5 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_6 vfb vcn vgn trim3 avss mira_trim_cell
-xtc3_7 vfb vcn vgn trim3 avss mira_trim_cell
-xtc4_0 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_1 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_2 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_3 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_4 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_5 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_6 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_7 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_8 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_9 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_10 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_11 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_12 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_13 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_14 vfb vcn vgn trim4 avss mira_trim_cell
-xtc4_15 vfb vcn vgn trim4 avss mira_trim_cell
-xtc5_0 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_1 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_2 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_3 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_4 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_5 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_6 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_7 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_8 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_9 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_10 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_11 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_12 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_13 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_14 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_15 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_16 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_17 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_18 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_19 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_20 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_21 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_22 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_23 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_24 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_25 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_26 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_27 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_28 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_29 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_30 vfb vcn vgn trim5 avss mira_trim_cell
-xtc5_31 vfb vcn vgn trim5 avss mira_trim_cell
-xth vfb vcn vgn trim_half avss mira_trim_half
+* binary trim dac, one steered cell an lsb
+* a cell steers its current to avdd when off, so its mirror never dumps charge on vgn
+xtc0_0 vfb avdd vcn vgn trim0 trimb0 avss mira_trim_cell
+xtc1_0 vfb avdd vcn vgn trim1 trimb1 avss mira_trim_cell
+xtc1_1 vfb avdd vcn vgn trim1 trimb1 avss mira_trim_cell
+xtc2_0 vfb avdd vcn vgn trim2 trimb2 avss mira_trim_cell
+xtc2_1 vfb avdd vcn vgn trim2 trimb2 avss mira_trim_cell
+xtc2_2 vfb avdd vcn vgn trim2 trimb2 avss mira_trim_cell
+xtc2_3 vfb avdd vcn vgn trim2 trimb2 avss mira_trim_cell
+xtc3_0 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_1 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_2 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_3 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_4 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_5 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_6 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc3_7 vfb avdd vcn vgn trim3 trimb3 avss mira_trim_cell
+xtc4_0 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_1 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_2 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_3 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_4 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_5 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_6 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_7 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_8 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_9 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_10 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_11 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_12 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_13 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_14 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc4_15 vfb avdd vcn vgn trim4 trimb4 avss mira_trim_cell
+xtc5_0 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_1 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_2 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_3 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_4 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_5 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_6 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_7 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_8 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_9 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_10 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_11 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_12 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_13 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_14 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_15 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_16 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_17 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_18 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_19 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_20 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_21 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_22 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_23 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_24 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_25 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_26 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_27 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_28 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_29 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_30 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xtc5_31 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
+xth vfb avdd vcn vgn trim_half trimb_half avss mira_trim_half
+
+* code complements on dvdd
+xinn0 trimb0 trim0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp0 trimb0 trim0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn1 trimb1 trim1 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp1 trimb1 trim1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn2 trimb2 trim2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp2 trimb2 trim2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn3 trimb3 trim3 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp3 trimb3 trim3 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn4 trimb4 trim4 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp4 trimb4 trim4 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn5 trimb5 trim5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp5 trimb5 trim5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_half trimb_half trim_half avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_half trimb_half trim_half dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * wire estimates
 cwg g avss 300f
 cwsr sr avss 50f
 .ends mira_core
 
-.subckt mira_trim_cell d vcn vgn en avss
-xc d vcn m avss sg13_hv_nmos w=1u l=5u ng=1
-xm m vgn s avss sg13_hv_nmos w=2u l=10u ng=1
-* 1 uA at the sinks' density, 20 um2 for 1% sigma
-xs s en avss avss sg13_lv_nmos w=2u l=0.13u ng=1
-* lv foot switch takes the 1.2 V code, its drain stays below 0.5 V
+.subckt mira_trim_cell out dump vcn vgn en enb avss
+xm m vgn avss avss sg13_hv_nmos w=2u l=10u ng=1 ; 1 uA at the sinks' density, 20 um2
+xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; lv switches take the 1.2 V code, the cascodes hold them below 0.6 V
+xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
+xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1
 .ends mira_trim_cell
 
-.subckt mira_trim_half d vcn vgn en avss
-xc d vcn m avss sg13_hv_nmos w=1u l=10u ng=1
-xm m vgn s avss sg13_hv_nmos w=1u l=10u ng=1
-xs s en avss avss sg13_lv_nmos w=2u l=0.13u ng=1
+.subckt mira_trim_half out dump vcn vgn en enb avss
+xm m vgn avss avss sg13_hv_nmos w=1u l=10u ng=1 ; half the unit's width at its length
+xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
+xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1
 .ends mira_trim_half
