@@ -129,7 +129,7 @@ cwsr sr avss 50f
 .ends mira_core
 
 .subckt mira_trim_cell out dump vcn vgn en enb avss
-xm m vgn avss avss sg13_hv_nmos w=2u l=10u ng=1 ; 1 uA at the sinks' density, 20 um2
+xm m vgn avss avss sg13_hv_nmos w=3u l=15u ng=1 ; 1 uA at the sinks' density, 45 um2 for 0.8% sigma
 xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; lv switches take the 1.2 V code, the cascodes hold them below 0.6 V
 xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
@@ -137,7 +137,7 @@ xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1
 .ends mira_trim_cell
 
 .subckt mira_trim_half out dump vcn vgn en enb avss
-xm m vgn avss avss sg13_hv_nmos w=1u l=10u ng=1 ; half the unit's width at its length
+xm m vgn avss avss sg13_hv_nmos w=1.5u l=15u ng=1 ; half the unit's width at its length
 xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
