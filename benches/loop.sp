@@ -15,17 +15,47 @@ xlsdn avdd dvdd 0 cout coutb comp mira_lsdn
 vinj probe vfb dc 0 ac 1
 iinj 0 vfb dc 0 ac 0
 
+* nodes held only by off devices (the comparator's storage nodes, the trim
+* cells' off switches) make the cold operating point take a minute of gmin
+* stepping, and 1 Tohm at every node brings it to a few seconds
+.option rshunt=1e12
+
 .control
+* a failed operating point must stop the run, not fall back to a transient one
+optran 1 1 1 0 1u 0
+
+* operating point
+setplot const
+let settled = 0
 op
+let settled = abs(v(vfb) - v(vref_in)) lt 1m and abs(v(vrefp) - 1) lt 0.1
+if settled = 0
+  echo "loop: operating point failed"
+  quit 1
+end
 
 * voltage injection
+setplot const
+let swept = 0
 ac dec 20 1k 1g
+let swept = length(frequency) eq 121
+if swept = 0
+  echo "loop: operating point failed"
+  quit 1
+end
 let tv = -v(vfb)/v(probe)
 
 * current injection
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
+setplot const
+let swept = 0
 ac dec 20 1k 1g
+let swept = length(frequency) eq 121
+if swept = 0
+  echo "loop: operating point failed"
+  quit 1
+end
 let ti = (1 + i(vinj))/(-i(vinj))
 
 * middlebrook's combination of the two

@@ -8,15 +8,23 @@ MIRA trim DAC reach with the replica loop closed
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 
 .control
-* rshunt above keeps the cold operating points from stalling on the switched-off trim cells
+* rshunt above keeps the cold operating points from stalling on nodes held only by off devices
+* a failed operating point must stop the run, not fall back to a transient one
+optran 1 1 1 0 1u 0
+setplot const
+let settled = 0
 op
+let settled = abs(v(xmira.vfb) - v(vref_in)) lt 1m
+if settled = 0
+  echo "trim: operating point failed at the nominal code"
+  quit 1
+end
 set dvddlevel = "$&v(dvdd)"
 setplot const
 let level = vector(5)
 let k = 0
 foreach c 0 1 32 62 63
-  * the sources are altered in place, because a reset before each cold
-  * operating point at code 0 stalled with every trim cell switched off
+  * code sources altered in place
   setplot const
   let b0 = ($c - 2*floor($c/2))*$dvddlevel
   let b1 = (floor($c/2) - 2*floor($c/4))*$dvddlevel
@@ -30,7 +38,13 @@ foreach c 0 1 32 62 63
   alter vc3 dc = $&b3
   alter vc4 dc = $&b4
   alter vc5 dc = $&b5
+  let settled = 0
   op
+  let settled = abs(v(xmira.vfb) - v(vref_in)) lt 1m
+  if settled = 0
+    echo "trim: operating point failed at code $c"
+    quit 1
+  end
   set found = "$&v(vrefp)"
   setplot const
   let level[k] = $found
