@@ -20,11 +20,12 @@ xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_
 .option method=trap rshunt=1e12
 
 .control
-save v(vrefp) v(vref_in) v(ready) i(vavdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)
+save v(vrefp) v(vref_in) v(ready) v(az) i(vavdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)
 tran 0.5n 20.1u 0 0.5n
 wrdata vrefp.txt v(vrefp)
 wrdata vref_in.txt v(vref_in)
 wrdata ready.txt v(ready)
+wrdata az.txt v(az)
 wrdata avdd_current.txt i(vavdd)
 meas tran code0 find v(trim0) at=17u
 meas tran code1 find v(trim1) at=17u

@@ -12,7 +12,9 @@ import patterns
 from measure import (
     FILES,
     bit_window_deviation,
+    crossings,
     dc_error,
+    edge_excursions,
     error_before_trim,
     load_shift,
     quiet_level,
@@ -27,6 +29,10 @@ LAST_CONVERSIONS = 5
 
 # last clock cycle of the nominal-code hold, reset released at 2 us
 BEFORE_SEARCH = 5.3e-6
+
+# AZ rises and falls once in each of the six search steps
+RESET_RELEASE = 2e-6
+AZ_EDGES = 12
 
 
 def main():
@@ -43,6 +49,7 @@ def main():
         time, vrefp = read_trace(folder / FILES["vrefp"])
         time_in, vref_in = read_trace(folder / FILES["vref_in"])
         time_ready, ready = read_trace(folder / FILES["ready"])
+        time_az, az = read_trace(folder / FILES["az"])
 
         quiet = quiet_level(time, vrefp, *idle)
         ready_at = ready_time(time_ready, ready, dvdd / 2, RAMP_START)
@@ -54,6 +61,12 @@ def main():
             "deviation_mv": bit_window_deviation(time, vrefp, patterns.window_ends(start, count), quiet)[0] * 1e3,
             "load_shift_mv": load_shift(time, vrefp, starts[-LAST_CONVERSIONS], end, quiet) * 1e3,
         }
+
+        edges = crossings(time_az, az, dvdd / 2)
+        edges = edges[edges > RESET_RELEASE]
+        if edges.size != AZ_EDGES:
+            raise ValueError(f"{edges.size} AZ edges after reset, expected {AZ_EDGES}")
+        figures["vref_in_kick_mv"] = edge_excursions(time_in, vref_in, edges)[0] * 1e3
 
         # the deck may print avdd_mw itself when it writes no current file
         current_file = folder / FILES["avdd_current"]

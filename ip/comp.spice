@@ -20,11 +20,26 @@ xdan azl azb avss avss sg13_hv_nmos w=0.5u l=2u ng=1 $ long for a few ns of dela
 xdbp azbl az avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 $ long for a few ns of delay
 xdbn azbl az avss avss sg13_hv_nmos w=0.5u l=2u ng=1 $ long for a few ns of delay
 
+* reference filter
+* the switches' charge lands on xcf rather than on the bandgap's 10 kohm, so
+* vref_in moves by a fraction of a millivolt at the az edges. with that source the
+* time constant is near 60 ns, and the dummies below leave little net charge to
+* settle in the 200 ns before latch.
+xrf vref vref_filtered avss rppd w=1u l=76u b=0 $ about 20 kohm
+xcf vref_filtered avss cap_cmim w=36u l=36u $ about 2 pf
+
 * input selection
-xsp1 inp azl vref avss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ small switch, low charge on vref_in
-xsp2 inp azbl vrefp avss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ same size as xsp1
-xsn1 inn azl vref avss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ matches the inp side load
-xsn2 inn azbl vref avss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ matches the inp side load
+xsp1 inp azl vref_filtered avss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ twice the minimum width, so its dummy can be half
+xsp2 inp azbl vrefp avss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ same size as xsp1
+xsn1 inn azl vref_filtered avss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ matches the inp side load
+xsn2 inn azbl vref_filtered avss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ matches the inp side load
+
+* half-size dummies on the reference side
+* each dummy's gate is the input of its switch's gate inverter (azb for azl, az for
+* azbl), so the two charges cancel at the filter within a fraction of a nanosecond
+xdp1 vref_filtered azb vref_filtered avss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsp1
+xdn1 vref_filtered azb vref_filtered avss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsn1
+xdn2 vref_filtered az vref_filtered avss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half of xsn2
 
 * first stage
 xt1 s1 pb avdd avdd sg13_hv_pmos w=8u l=2u ng=2 $ 20 ua tail, twice xpb

@@ -12,6 +12,7 @@ from measure.settling import (
 )
 from measure.charge import conversion_charges, integrate, largest, sample_charges
 from measure.ready import dc_error, error_before_trim, ready_error, ready_time
+from measure.kick import crossings, edge_excursions
 
 # files written by the decks with wrdata, one vector each
 WAVEFORMS = {
@@ -20,6 +21,7 @@ WAVEFORMS = {
     "icdac": ("icdac.txt", "i(v.xcdac.vam)"),
     "ready": ("ready.txt", "v(ready)"),
     "avdd_current": ("avdd_current.txt", "current of the AVDD source"),
+    "az": ("az.txt", "v(az)"),
 }
 FILES = {name: entry[0] for name, entry in WAVEFORMS.items()}
 
@@ -29,7 +31,9 @@ __all__ = [
     "WaveformError",
     "bit_window_deviation",
     "conversion_charges",
+    "crossings",
     "dc_error",
+    "edge_excursions",
     "error_before_trim",
     "integrate",
     "largest",
