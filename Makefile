@@ -40,3 +40,22 @@ test: rtl
 
 check: test
 	signoff run signoff/mira.toml
+
+.PHONY: crossings
+
+CROSSING_CORNERS := fast_hot_low fast_cold_high slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES := trim loop noise comp comp_noise
+
+# each block's shortest testbench at the crossings of the specification's ranges,
+# run once outside CI, with a log a run in build/crossings
+crossings:
+	mkdir -p $(BUILD)/crossings
+	failed=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=$(BUILD)/crossings/$$corner.$$bench.log; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 > $$log 2>&1 || failed=1; \
+			grep -v '^Not a sign-off' $$log; \
+		done; \
+	done; \
+	exit $$failed
