@@ -31,4 +31,86 @@ Icarus and d_cosim
   The vvp image is compiled without the ivlng module because the module needs a symbol of the ngspice shim, which ivlng.so supplies at run time. The input bridges have one threshold so that an analog clock edge is never two Verilog edges.
 
 Failed operating point read as a level
-  At slow_cold the trim testbench's operating point at code 0 failed, ngspice went on, and the reach read 999 mV. The testbench now quits with an error when a level lies outside 0.9 to 1.1 V, so the run fails instead. The operating point itself still stops with "timestep too small" at slow_cold in the trim and loop testbenches, which is listed in signoff/pending. The development sweep of all 64 codes at slow_cold, which alters the sources without a reset, converged and gave 29.4 and 27.9 mV.
+  At slow_cold the trim testbench's operating point at code 0 failed, ngspice went on, and the reach read 999 mV. The testbench now quits with an error when a level lies outside 0.9 to 1.1 V, so the run fails instead.
+
+Slow cold operating points in loop and trim
+  With the steered trim cells the cold operating point converged, but each gmin step took long because the comparator's storage nodes and the off switches of the trim cells are held only by off devices. The loop testbench took 3 minutes at slow_cold (1,773 iterations in 46 s an operating point). rshunt=1e12 in the loop deck brought an operating point to 5 s. Both decks now turn off ngspice's fallback to a transient operating point (optran), check that VFB sits within 1 mV of VREF_IN, and quit with an error otherwise, so a failed operating point fails the run. Node sets were tried and only a full set of every node avoided gmin stepping, which would tie the deck to one corner.
+
+VREF_IN kick at the auto-zero edges
+  VREF_IN jumped by 10.6 mV at the rising and 21.2 mV at the falling AZ edge at typical (19.08 mV in system). The comparator's input switches work break-before-make, their late gate copies switch about 1.5 ns apart, and each edge moved about 1.5 fC through the bandgap's 10 kohm, where the OTA's input pair follows the node and leaves about 0.1 pF. mira_comp now reaches VREF_IN through a 20 kohm rppd onto 2 pF of cap_cmim, and its reference-side switches carry half-size dummies driven by the inputs of their gate inverters (az and azb), so the two charges meet within 0.4 ns. Dummies driven by the late copies were tried first, cut the net charge tenfold and still left a 1.5 ns dip of 0.75 mV. The system testbench at typical now gives vref_in_kick_mv = 0.179 (schematic), and its other figures did not move.
+
+Comparator decision noise
+  benches/comp_noise.sp holds the comparator in its compare phase with the latch in reset and integrates .noise at the latch inputs from 1 kHz to 1 GHz over the preamp gain. ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The floating storage nodes get noiseless 10 Gohm resistors to the reset level, whose high-pass corner near 80 Hz lies below the band. Because noise is sampled at the end of auto-zero and again at LATCH, the decision sigma is taken as the square root of 2 times the input-referred figure. Flicker noise from 1 kHz is included although auto-zero removes most of it, so the estimate is pessimistic.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Preamp gain
+       - comp_noise_uv
+       - Decision sigma
+       - Wrong last decision at 0.45 mV
+       - 3 sigma
+     * - typical
+       - 102.3
+       - 72.4 uV
+       - 103 uV
+       - 6.8e-6
+       - 0.31 mV
+     * - slow_cold
+       - 145.8
+       - 58.6 uV
+       - 84 uV
+       - 3.6e-8
+       - 0.25 mV
+     * - slow_hot
+       - 92.9
+       - 88.0 uV
+       - 126 uV
+       - 1.7e-4
+       - 0.38 mV
+     * - fast_hot
+       - 65.7
+       - 93.7 uV
+       - 134 uV
+       - 4.0e-4
+       - 0.40 mV
+
+  A wrong last decision leaves the code one step off, so the bound of the quantisation term grows from half an LSB by about 3 sigma, 0.25 to 0.40 mV over the corners (0.42 mV at ff, 125 C, 3.0 V). That is more than the 0.3 mV line for the comparator's residual and decision noise at slow_hot and fast_hot, and the excess of up to 0.12 mV comes out of the 0.2 mV margin of the DC error budget, which still closes at ±1.5 mV. Main contributors are the first input pair, the 20 kohm reference filter (about 10% of the total) and the input switches. No contribution is negative or NaN at any corner.
+
+Crossings
+  `make crossings` runs trim, loop, noise, comp and comp_noise once at four crossings of the specification's ranges from benches/crossings.toml, outside CI (schematic, 568 s). Every row was met.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Crossing
+       - Trim reach down and up
+       - Phase margin
+       - VREFP noise
+       - Comparator decides ±0.3 mV
+       - comp_noise_uv
+     * - ff, 125 C, 3.0 V, 1.08 V, bcs
+       - 31.59 and 29.50 mV
+       - 81.76 deg
+       - 0.0376 mV
+       - yes
+       - 97.2
+     * - ff, -40 C, 3.6 V, 1.32 V, bcs
+       - 27.23 and 25.71 mV
+       - 80.06 deg
+       - 0.0294 mV
+       - yes
+       - 63.6
+     * - ss, -40 C, 3.0 V, 1.08 V, bcs
+       - 26.44 and 24.95 mV
+       - 80.16 deg
+       - 0.0303 mV
+       - yes
+       - 67.2
+     * - ff, 125 C, 3.6 V, 1.32 V, wcs
+       - 36.35 and 34.14 mV
+       - 81.42 deg
+       - 0.0393 mV
+       - yes
+       - 81.3
