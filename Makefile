@@ -29,14 +29,31 @@ $(RTL_BUILD):
 clean:
 	rm -rf $(BUILD)
 
+.PHONY: layout layout-png
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CORE_GDS := $(BUILD)/layout/mira_core.gds
+
+# magic stays at its prompt after a script error, so stdin is closed and the GDS checked
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mira_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $(CORE_GDS) || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(CORE_GDS)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/mira_core_layout.png
+
 .PHONY: system check test
 
 # system testbench at the typical corner
-system: rtl
+system: rtl layout
 	signoff sim signoff/mira.toml system --corner typical
 
 test: rtl
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run signoff/mira.toml

@@ -122,10 +122,6 @@ xinn5 trimb5 trim5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp5 trimb5 trim5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_half trimb_half trim_half avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_half trimb_half trim_half dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-
-* wire estimates
-cwg g avss 300f
-cwsr sr avss 50f
 .ends mira_core
 
 .subckt mira_trim_cell out dump vcn vgn en enb avss

@@ -1,0 +1,540 @@
+# follower and sinks, w per finger
+set follower_w 20
+set follower_l 0.45
+set follower_nf 16
+set sink_cascode_w 10
+set sink_cascode_l 1
+set sink_cascode_nf 4
+set sink_mirror_w 10
+set sink_mirror_l 2
+set sink_mirror_nf 8
+
+# trim cells
+set trim_w 3
+set trim_l 15
+set half_w 1.5
+set trim_cascode_w 1
+set trim_cascode_l 5
+set switch_w 0.5
+set switch_l 0.13
+
+# trim resistor, mid-scale source, code inverters
+set rtrim_w 2
+set rtrim_l 4.9
+set mid_w 12.8
+set mid_source_l 2
+set mid_cascode_l 1
+set mid_nf 2
+set inverter_nw 0.5
+set inverter_pw 1
+set inverter_l 0.13
+
+# trim groups by column, top row first (5 to 0 are TRIM5 to TRIM0, h the half cell)
+set trim_map {
+    54533545
+    54522545
+    54533545
+    5451h545
+    54501545
+    54533545
+    54522545
+    54533545
+}
+
+set out build/layout/mira_core.gds
+
+# drawing helpers, in um on the 5 nm grid
+proc grid {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y {w 0.3} {h 0.5}} {
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+proc cut {n x y} {
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# cuts from metal a to metal b, with a pad on each metal in between
+proc stack {x y a b} {
+    for {set n $a} {$n < $b} {incr n} {
+        if {$n > $a} {pad m$n $x $y}
+        cut $n $x $y
+    }
+}
+
+proc pin {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make
+}
+
+proc code {bit} {
+    expr {$bit eq "h" ? "trim_half" : "trim$bit"}
+}
+
+proc device {type args} {
+    magic::gencell_makecell sg13g2::$type {*}$args doports 0
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+proc halfsize {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) / 2}] [expr {($y2 - $y1) / 2}]]
+}
+
+# stripe k of a fingered device centred on x, at the generator's finger pitch
+proc stripe {x k nf l} {expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}}
+
+# via2 on every other stripe of a fingered device, k = parity, parity + 2, ...
+proc stripe_vias {x nf l parity y1 y2} {
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set s [stripe $x $k $nf $l]
+        rect via2 [expr {$s - 0.1}] $y1 [expr {$s + 0.1}] $y2
+    }
+}
+
+# generated cells
+set fingered {guard 1 conn_gates 1 viasrc 90 viadrn 90 viagate 100}
+set bare {guard 0 viasrc 0 viadrn 0 viagate 0}
+set follower [device sg13_hv_nmos w $follower_w l $follower_l nf $follower_nf {*}$fingered]
+# the cascode's ring lies on the follower's and the mirror's, which carry the contacts
+set sink_cascode [device sg13_hv_nmos w $sink_cascode_w l $sink_cascode_l nf $sink_cascode_nf {*}$fingered gtc 0 gbc 0]
+set sink_mirror [device sg13_hv_nmos w $sink_mirror_w l $sink_mirror_l nf $sink_mirror_nf {*}$fingered]
+set mid_source [device sg13_hv_pmos w $mid_w l $mid_source_l nf $mid_nf {*}$fingered]
+set mid_cascode [device sg13_hv_pmos w $mid_w l $mid_cascode_l nf $mid_nf {*}$fingered]
+set rtrim [device rppd w $rtrim_w l $rtrim_l bar 0]
+# the mirror's gate contacts cover half its length, so its drain and source leave on metal1
+set trim_mirror [device sg13_hv_nmos w $trim_w l $trim_l polycov 50 {*}$bare]
+set half_mirror [device sg13_hv_nmos w $half_w l $trim_l polycov 50 {*}$bare]
+set trim_cascode [device sg13_hv_nmos w $trim_cascode_w l $trim_cascode_l {*}$bare]
+set trim_switch [device sg13_lv_nmos w $switch_w l $switch_l {*}$bare]
+set inverter_n [device sg13_lv_nmos w $inverter_nw l $inverter_l {*}$bare]
+set inverter_p [device sg13_lv_pmos w $inverter_pw l $inverter_l {*}$bare]
+
+# a generated guard ring's centre line lies 0.46 um inside the cell's box (0.77 um on hv pmos)
+lassign [halfsize $follower] follower_hx follower_hy
+lassign [halfsize $sink_cascode] cascode_hx cascode_hy
+lassign [halfsize $sink_mirror] mirror_hx mirror_hy
+lassign [halfsize $mid_source] source_hx source_hy
+set midc_hx [lindex [halfsize $mid_cascode] 0]
+set rtrim_hx [lindex [halfsize $rtrim] 0]
+
+load mira_core
+units microns
+
+# main array: followers on top, then cascodes and mirrors, rings shared down each column
+set pitch [expr {2 * $mirror_hx + 1.0}]
+set yf 0.0
+set yc [expr {$yf - ($follower_hy - 0.46) - ($cascode_hy - 0.46)}]
+set ym [expr {$yc - ($cascode_hy - 0.46) - ($mirror_hy - 0.46)}]
+set ring_m [expr {$mirror_hx - 0.46}]
+
+# stripe reach of the generator's 90% vias, gate strip centres, gate strip half widths
+foreach {name w l nf} [list f $follower_w $follower_l $follower_nf c $sink_cascode_w $sink_cascode_l $sink_cascode_nf \
+                           m $sink_mirror_w $sink_mirror_l $sink_mirror_nf] {
+    set s$name [expr {($w - 0.15) * 0.45 + 0.045}]
+    set g$name [expr {$w / 2.0 + 0.22}]
+    set x$name [expr {$nf / 2.0 * ($l + 0.38)}]
+}
+
+# spines on metal4 over the left dummy column
+set x_avss [expr {-5 * $pitch - 8.0}]
+set x_avdd [expr {$x_avss + 2.0}]
+set x_vcn [expr {$x_avss + 4.0}]
+set x_vgn [expr {$x_avss + 6.0}]
+
+# supply straps and gate buses across the rows
+set right [expr {4 * $pitch}]
+rect m3 [expr {$x_avdd - 0.3}] [expr {$yf + 0.5}] [expr {$right + $xf + 0.2}] [expr {$yf + $sf - 0.2}]
+rect m3 [expr {-$right - $xf}] [expr {$yf + $gf - 0.25}] [expr {$right + $xf}] [expr {$yf + $gf + 0.25}]
+rect m3 [expr {$x_vcn - 0.3}] [expr {$yc + $gc - 0.25}] [expr {$right + $xc + 0.3}] [expr {$yc + $gc + 0.25}]
+rect m3 [expr {$x_vgn - 0.3}] [expr {$ym - $gm - 0.25}] [expr {$right + $xm + 0.3}] [expr {$ym - $gm + 0.25}]
+rect m3 [expr {$x_avss - 0.3}] [expr {$ym - $sm + 0.2}] [expr {5 * $pitch + $ring_m + 0.4}] [expr {$ym - 0.5}]
+rect m5 [expr {-$right - 1.0}] [expr {$yf - 8.0}] [expr {$right + 1.0}] [expr {$yf - 4.0}]
+
+for {set i -5} {$i <= 5} {incr i} {
+    set x [expr {$i * $pitch}]
+    place $follower $x $yf
+    place $sink_cascode $x $yc
+    place $sink_mirror $x $ym
+
+    # ring tie to the avss strap
+    foreach side {-1 1} {
+        set xr [expr {$x + $side * ($ring_m + 0.12)}]
+        rect m1 [expr {$xr - 0.2}] [expr {$ym - 3.5}] [expr {$xr + 0.2}] [expr {$ym - 1.5}]
+        rect m2 [expr {$xr - 0.2}] [expr {$ym - 3.5}] [expr {$xr + 0.2}] [expr {$ym - 1.5}]
+        rect via1 [expr {$xr - 0.1}] [expr {$ym - 3.4}] [expr {$xr + 0.1}] [expr {$ym - 1.6}]
+        rect via2 [expr {$xr - 0.1}] [expr {$ym - 3.4}] [expr {$xr + 0.1}] [expr {$ym - 1.6}]
+    }
+
+    # dummies: every terminal on one metal2 plate, tied to the ring and the avss strap
+    if {abs($i) == 5} {
+        rect m2 [expr {$x - $follower_hx + 0.55}] [expr {$yc + $gc + 0.3}] [expr {$x + $follower_hx - 0.55}] [expr {$yf + $gf + 0.3}]
+        rect m2 [expr {$x - $cascode_hx + 0.55}] [expr {$ym + $gm + 0.3}] [expr {$x + $cascode_hx - 0.55}] [expr {$yc + $gc + 0.3}]
+        rect m2 [expr {$x - $ring_m - 0.32}] [expr {$ym - $gm - 0.3}] [expr {$x + $ring_m + 0.32}] [expr {$ym + $gm + 0.3}]
+        rect via2 [expr {$x - 5.0}] [expr {$ym - 2.6}] [expr {$x + 5.0}] [expr {$ym - 2.4}]
+        continue
+    }
+
+    # follower: even stripes avdd, odd stripes the output
+    stripe_vias $x $follower_nf $follower_l 0 [expr {$yf + 0.7}] [expr {$yf + $sf - 0.4}]
+    rect m3 [expr {$x - $xf - 0.2}] [expr {$yf - $sf + 0.2}] [expr {$x + $xf + 0.2}] [expr {$yf - 0.5}]
+    stripe_vias $x $follower_nf $follower_l 1 [expr {$yf - $sf + 0.4}] [expr {$yf - 0.7}]
+    rect via2 [expr {$x - $xf + 0.3}] [expr {$yf + $gf - 0.1}] [expr {$x + $xf - 0.3}] [expr {$yf + $gf + 0.1}]
+
+    # cascode: even stripes the output, odd stripes the mirror drain
+    rect m3 [expr {$x - $xc - 0.2}] [expr {$yc + 0.5}] [expr {$x + $xc + 0.2}] [expr {$yc + $sc - 0.2}]
+    rect m3 [expr {$x - $xc - 0.2}] [expr {$yc - $sc + 0.2}] [expr {$x + $xc + 0.2}] [expr {$yc - 0.5}]
+    stripe_vias $x $sink_cascode_nf $sink_cascode_l 0 [expr {$yc + 0.7}] [expr {$yc + $sc - 0.4}]
+    stripe_vias $x $sink_cascode_nf $sink_cascode_l 1 [expr {$yc - $sc + 0.4}] [expr {$yc - 0.7}]
+    rect via2 [expr {$x - $xc + 0.3}] [expr {$yc + $gc - 0.1}] [expr {$x + $xc - 0.3}] [expr {$yc + $gc + 0.1}]
+
+    # mirror: even stripes its drain, odd stripes avss
+    rect m3 [expr {$x - $xm - 0.2}] [expr {$ym + 0.5}] [expr {$x + $xm + 0.2}] [expr {$ym + $sm - 0.2}]
+    stripe_vias $x $sink_mirror_nf $sink_mirror_l 0 [expr {$ym + 0.7}] [expr {$ym + $sm - 0.4}]
+    stripe_vias $x $sink_mirror_nf $sink_mirror_l 1 [expr {$ym - $sm + 0.4}] [expr {$ym - 0.7}]
+    rect via2 [expr {$x - $xm + 0.3}] [expr {$ym - $gm - 0.1}] [expr {$x + $xm - 0.3}] [expr {$ym - $gm + 0.1}]
+
+    # metal4 down the column: output to cascode drain, cascode source to mirror drain
+    if {$i != 0} {rect m4 [expr {$x - 0.2}] [expr {$yc + 0.8}] [expr {$x + 0.2}] [expr {$yf - 0.8}]}
+    rect via3 [expr {$x - 0.1}] [expr {$yf - 3.0}] [expr {$x + 0.1}] [expr {$yf - 1.0}]
+    rect via3 [expr {$x - 0.1}] [expr {$yc + 1.0}] [expr {$x + 0.1}] [expr {$yc + 3.0}]
+    rect m4 [expr {$x + 1.8}] [expr {$ym + 0.8}] [expr {$x + 2.2}] [expr {$yc - 0.8}]
+    rect via3 [expr {$x + 1.9}] [expr {$yc - 3.0}] [expr {$x + 2.1}] [expr {$yc - 1.0}]
+    rect via3 [expr {$x + 1.9}] [expr {$ym + 1.0}] [expr {$x + 2.1}] [expr {$ym + 3.0}]
+    if {$i != 0} {rect via4 [expr {$x - 0.1}] [expr {$yf - 7.5}] [expr {$x + 0.1}] [expr {$yf - 4.5}]}
+}
+
+# trim resistor under the replica, the mid-scale pair beside it in one shared n-ring
+set yp [expr {$ym - $mirror_hy - 1.5 - $source_hy}]
+set xp2 [expr {$rtrim_hx + 1.5 + $midc_hx}]
+set xp1 [expr {$xp2 + ($midc_hx - 0.77) + ($source_hx - 0.77)}]
+set tr [expr {$rtrim_l / 2.0 + 0.24}]
+place $rtrim 0 $yp
+place $mid_cascode $xp2 $yp
+place $mid_source $xp1 $yp
+set sp [expr {($mid_w - 0.15) * 0.45 + 0.045}]
+set gp [expr {$mid_w / 2.0 + 0.22}]
+set xpc [expr {$mid_nf / 2.0 * ($mid_cascode_l + 0.38)}]
+set xps [expr {$mid_nf / 2.0 * ($mid_source_l + 0.38)}]
+
+# replica source down to the resistor
+rect m4 -0.2 [expr {$yp + $tr - 0.25}] 0.2 [expr {$yf - 0.8}]
+stack 0 [expr {$yp + $tr}] 2 4
+
+# vfb: resistor foot and the cascode's middle stripe, then a metal5 spine into the trim array
+rect m3 -0.5 [expr {$yp - $sp + 0.2}] [expr {$xp2 + 0.4}] [expr {$yp - 0.5}]
+stack 0 [expr {$yp - $tr}] 2 5
+stripe_vias $xp2 $mid_nf $mid_cascode_l 1 [expr {$yp - $sp + 0.4}] [expr {$yp - 0.7}]
+
+# midm: cascode outer stripes and source middle stripe
+rect m3 [expr {$xp2 - $xpc - 0.2}] [expr {$yp + 0.5}] [expr {$xp1 + 0.4}] [expr {$yp + $sp - 0.2}]
+stripe_vias $xp2 $mid_nf $mid_cascode_l 0 [expr {$yp + 0.7}] [expr {$yp + $sp - 0.4}]
+stripe_vias $xp1 $mid_nf $mid_source_l 1 [expr {$yp + 0.7}] [expr {$yp + $sp - 0.4}]
+
+# avdd: source outer stripes and the shared n-ring, fed from the follower strap
+set xring [expr {$xp1 + $source_hx - 0.77}]
+rect m3 [expr {$xp1 - $xps - 0.2}] [expr {$yp - $sp + 0.2}] [expr {$xring + 0.4}] [expr {$yp - 0.5}]
+stripe_vias $xp1 $mid_nf $mid_source_l 0 [expr {$yp - $sp + 0.4}] [expr {$yp - 0.7}]
+rect m1 [expr {$xring - 0.08}] [expr {$yp - 4.0}] [expr {$xring + 0.32}] [expr {$yp - 2.0}]
+rect m2 [expr {$xring - 0.08}] [expr {$yp - 4.0}] [expr {$xring + 0.32}] [expr {$yp - 2.0}]
+rect via1 [expr {$xring + 0.02}] [expr {$yp - 3.9}] [expr {$xring + 0.22}] [expr {$yp - 2.1}]
+rect via2 [expr {$xring + 0.02}] [expr {$yp - 3.9}] [expr {$xring + 0.22}] [expr {$yp - 2.1}]
+set xfeed [expr {$xp1 + 1.2}]
+rect m4 [expr {$xfeed - 0.2}] [expr {$yp - 4.2}] [expr {$xfeed + 0.2}] [expr {$yf + 6.0}]
+rect via3 [expr {$xfeed - 0.1}] [expr {$yp - 4.0}] [expr {$xfeed + 0.1}] [expr {$yp - 1.0}]
+rect via3 [expr {$xfeed - 0.1}] [expr {$yf + 2.0}] [expr {$xfeed + 0.1}] [expr {$yf + 5.5}]
+
+# gates of the mid-scale source
+foreach {xg half name} [list $xp1 $xps vbp $xp2 $xpc vcp] {
+    rect m3 [expr {$xg - $half}] [expr {$yp + $gp - 0.25}] [expr {$xg + $half}] [expr {$yp + $gp + 0.25}]
+    rect via2 [expr {$xg - $half + 0.3}] [expr {$yp + $gp - 0.1}] [expr {$xg + $half - 0.3}] [expr {$yp + $gp + 0.1}]
+    pin $name m3 $xg [expr {$yp + $gp}]
+}
+
+# trim cell geometry, from the cell's lower left corner; as the generator draws them,
+# contact centres sit 0.19 um beyond the gate and gate contacts 0.22 um beyond the channel
+set mirror_top [expr {1.0 + $trim_w}]
+set yb [expr {$mirror_top + 1.8}]
+set cell_h [expr {$yb + 1.6}]
+set hc [expr {$trim_cascode_l / 2.0 + 0.34}]
+set dc [expr {$trim_cascode_l / 2.0 + 0.19}]
+set hs [expr {$switch_l / 2.0 + 0.34}]
+set ds [expr {$switch_l / 2.0 + 0.19}]
+set dm [expr {$trim_l / 2.0 + 0.19}]
+set xa_casc [expr {0.36 + $hc}]
+set xa_sw [expr {$xa_casc + $hc + 1.0 + $hs}]
+set xb_sw [expr {$xa_sw + 1.3}]
+set xb_casc [expr {$xb_sw + $hs + 1.0 + $hc}]
+set cell_w [expr {max($trim_l + 2.0, $xb_casc + $hc + 0.75)}]
+set xmir [expr {$cell_w / 2.0}]
+set xgate [expr {$xmir + ($trim_l - 0.14) * 0.15}]
+set xm_node [expr {($xa_sw + $xb_sw) / 2.0}]
+
+proc trim_cell {x0 y0 mirror w en enb} {
+    global trim_cascode trim_switch mirror_top yb dc ds dm xa_casc xa_sw xb_sw xb_casc xmir xgate xm_node
+    set top [expr {$y0 + $mirror_top}]
+    set y [expr {$y0 + $yb}]
+    set ma [expr {$x0 + $xa_casc}]
+    set mb [expr {$x0 + $xb_casc}]
+    set mx [expr {$x0 + $xmir}]
+    place $mirror $mx [expr {$top - $w / 2.0}]
+    place $trim_cascode $ma $y
+    place $trim_cascode $mb $y
+
+    # dummy: mirror and cascodes shorted to the tap strip
+    if {$en eq ""} {
+        rect m1 [expr {$mx - $dm - 0.13}] [expr {$y0 + 0.17}] [expr {$mx + $dm + 0.13}] [expr {$top + 0.3}]
+        foreach xc [list $ma $mb] {
+            rect m1 [expr {$xc - $dc - 0.13}] [expr {$y - 0.8}] [expr {$xc + $dc + 0.13}] [expr {$y + 0.8}]
+            rect m1 [expr {$xc - 0.2}] [expr {$top + 0.3}] [expr {$xc + 0.2}] [expr {$y - 0.8}]
+        }
+        return
+    }
+    set sa [expr {$x0 + $xa_sw}]
+    set sb [expr {$x0 + $xb_sw}]
+    place $trim_switch $sa $y
+    place $trim_switch $sb $y
+
+    # metal1 over the unused bottom gate contacts, too small alone for the area rule
+    foreach xs [list $sa $sb] {
+        rect m1 [expr {$xs - 0.15}] [expr {$y - 0.69}] [expr {$xs + 0.15}] [expr {$y - 0.39}]
+    }
+
+    # mirror source to the tap strip, drain to the switches
+    rect m1 [expr {$mx + $dm - 0.13}] [expr {$y0 + 0.17}] [expr {$mx + $dm + 0.13}] [expr {$top - $w + 0.2}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top - 0.2}] [expr {$mx - $dm + 0.13}] [expr {$top + 0.75}]
+    set xn [expr {$x0 + $xm_node}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top + 0.55}] [expr {$xn + 0.1}] [expr {$top + 0.75}]
+    rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
+    rect m1 [expr {$sa + $ds - 0.13}] [expr {$y - 0.18}] [expr {$sb - $ds + 0.13}] [expr {$y + 0.18}]
+
+    # switch to cascode on each side
+    rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$sa - $ds + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$sb + $ds - 0.13}] [expr {$y - 0.18}] [expr {$mb - $dc + 0.13}] [expr {$y + 0.18}]
+
+    # vfb from the steered-in cascode
+    set xo [expr {$ma - $dc}]
+    pad m2 $xo [expr {$y - 0.18}]
+    cut 1 $xo [expr {$y - 0.18}]
+    cut 2 $xo [expr {$y - 0.18}]
+
+    # avdd to the dump cascode
+    set xd [expr {$mb + $dc}]
+    rect m2 [expr {$xd - 0.15}] [expr {$y - 0.07}] [expr {$xd + 0.15}] [expr {$y + 1.45}]
+    cut 1 $xd [expr {$y + 0.18}]
+    cut 2 $xd [expr {$y + 1.25}]
+
+    # vcn down to its bus
+    foreach xc [list $ma $mb] {
+        pad m1 $xc [expr {$y + 0.72}] 0.5 0.3
+        rect m2 [expr {$xc - 0.15}] [expr {$top - 1.4}] [expr {$xc + 0.15}] [expr {$y + 0.87}]
+        cut 1 $xc [expr {$y + 0.72}]
+        cut 2 $xc [expr {$top - 1.15}]
+    }
+
+    # vgn from the mirror's top gate contact
+    set xg [expr {$x0 + $xgate}]
+    pad m1 $xg [expr {$top + 0.22}] 0.5 0.3
+    pad m2 $xg [expr {$top + 0.2}]
+    cut 1 $xg [expr {$top + 0.22}]
+    cut 2 $xg [expr {$top + 0.2}]
+
+    # switch gates to their code lines
+    foreach xs [list $sa $sb] line [list $en $enb] {
+        set yg [expr {$y + 0.54}]
+        rect m1 [expr {$xs - 0.15}] [expr {$y + 0.39}] [expr {$xs + 0.15}] [expr {$y + 0.69}]
+        rect m2 [expr {min($xs, $line) - 0.15}] [expr {$yg - 0.25}] [expr {max($xs, $line) + 0.15}] [expr {$yg + 0.25}]
+        cut 1 $xs $yg
+        pad m3 $line $yg
+        cut 2 $line $yg
+        cut 3 $line $yg
+    }
+}
+
+# trim array: 8 rows of 8 cells, a dummy at each end, centred under the replica
+set ytop [expr {$yp - $source_hy - 1.5}]
+set rows [llength $trim_map]
+set columns [string length [lindex $trim_map 0]]
+set ybot [expr {$ytop - $rows * $cell_h}]
+set x_first [expr {-($columns / 2.0 + 1) * $cell_w}]
+set x_last [expr {$x_first + ($columns + 2) * $cell_w}]
+
+# code lines: per column the groups it holds, an en and an enb line for each
+set signals {}
+foreach bit {0 1 2 3 4 5 h} {
+    set name [code $bit]
+    lappend signals $name [string map {trim trimb} $name]
+}
+for {set c 0} {$c < $columns} {incr c} {
+    set groups {}
+    foreach row $trim_map {
+        set bit [string index $row $c]
+        if {[lsearch $groups $bit] < 0} {lappend groups $bit}
+    }
+    set x0 [expr {$x_first + ($c + 1) * $cell_w}]
+    set k 0
+    foreach bit $groups {
+        set line_en($c,$bit) [expr {$x0 + $xa_sw - 0.7 * $k}]
+        set line_enb($c,$bit) [expr {$x0 + $xb_sw + 0.7 * $k}]
+        incr k
+    }
+}
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y0 [expr {$ytop - ($r + 1) * $cell_h}]
+
+    # tap strip, avss spine
+    box values [grid [expr {$x_first + 0.3}]]um [grid [expr {$y0 + 0.17}]]um [grid [expr {$x_last - 0.3}]]um [grid [expr {$y0 + 0.33}]]um
+    sg13g2::hvsubconn_draw
+    rect m1 [expr {$x_avss - 0.15}] [expr {$y0 + 0.17}] [expr {$x_first + 1.0}] [expr {$y0 + 0.33}]
+    pad m1 $x_avss [expr {$y0 + 0.25}]
+    stack $x_avss [expr {$y0 + 0.25}] 1 4
+
+    # buses
+    set tm [expr {$y0 + $mirror_top}]
+    set y [expr {$y0 + $yb}]
+    set east [expr {$x_last - $cell_w}]
+    rect m3 [expr {$x_vcn - 0.3}] [expr {$tm - 1.4}] $east [expr {$tm - 0.9}]
+    rect m3 [expr {$x_vgn - 0.3}] [expr {$tm - 0.05}] $east [expr {$tm + 0.45}]
+    rect m3 [expr {$x_first + $cell_w}] [expr {$y - 0.5}] $east $y
+    rect m3 [expr {$x_avdd - 0.3}] [expr {$y + 1.05}] $east [expr {$y + 1.45}]
+    foreach {x yv} [list $x_vcn [expr {$tm - 1.15}] $x_vgn [expr {$tm + 0.2}] $x_avdd [expr {$y + 1.25}]] {
+        cut 3 $x $yv
+    }
+    pad m4 0 [expr {$y - 0.25}]
+    cut 3 0 [expr {$y - 0.25}]
+    cut 4 0 [expr {$y - 0.25}]
+
+    for {set c -1} {$c <= $columns} {incr c} {
+        set x0 [expr {$x_first + ($c + 1) * $cell_w}]
+        if {$c < 0 || $c == $columns} {
+            trim_cell $x0 $y0 $trim_mirror $trim_w "" ""
+            continue
+        }
+        set bit [string index [lindex $trim_map $r] $c]
+        if {$bit eq "h"} {
+            trim_cell $x0 $y0 $half_mirror $half_w $line_en($c,$bit) $line_enb($c,$bit)
+        } else {
+            trim_cell $x0 $y0 $trim_mirror $trim_w $line_en($c,$bit) $line_enb($c,$bit)
+        }
+    }
+}
+
+# vfb spine and its label
+rect m5 -0.2 [expr {$ybot + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
+pin vfb m3 0 [expr {$yp - $sp + 0.5}]
+
+# spines from the main array down the left side
+rect m4 [expr {$x_avdd - 0.2}] [expr {$ybot + $yb + 0.8}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
+rect via3 [expr {$x_avdd - 0.1}] [expr {$yf + 1.0}] [expr {$x_avdd + 0.1}] [expr {$yf + $sf - 0.5}]
+rect m4 [expr {$x_vcn - 0.2}] [expr {$ybot + $mirror_top - 1.4}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
+cut 3 $x_vcn [expr {$yc + $gc}]
+rect m4 [expr {$x_vgn - 0.2}] [expr {$ybot + $mirror_top - 0.05}] [expr {$x_vgn + 0.2}] [expr {$ym - $gm + 0.25}]
+cut 3 $x_vgn [expr {$ym - $gm}]
+
+# code collectors under the array
+set x_west [expr {$x_avss + 12.0}]
+set j 0
+foreach name $signals {
+    set ycol($name) [expr {$ybot - 0.8 - 0.7 * $j}]
+    rect m3 $x_west [expr {$ycol($name) - 0.15}] [expr {$x_last - $cell_w}] [expr {$ycol($name) + 0.15}]
+    incr j
+}
+for {set c 0} {$c < $columns} {incr c} {
+    foreach key [array names line_en $c,*] {
+        set bit [lindex [split $key ,] 1]
+        set name [code $bit]
+        foreach x [list $line_en($key) $line_enb($key)] sig [list $name [string map {trim trimb} $name]] {
+            rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$ytop - $cell_h + $yb + 0.79}]
+            cut 3 $x $ycol($sig)
+        }
+    }
+}
+
+# code inverters on dvdd, sources to the tap strips
+set last_signal [lindex $signals end]
+set yip [expr {$ycol($last_signal) - 2.5}]
+set yin [expr {$yip - 2.5}]
+set ymid [expr {($yip + $yin) / 2.0}]
+set dn [expr {$inverter_l / 2.0 + 0.19}]
+set x_inv [expr {$x_west + 3.0}]
+set k 0
+foreach bit {0 1 2 3 4 5 h} {
+    set name [code $bit]
+    set x [expr {$x_inv + 3.0 * $k}]
+    place $inverter_p $x $yip
+    place $inverter_n $x $yin
+
+    # metal1 over the unused gate contacts, as in the trim cells
+    rect m1 [expr {$x - 0.15}] [expr {$yip + 0.64}] [expr {$x + 0.15}] [expr {$yip + 0.94}]
+    rect m1 [expr {$x - 0.15}] [expr {$yin - 0.69}] [expr {$x + 0.15}] [expr {$yin - 0.39}]
+
+    # sources out to the rails
+    rect m1 [expr {$x + $dn - 0.13}] [expr {$yip - 0.1}] [expr {$x + 1.26}] [expr {$yip + 0.1}]
+    rect m1 [expr {$x + 1.0}] [expr {$yip - 0.1}] [expr {$x + 1.26}] [expr {$yip + 1.53}]
+    rect m1 [expr {$x + $dn - 0.13}] [expr {$yin - 0.1}] [expr {$x + 1.26}] [expr {$yin + 0.1}]
+    rect m1 [expr {$x + 1.0}] [expr {$yin - 1.33}] [expr {$x + 1.26}] [expr {$yin + 0.1}]
+
+    # gate and its code line
+    rect m1 [expr {$x - 0.13}] [expr {$yin + 0.39}] [expr {$x + 0.13}] [expr {$yip - 0.64}]
+    rect m1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.75}] [expr {$ymid + 0.13}]
+    pad m1 [expr {$x + 0.6}] $ymid
+    stack [expr {$x + 0.6}] $ymid 1 4
+    rect m4 [expr {$x + 0.45}] [expr {$ymid - 0.25}] [expr {$x + 0.75}] [expr {$ycol($name) + 0.25}]
+    cut 3 [expr {$x + 0.6}] $ycol($name)
+
+    # drains and the complement line
+    set xd [expr {$x - $dn}]
+    rect m2 [expr {$xd - 0.15}] [expr {$yin - 0.25}] [expr {$xd + 0.15}] [expr {$yip + 0.25}]
+    cut 1 $xd $yin
+    cut 1 $xd $yip
+    stack $xd $yip 2 4
+    set comp [string map {trim trimb} $name]
+    rect m4 [expr {$xd - 0.15}] [expr {$yip - 0.25}] [expr {$xd + 0.15}] [expr {$ycol($comp) + 0.25}]
+    cut 3 $xd $ycol($comp)
+
+    pin $name m3 [expr {$x_west + 0.3}] $ycol($name)
+    incr k
+}
+
+# tap strips of the inverters: n-tap in one well on dvdd, p-tap on avss
+set x_end [expr {$x_inv + 3.0 * ($k - 1)}]
+rect nwell [expr {$x_inv - 1.2}] [expr {$yip - 0.81}] [expr {$x_end + 1.6}] [expr {$yip + 1.91}]
+box values [grid [expr {$x_inv - 0.8}]]um [grid [expr {$yip + 1.37}]]um [grid [expr {$x_end + 1.26}]]um [grid [expr {$yip + 1.53}]]um
+paint nsc
+box grow c 0.07um
+paint nsd
+rect m1 [expr {$x_inv - 0.85}] [expr {$yip + 1.37}] [expr {$x_end + 1.31}] [expr {$yip + 1.53}]
+pin dvdd m1 [expr {$x_inv}] [expr {$yip + 1.45}]
+box values [grid [expr {$x_inv - 0.8}]]um [grid [expr {$yin - 1.33}]]um [grid [expr {$x_end + 1.26}]]um [grid [expr {$yin - 1.17}]]um
+sg13g2::subconn_draw
+rect m1 [expr {$x_avss - 0.15}] [expr {$yin - 1.33}] [expr {$x_inv - 0.8}] [expr {$yin - 1.17}]
+pad m1 $x_avss [expr {$yin - 1.25}]
+stack $x_avss [expr {$yin - 1.25}] 1 4
+rect m4 [expr {$x_avss - 0.2}] [expr {$yin - 1.5}] [expr {$x_avss + 0.2}] [expr {$ym - 0.8}]
+rect via3 [expr {$x_avss - 0.1}] [expr {$ym - 3.5}] [expr {$x_avss + 0.1}] [expr {$ym - 1.0}]
+
+# ports on the main array
+pin avdd m3 [expr {$x_avdd}] [expr {$yf + 4.0}]
+pin avss m3 [expr {$x_avss}] [expr {$ym - 2.0}]
+pin g m3 0 [expr {$yf + $gf}]
+pin vrefp m5 [expr {-$pitch}] [expr {$yf - 6.0}]
+pin vcn m3 [expr {$x_vcn}] [expr {$yc + $gc}]
+pin vgn m3 [expr {$x_vgn}] [expr {$ym - $gm}]
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
