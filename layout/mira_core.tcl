@@ -265,9 +265,13 @@ foreach {xg half name} [list $xp1 $xps vbp $xp2 $xpc vcp] {
 
 # trim cell geometry, from the cell's lower left corner; as the generator draws them,
 # contact centres sit 0.19 um beyond the gate and gate contacts 0.22 um beyond the channel
+set gs [expr {$switch_w / 2.0 + 0.22}]
+set gk [expr {$trim_cascode_w / 2.0 + 0.22}]
 set mirror_top [expr {1.0 + $trim_w}]
-set yb [expr {$mirror_top + 1.8}]
-set cell_h [expr {$yb + 1.6}]
+set yb [expr {$mirror_top + 1.3 + max($trim_cascode_w / 2.0, $gs - 0.2)}]
+set yg [expr {$gs + 0.07}]
+set ya [expr {$yg + 0.71}]
+set cell_h [expr {$yb + max($ya + 0.35, $gk + 0.88)}]
 set hc [expr {$trim_cascode_l / 2.0 + 0.34}]
 set dc [expr {$trim_cascode_l / 2.0 + 0.19}]
 set hs [expr {$switch_l / 2.0 + 0.34}]
@@ -283,7 +287,7 @@ set xgate [expr {$xmir + ($trim_l - 0.14) * 0.15}]
 set xm_node [expr {($xa_sw + $xb_sw) / 2.0}]
 
 proc trim_cell {x0 y0 mirror w en enb} {
-    global trim_cascode trim_switch mirror_top yb dc ds dm xa_casc xa_sw xb_sw xb_casc xmir xgate xm_node
+    global trim_cascode trim_switch switch_w mirror_top yb gs gk yg ya dc ds dm xa_casc xa_sw xb_sw xb_casc xmir xgate xm_node
     set top [expr {$y0 + $mirror_top}]
     set y [expr {$y0 + $yb}]
     set ma [expr {$x0 + $xa_casc}]
@@ -309,7 +313,7 @@ proc trim_cell {x0 y0 mirror w en enb} {
 
     # metal1 over the unused bottom gate contacts, too small alone for the area rule
     foreach xs [list $sa $sb] {
-        rect m1 [expr {$xs - 0.15}] [expr {$y - 0.69}] [expr {$xs + 0.15}] [expr {$y - 0.39}]
+        rect m1 [expr {$xs - 0.15}] [expr {$y - $gs - 0.22}] [expr {$xs + 0.15}] [expr {$y - $gs + 0.08}]
     }
 
     # mirror source to the tap strip, drain to the switches
@@ -318,7 +322,8 @@ proc trim_cell {x0 y0 mirror w en enb} {
     set xn [expr {$x0 + $xm_node}]
     rect m1 [expr {$mx - $dm - 0.13}] [expr {$top + 0.55}] [expr {$xn + 0.1}] [expr {$top + 0.75}]
     rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
-    rect m1 [expr {$sa + $ds - 0.13}] [expr {$y - 0.18}] [expr {$sb - $ds + 0.13}] [expr {$y + 0.18}]
+    set ch [expr {max(0.18, $switch_w / 2.0 - 0.07)}]
+    rect m1 [expr {$sa + $ds - 0.13}] [expr {$y - $ch}] [expr {$sb - $ds + 0.13}] [expr {$y + $ch}]
 
     # switch to cascode on each side
     rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$sa - $ds + 0.13}] [expr {$y + 0.18}]
@@ -332,15 +337,15 @@ proc trim_cell {x0 y0 mirror w en enb} {
 
     # avdd to the dump cascode
     set xd [expr {$mb + $dc}]
-    rect m2 [expr {$xd - 0.15}] [expr {$y - 0.07}] [expr {$xd + 0.15}] [expr {$y + 1.45}]
+    rect m2 [expr {$xd - 0.15}] [expr {$y - 0.07}] [expr {$xd + 0.15}] [expr {$y + $ya + 0.2}]
     cut 1 $xd [expr {$y + 0.18}]
-    cut 2 $xd [expr {$y + 1.25}]
+    cut 2 $xd [expr {$y + $ya}]
 
     # vcn down to its bus
     foreach xc [list $ma $mb] {
-        pad m1 $xc [expr {$y + 0.72}] 0.5 0.3
-        rect m2 [expr {$xc - 0.15}] [expr {$top - 1.4}] [expr {$xc + 0.15}] [expr {$y + 0.87}]
-        cut 1 $xc [expr {$y + 0.72}]
+        pad m1 $xc [expr {$y + $gk}] 0.5 0.3
+        rect m2 [expr {$xc - 0.15}] [expr {$top - 1.4}] [expr {$xc + 0.15}] [expr {$y + $gk + 0.15}]
+        cut 1 $xc [expr {$y + $gk}]
         cut 2 $xc [expr {$top - 1.15}]
     }
 
@@ -353,13 +358,13 @@ proc trim_cell {x0 y0 mirror w en enb} {
 
     # switch gates to their code lines
     foreach xs [list $sa $sb] line [list $en $enb] {
-        set yg [expr {$y + 0.54}]
-        rect m1 [expr {$xs - 0.15}] [expr {$y + 0.39}] [expr {$xs + 0.15}] [expr {$y + 0.69}]
-        rect m2 [expr {min($xs, $line) - 0.15}] [expr {$yg - 0.25}] [expr {max($xs, $line) + 0.15}] [expr {$yg + 0.25}]
-        cut 1 $xs $yg
-        pad m3 $line $yg
-        cut 2 $line $yg
-        cut 3 $line $yg
+        set yl [expr {$y + $yg}]
+        rect m1 [expr {$xs - 0.15}] [expr {$y + $gs - 0.08}] [expr {$xs + 0.15}] [expr {$y + $gs + 0.22}]
+        rect m2 [expr {min($xs, $line) - 0.15}] [expr {$yl - 0.25}] [expr {max($xs, $line) + 0.15}] [expr {$yl + 0.25}]
+        cut 1 $xs $yl
+        pad m3 $line $yl
+        cut 2 $line $yl
+        cut 3 $line $yl
     }
 }
 
@@ -409,8 +414,8 @@ for {set r 0} {$r < $rows} {incr r} {
     rect m3 [expr {$x_vcn - 0.3}] [expr {$tm - 1.4}] $east [expr {$tm - 0.9}]
     rect m3 [expr {$x_vgn - 0.3}] [expr {$tm - 0.05}] $east [expr {$tm + 0.45}]
     rect m3 [expr {$x_first + $cell_w}] [expr {$y - 0.5}] $east $y
-    rect m3 [expr {$x_avdd - 0.3}] [expr {$y + 1.05}] $east [expr {$y + 1.45}]
-    foreach {x yv} [list $x_vcn [expr {$tm - 1.15}] $x_vgn [expr {$tm + 0.2}] $x_avdd [expr {$y + 1.25}]] {
+    rect m3 [expr {$x_avdd - 0.3}] [expr {$y + $ya - 0.2}] $east [expr {$y + $ya + 0.2}]
+    foreach {x yv} [list $x_vcn [expr {$tm - 1.15}] $x_vgn [expr {$tm + 0.2}] $x_avdd [expr {$y + $ya}]] {
         cut 3 $x $yv
     }
     pad m4 0 [expr {$y - 0.25}]
@@ -437,7 +442,7 @@ rect m5 -0.2 [expr {$ybot + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
 pin vfb m3 0 [expr {$yp - $sp + 0.5}]
 
 # spines from the main array down the left side
-rect m4 [expr {$x_avdd - 0.2}] [expr {$ybot + $yb + 0.8}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
+rect m4 [expr {$x_avdd - 0.2}] [expr {$ybot + $yb + $ya - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
 rect via3 [expr {$x_avdd - 0.1}] [expr {$yf + 1.0}] [expr {$x_avdd + 0.1}] [expr {$yf + $sf - 0.5}]
 rect m4 [expr {$x_vcn - 0.2}] [expr {$ybot + $mirror_top - 1.4}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
 cut 3 $x_vcn [expr {$yc + $gc}]
@@ -457,7 +462,7 @@ for {set c 0} {$c < $columns} {incr c} {
         set bit [lindex [split $key ,] 1]
         set name [code $bit]
         foreach x [list $line_en($key) $line_enb($key)] sig [list $name [string map {trim trimb} $name]] {
-            rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$ytop - $cell_h + $yb + 0.79}]
+            rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$ytop - $cell_h + $yb + $yg + 0.25}]
             cut 3 $x $ycol($sig)
         }
     }
@@ -469,6 +474,8 @@ set yip [expr {$ycol($last_signal) - 2.5}]
 set yin [expr {$yip - 2.5}]
 set ymid [expr {($yip + $yin) / 2.0}]
 set dn [expr {$inverter_l / 2.0 + 0.19}]
+set gate_n [expr {$inverter_nw / 2.0 + 0.22}]
+set gate_p [expr {$inverter_pw / 2.0 + 0.22}]
 set x_inv [expr {$x_west + 3.0}]
 set k 0
 foreach bit {0 1 2 3 4 5 h} {
@@ -478,8 +485,8 @@ foreach bit {0 1 2 3 4 5 h} {
     place $inverter_n $x $yin
 
     # metal1 over the unused gate contacts, as in the trim cells
-    rect m1 [expr {$x - 0.15}] [expr {$yip + 0.64}] [expr {$x + 0.15}] [expr {$yip + 0.94}]
-    rect m1 [expr {$x - 0.15}] [expr {$yin - 0.69}] [expr {$x + 0.15}] [expr {$yin - 0.39}]
+    rect m1 [expr {$x - 0.15}] [expr {$yip + $gate_p - 0.08}] [expr {$x + 0.15}] [expr {$yip + $gate_p + 0.22}]
+    rect m1 [expr {$x - 0.15}] [expr {$yin - $gate_n - 0.22}] [expr {$x + 0.15}] [expr {$yin - $gate_n + 0.08}]
 
     # sources out to the rails
     rect m1 [expr {$x + $dn - 0.13}] [expr {$yip - 0.1}] [expr {$x + 1.26}] [expr {$yip + 0.1}]
@@ -488,7 +495,7 @@ foreach bit {0 1 2 3 4 5 h} {
     rect m1 [expr {$x + 1.0}] [expr {$yin - 1.33}] [expr {$x + 1.26}] [expr {$yin + 0.1}]
 
     # gate and its code line
-    rect m1 [expr {$x - 0.13}] [expr {$yin + 0.39}] [expr {$x + 0.13}] [expr {$yip - 0.64}]
+    rect m1 [expr {$x - 0.13}] [expr {$yin + $gate_n - 0.08}] [expr {$x + 0.13}] [expr {$yip - $gate_p + 0.08}]
     rect m1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.75}] [expr {$ymid + 0.13}]
     pad m1 [expr {$x + 0.6}] $ymid
     stack [expr {$x + 0.6}] $ymid 1 4
