@@ -55,8 +55,14 @@ system: rtl layout
 test: rtl
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, each run whole even when one before it fails
 check: test layout
-	signoff run signoff/mira.toml
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 .PHONY: crossings
 

@@ -64,8 +64,8 @@ The plan was reviewed against the specification before design work. The table ke
    * - C2
      - Decision noise of the single latch decision per step is missing from the DC error.
      - medium
-     - VREFP noise is 0.035 mV rms (noise, typical). The comparator's own noise is not yet estimated.
-     - still open, listed as decision_noise in signoff/pending.
+     - Estimated from .noise with R5 below.
+     - comp_noise at every corner.
    * - C3
      - No run combined AVDD 3.6 V with DVDD 1.08 V, the hardest case for mira_lsup.
      - medium
@@ -74,5 +74,44 @@ The plan was reviewed against the specification before design work. The table ke
    * - C4
      - With a plain current DAC in a follower near weak inversion, a reach of 22 mV at slow_cold and an LSB below 1.3 mV at slow_hot cannot both hold: the LSB at code 0 reached about 2 mV by hand calculation.
      - high
-     - The trim current flows through a 650 ohm trim resistor between the replica source and VFB, with a mid-scale source of 32 LSB into VFB. This change of the plan has not yet had an independent review.
+     - The trim current flows through a 650 ohm trim resistor between the replica source and VFB, with a mid-scale source of 32 LSB into VFB. It was reviewed with the first landing, below.
      - trim at every corner.
+
+Review of the first landing
+---------------------------
+
+The first landing (schematic, four corners, 16 seeds at typical) and the trim-resistor change C4 were read again as a designer reads them: netlists, the saved waveforms of the system testbench at every corner, the sign-off configuration and the pending list. Each finding below came with a failing case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim cell whose mirror turned off returned about 12 fC to the sinks' gate line vgn, which settles in about 0.45 us. VREFP was still moving at LATCH (slow_cold step 1 read 13.05 mV against about 13.5 mV settled), and the old dcsearch started each decision from a fresh operating point, so it could not see this.
+     - high
+     - @R1FIX@
+     - @R1COVER@
+   * - R2
+     - The trim unit's current sigma was 1.05 to 1.27% at 20 um2, so the 3-sigma DNL at the 31 to 32 carry reached 0.25 to 0.30 LSB.
+     - low
+     - The unit mirror is 3 um by 15 um (45 um2), about 0.8% sigma and 0.19 LSB of 3-sigma DNL at the carry, at the sinks' current density.
+     - dcsearch over 16 seeds at typical, slow_cold and fast_hot.
+   * - R3
+     - The loop and trim testbenches stopped with "timestep too small" at slow_cold, and the loop run used up its time limit.
+     - high
+     - rshunt=1e12 in both decks, ngspice's fallback to a transient operating point turned off, and an explicit check of the operating point that fails the run. The circuit is unchanged.
+     - loop and trim at every corner, 12 to 36 s a run.
+   * - R4
+     - VREF_IN jumped by 10 to 19 mV at each AZ edge, kicked by the comparator's input switches into the 10 kohm reference source.
+     - medium
+     - A 20 kohm and 2 pF filter at the comparator's reference input and half-size dummies on its reference-side switches.
+     - system prints vref_in_kick_mv (0.179 mV at typical), comp at every corner and supply crossing.
+   * - R5
+     - The comparator's decision noise was missing from the DC error.
+     - medium
+     - Input-referred noise estimated from .noise of the preamp in its compare phase, 58.6 to 93.7 uV over the corners. The 3-sigma addition to the DC error bound, 0.25 to 0.40 mV, comes partly out of the budget's margin.
+     - comp_noise at every corner, and doc/design_notes.rst.
