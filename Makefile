@@ -31,6 +31,7 @@ clean:
 
 .PHONY: layout layout-png
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORE_GDS := $(BUILD)/layout/mira_core.gds
