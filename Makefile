@@ -40,3 +40,20 @@ test: rtl
 
 check: test
 	signoff run signoff/mira.toml
+
+.PHONY: mismatch
+
+MISMATCH_SAMPLES ?= 100
+MISMATCH_CORNERS ?= typical slow_cold
+JOBS ?= 2
+SEARCH_RUNS := build/signoff/mira.sim.dcsearch/spec/dcsearch
+
+# trim search over fixed mismatch seeds, outside CI
+# a failing seed is a result here, so the summary runs whatever signoff returns
+mismatch: rtl
+	mkdir -p build/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim signoff/mira.toml dcsearch --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) > build/mismatch/$$corner.log 2>&1; \
+		python3 benches/mismatch.py $(SEARCH_RUNS) $$corner $(MISMATCH_SAMPLES) > build/mismatch/$$corner.txt || exit 1; \
+		cat build/mismatch/$$corner.txt; \
+	done

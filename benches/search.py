@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""Trim search as one transient under mira_cal, then the settled level of each trial code.
+
+Usage: python3 benches/search.py DECK [--balance CODE]
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.search import (
+    HALF,
+    STEPS,
+    codes_at,
+    initial_solution,
+    parse_levels,
+    pulse_count,
+    settle_at_latch,
+    trial_steps,
+)
+from measure.waveform import read_wrdata
+
+NOMINAL = 32
+CLOCK_PERIOD = 100e-9
+FIRST_EDGE = 50e-9
+
+# the last decision clears its bit at 13.05 us and TRIM_HALF rises at 13.15 us
+STOP = 13.2e-6
+MAX_STEP = 50e-9
+
+# every run reads the same netlist with the same seed and so the same mismatch draw,
+# which the level at the nominal code must confirm against the search run's start
+SAME_LEVEL = 1e-6
+
+# a level outside this window is a failed operating point
+LEVEL_WINDOW = (0.9, 1.1)
+
+# --balance sets voffset in series with the OTA input so that the level at its code
+# settles a quarter LSB above VREF_IN
+BALANCE_MARGIN = 0.25e-3
+
+BITS = [f"v(trim{bit})" for bit in range(6)]
+TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)"]
+
+# a failed gmin step is no failure while a later method converges, so only the
+# outcome is matched
+FAILURE = re.compile(
+    r"error|aborted|timestep too small|transient op|without convergence",
+    re.IGNORECASE)
+
+SEARCH_CONTROL = """
+.control
+* XSPICE lowers trtol to 1 for the whole circuit, so it is set back to ngspice's default
+set xtrtol=7
+{prelude}save {traces}
+tran 1n {stop} 0 {step}
+wrdata search.txt {traces}
+.endc
+.end
+"""
+
+LEVEL_CONTROL = """
+.control
+{prelude}alter vcode dc = {code}
+op
+echo "level {code} $curplot"
+print v(vrefp) v(vref_in)
+.endc
+.end
+"""
+
+# node sets for the operating points, from the search run's own operating point
+# the bench's code lines and the logic are left free, and each trim cell takes the
+# voltages of a cell in the same state at the nominal code
+SKIPPED = re.compile(r"#|^xcal\.|^xmux|(^|\.)(trim|trimb|cal|bench)\w*$")
+CELL = re.compile(r"\.xtc(\d)_\d+\.(\w+)$")
+HALF_CELL = re.compile(r"\.xth\.(\w+)$")
+
+
+class BenchError(Exception):
+    """A simulation that failed or an output that cannot be read."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def clock_source(stop):
+    """d_source lines of the 10 MHz clock, low at time 0 and rising at 50 ns."""
+    lines = ["0 0s"]
+    edge = FIRST_EDGE
+    while edge < stop:
+        lines.append(f"{edge:.6e} 1s")
+        lines.append(f"{edge + CLOCK_PERIOD / 2:.6e} 0s")
+        edge += CLOCK_PERIOD
+    return "\n".join(lines) + "\n"
+
+
+def check_log(name, text):
+    """The first line of an ngspice log that reports a failure, as an error."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def node_sets(solution, code, nominal):
+    """Node sets for the operating point at a code, from the operating point at the nominal code."""
+    on, off = {}, {}
+    for name, value in solution.items():
+        cell = CELL.search(name)
+        if cell:
+            template = on if (nominal >> int(cell[1])) & 1 else off
+            template.setdefault(cell[2], value)
+
+    sets = {}
+    for name, value in solution.items():
+        if SKIPPED.search(name):
+            continue
+        cell = CELL.search(name)
+        half = HALF_CELL.search(name)
+        if cell:
+            template, inner = (on if (code >> int(cell[1])) & 1 else off), cell[2]
+        elif half:
+            template, inner = (on if code >= HALF else off), half[1]
+        else:
+            sets[name] = value
+            continue
+        if inner in template:
+            sets[name] = template[inner]
+    return sets
+
+
+class Bench:
+    def __init__(self, deck):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.threshold = float(environment("SIGNOFF_DVDD")) / 2
+        self.deck = (ROOT / deck).read_text()
+        self.prelude = ""
+        (self.folder / "clock.txt").write_text(clock_source(STOP + CLOCK_PERIOD))
+
+    def run(self, name, extra, control):
+        title, _, body = self.deck.partition("\n")
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n{extra}{control}")
+        log = self.folder / f"{name}.log"
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+        check_log(log.name, text)
+        return text
+
+    def level(self, code, solution=None, name="level"):
+        """Settled VREFP and VREF_IN at one code, by an operating point."""
+        sets = ""
+        if solution is not None:
+            sets = "".join(f".nodeset v({name})={value:.6g}\n"
+                           for name, value in node_sets(solution, code, NOMINAL).items())
+        text = self.run(f"{name}_{code}", sets, LEVEL_CONTROL.format(prelude=self.prelude, code=code))
+        found = parse_levels(text)
+        if list(found) != [code]:
+            raise BenchError(f"{name}_{code}.log printed levels at codes {list(found)}")
+        _, vrefp, vref_in = found[code]
+        if not LEVEL_WINDOW[0] < vrefp < LEVEL_WINDOW[1]:
+            raise BenchError(f"level {vrefp:.6f} V at code {code} is a failed operating point")
+        return vrefp, vref_in
+
+    def balance(self, code):
+        """Offset at the OTA input that puts the level at a code a quarter LSB above VREF_IN."""
+        vrefp, vref_in = self.level(code, name="balance")
+        offset = vref_in + BALANCE_MARGIN - vrefp
+        self.prelude = f"alter voffset dc = {offset:.7g}\n"
+        return offset
+
+    def search(self):
+        traces = " ".join(TRACES)
+        log = self.run("search", "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces,
+                                                           stop=f"{STOP:g}", step=f"{MAX_STEP:g}"))
+        time, values = read_wrdata(self.folder / "search.txt")
+        if values.shape[1] != len(TRACES):
+            raise BenchError(f"search.txt has {values.shape[1]} vectors, expected {len(TRACES)}")
+        trace = dict(zip(TRACES, values.T))
+        bits = [trace[name] for name in BITS]
+
+        latches, codes, at_latch = trial_steps(time, trace["v(vrefp)"], trace["v(latch)"], bits,
+                                               self.threshold)
+        for step, code in enumerate(codes):
+            if not code & (NOMINAL >> step):
+                raise BenchError(f"step {step + 1} tried code {code} without its trial bit")
+        if pulse_count(time, trace["v(az)"], self.threshold) != STEPS:
+            raise BenchError(f"AZ did not pulse {STEPS} times")
+        if trace["v(trim_half)"][-1] < self.threshold:
+            raise BenchError("TRIM_HALF is still low when the transient stops")
+        final = int(codes_at(time, bits, time[-1], self.threshold)[0])
+        start = (trace["v(vrefp)"][0], trace["v(vref_in)"][0])
+        return latches, codes, at_latch, final, start, initial_solution(log)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("--balance", type=int, metavar="CODE",
+                        help="set voffset so that VREFP at CODE settles just above VREF_IN")
+    arguments = parser.parse_args()
+
+    try:
+        bench = Bench(arguments.deck)
+        if arguments.balance is not None:
+            offset = bench.balance(arguments.balance)
+        balanced = cpu_seconds()
+
+        latches, codes, at_latch, final, start, solution = bench.search()
+        searched = cpu_seconds() - balanced
+
+        wanted = list(dict.fromkeys(int(code) for code in codes)) + [final + HALF]
+        levels = {code: bench.level(code, solution) for code in wanted}
+        leveled = cpu_seconds() - searched - balanced
+
+        if abs(levels[NOMINAL][0] - start[0]) > SAME_LEVEL:
+            raise BenchError(f"level at code {NOMINAL} is {levels[NOMINAL][0]:.7f} V in its own run "
+                             f"and {start[0]:.7f} V in the search run")
+        settled = np.array([levels[int(code)][0] for code in codes])
+        worst, _ = settle_at_latch(at_latch, settled)
+        final_vrefp, final_vref_in = levels[final + HALF]
+    except (BenchError, OSError, ValueError) as error:
+        sys.exit(f"search: {error}")
+
+    if arguments.balance is not None:
+        print(f"offset at the OTA input {offset * 1e3:.4f} mV, code {arguments.balance} "
+              f"{BALANCE_MARGIN * 1e3:g} mV above VREF_IN, {balanced:.1f} s")
+    for step in range(STEPS):
+        print(f"step {step + 1}: code {codes[step]}, LATCH at {latches[step] * 1e6:.4f} us, "
+              f"VREFP {at_latch[step] * 1e3:.4f} mV against {settled[step] * 1e3:.4f} mV settled")
+    print(f"ngspice CPU time: search {searched:.1f} s, {len(levels)} levels {leveled:.1f} s")
+    print(f"error_before_trim_mv = {(start[0] - start[1]) * 1e3:.4f}")
+    print(f"final_code = {final}")
+    print(f"dc_error_mv = {(final_vrefp - final_vref_in) * 1e3:.4f}")
+    print(f"settle_at_latch_mv = {worst * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+MIRA trim search with the balance near code 48, from an offset in series with the OTA input
+.include benches/fixture.inc
+.include benches/search.inc
+
+* gear because trapezoidal integration stopped with "timestep too small" in a latch
+* decision of a slow_cold mismatch seed
+.option rshunt=1e12 method=gear
+
+* offset at the OTA input, set by benches/search.py --balance 48 near -16 mV
+voffset ota_inp vref_in dc 0
+
+xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
+xota avdd 0 vbp vcp vbn vcn ota_inp vfb g mira_ota
+xcore avdd 0 dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xdecap vrefp vrefn 0 mira_decap
+xlsaz dvdd avdd 0 az azh azhb mira_lsup
+xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup
+xcomp avdd 0 icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
+xlsdn avdd dvdd 0 cout coutb comp mira_lsdn

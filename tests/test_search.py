@@ -1,0 +1,251 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure.search import (
+    codes_at,
+    initial_solution,
+    parse_levels,
+    pulse_count,
+    rising_edges,
+    settle_at_latch,
+    trial_steps,
+)
+from search import BenchError, check_log, clock_source, node_sets
+
+DVDD = 1.2
+THRESHOLD = DVDD / 2
+EDGE = 0.1e-9
+
+
+def pulses(time, starts, width):
+    """Logic pulses with 0.1 ns edges."""
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / EDGE, 0, 1)
+        fall = np.clip((time - start - width) / EDGE, 0, 1)
+        value += DVDD * (rise - fall)
+    return value
+
+
+def code_lines(time, changes):
+    """Bit lines, least significant first, for a code that changes at the given times."""
+    lines = np.zeros((6, time.size))
+    for at, code in changes:
+        for bit in range(6):
+            lines[bit, time >= at] = DVDD * ((code >> bit) & 1)
+    return list(lines)
+
+
+# one search: trial codes 32 16 24 28 30 31, LATCH 1.2 us after each trial is set
+
+STEP = 1.6e-6
+SETS = 0.35e-6 + STEP * np.arange(6)
+LATCHES = SETS + 1.2e-6
+TRIALS = [32, 16, 24, 28, 30, 31]
+FINAL = 30
+
+
+def search_waveforms():
+    time = np.linspace(0, 10e-6, 200001)
+    changes = [(0.0, 32)] + list(zip(SETS, TRIALS)) + [(SETS[-1] + 1.5e-6, FINAL)]
+    bits = code_lines(time, changes)
+    latch = pulses(time, LATCHES, 100e-9)
+    # vrefp approaches 1 V + (code - 30) mV with a 0.3 us time constant after each trial
+    vrefp = np.full_like(time, 1.002)
+    for at, code in changes[1:]:
+        after = time >= at
+        start = vrefp[np.searchsorted(time, at) - 1]
+        target = 1.0 + (code - FINAL) * 1e-3
+        vrefp[after] = target + (start - target) * np.exp(-(time[after] - at) / 0.3e-6)
+    return time, vrefp, latch, bits
+
+
+def test_rising_edges_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    assert rising_edges(time, value, 0.6) == pytest.approx([1.5])
+    assert rising_edges(time, value, 0.3) == pytest.approx([1.25])
+    assert rising_edges(time, 1.2 - value, 0.6) == pytest.approx([3.5])
+    assert rising_edges(time, np.zeros(5), 0.6).size == 0
+
+
+def test_pulse_count():
+    time = np.linspace(0, 1e-6, 10001)
+    assert pulse_count(time, pulses(time, [0.1e-6, 0.5e-6], 50e-9), THRESHOLD) == 2
+    # a glitch below the threshold is no pulse
+    assert pulse_count(time, 0.4 * pulses(time, [0.1e-6], 50e-9), THRESHOLD) == 0
+
+
+def test_codes_bit_order():
+    time = np.linspace(0, 1e-6, 101)
+    bits = code_lines(time, [(0.0, 1), (0.5e-6, 32)])
+    assert list(codes_at(time, bits, [0.2e-6, 0.8e-6], THRESHOLD)) == [1, 32]
+    bits = code_lines(time, [(0.0, 6)])
+    assert codes_at(time, bits, 0.3e-6, THRESHOLD)[0] == 6
+    with pytest.raises(ValueError):
+        codes_at(time, bits, 2e-6, THRESHOLD)
+
+
+def test_trial_steps_known_search():
+    time, vrefp, latch, bits = search_waveforms()
+    latches, codes, at_latch = trial_steps(time, vrefp, latch, bits, THRESHOLD)
+    assert latches == pytest.approx(LATCHES + EDGE / 2, abs=1e-12)
+    assert list(codes) == TRIALS
+    # four time constants after each trial: the remaining step is exp(-4) of its size
+    expected = []
+    level = 1.002
+    for code in TRIALS:
+        target = 1.0 + (code - FINAL) * 1e-3
+        level = target + (level - target) * np.exp(-(1.2e-6 + EDGE / 2) / 0.3e-6)
+        expected.append(level)
+        level = target + (level - target) * np.exp(-(STEP - 1.2e-6 - EDGE / 2) / 0.3e-6)
+    assert at_latch == pytest.approx(expected, abs=1e-7)
+
+
+def test_trial_steps_needs_six_latches():
+    time, vrefp, latch, bits = search_waveforms()
+    short = pulses(time, LATCHES[:5], 100e-9)
+    with pytest.raises(ValueError):
+        trial_steps(time, vrefp, short, bits, THRESHOLD)
+    with pytest.raises(ValueError):
+        trial_steps(time, vrefp, np.zeros_like(time), bits, THRESHOLD)
+
+
+def test_settle_picks_largest_either_sign():
+    settled = [1.0, 0.99, 1.01]
+    worst, differences = settle_at_latch([1.0, 0.99 - 0.2e-3, 1.01 + 0.1e-3], settled)
+    assert worst == pytest.approx(0.2e-3)
+    assert differences == pytest.approx([0.0, -0.2e-3, 0.1e-3])
+    worst, _ = settle_at_latch([1.0 + 0.3e-3, 0.99 - 0.2e-3, 1.01], settled)
+    assert worst == pytest.approx(0.3e-3)
+    with pytest.raises(ValueError):
+        settle_at_latch([], [])
+    with pytest.raises(ValueError):
+        settle_at_latch([1.0, 1.0], [1.0])
+
+
+LEVELS = """Circuit: MIRA trim search
+level 32 op1
+v(vrefp) = 1.0015361744e+00
+v(vref_in) = 9.9999995082e-01
+Note: Starting dynamic gmin stepping
+level 94 op2
+
+v(vrefp) = 1.0000853456e+00
+v(vref_in) = 9.9999995082e-01
+"""
+
+
+def test_parse_levels():
+    levels = parse_levels(LEVELS)
+    assert levels == {32: ("op1", 1.0015361744, 0.99999995082), 94: ("op2", 1.0000853456, 0.99999995082)}
+
+
+@pytest.mark.parametrize("text", [
+    # a failed operating point leaves the previous plot current
+    LEVELS.replace("level 94 op2", "level 94 op1"),
+    LEVELS.replace("v(vrefp) = 1.0000853456e+00", "v(vrefp) = 1.00008x"),
+    LEVELS.replace("v(vrefp) = 1.0000853456e+00", "v(vrefp) = nan"),
+    LEVELS.replace("v(vrefp) = 1.0000853456e+00\n", ""),
+    LEVELS.replace("level 94 op2", "level op2"),
+    LEVELS.replace("level 94 op2", "level 32 op2"),
+])
+def test_parse_levels_garbled(text):
+    with pytest.raises(ValueError):
+        parse_levels(text)
+
+
+def test_parse_levels_empty():
+    assert parse_levels("no levels here\n") == {}
+
+
+SOLUTION = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+avdd                                   3.29885
+trim5                                  1.19998
+xmira.xcore.xtc5_0.a                  0.423761
+xmira.xcore.xtc5_0.b                  0.984668
+xmira.xcore.xtc4_0.a                  0.972993
+xmira.xcore.xtc4_0.b                  0.428941
+xmira.xcore.xtc4_1.a                  0.972990
+xmira.xcore.xth.a                     0.972000
+xmira.xcore.trimb4                     1.19998
+vrefp                                  1.00154
+vavdd#branch                      -0.00213
+
+No. of Data Rows : 2089
+"""
+
+
+def test_initial_solution():
+    nodes = initial_solution(SOLUTION)
+    assert nodes["vrefp"] == pytest.approx(1.00154)
+    assert nodes["xmira.xcore.xtc4_0.b"] == pytest.approx(0.428941)
+    assert "vavdd#branch" not in nodes
+    assert len(nodes) == 10
+
+
+@pytest.mark.parametrize("text", [
+    "no listing\n",
+    SOLUTION.replace("vrefp                                  1.00154", "vrefp  1.00x"),
+    SOLUTION.replace("vrefp                                  1.00154", "vrefp  1.00 2"),
+    "Initial Transient Solution\n--------------------------\n\n",
+])
+def test_initial_solution_garbled(text):
+    with pytest.raises(ValueError):
+        initial_solution(text)
+
+
+def test_node_sets_follow_the_code():
+    nodes = initial_solution(SOLUTION)
+    # code 16: bit 4 on, bit 5 off, so the two groups swap their cell voltages
+    sets = node_sets(nodes, 16, 32)
+    assert sets["xmira.xcore.xtc4_1.a"] == pytest.approx(0.423761)
+    assert sets["xmira.xcore.xtc5_0.b"] == pytest.approx(0.428941)
+    assert sets["vrefp"] == pytest.approx(1.00154)
+    assert "trim5" not in sets and "xmira.xcore.trimb4" not in sets
+    # the half cell follows bit 6
+    assert node_sets(nodes, 16, 32)["xmira.xcore.xth.a"] == pytest.approx(0.972993)
+    assert node_sets(nodes, 16 + 64, 32)["xmira.xcore.xth.a"] == pytest.approx(0.423761)
+    # at the nominal code every cell keeps a voltage of its own group
+    assert node_sets(nodes, 32, 32)["xmira.xcore.xtc4_1.a"] == pytest.approx(0.972993)
+
+
+def test_clock_source():
+    lines = clock_source(300e-9).splitlines()
+    assert lines[0] == "0 0s"
+    times = [float(line.split()[0]) for line in lines[1:]]
+    states = [line.split()[1] for line in lines[1:]]
+    assert times == pytest.approx([50e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9])
+    assert states == ["1s", "0s"] * 3
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06",
+    "tran simulation(s) aborted",
+    "Error: no such vector vrefp",
+    "op simulation(s) aborted",
+    "Note: Transient op started",
+])
+def test_check_log_failures(line):
+    with pytest.raises(BenchError):
+        check_log("search.log", f"Circuit: MIRA\n{line}\nNo. of Data Rows : 1\n")
+
+
+def test_check_log_clean():
+    check_log("level_32.log", "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
+              "Note: Dynamic gmin stepping completed\nWarning: Dynamic gmin stepping failed\n"
+              "Note: True gmin stepping completed\nThis VVP simulation has already run and can not be reused\n")
