@@ -89,6 +89,7 @@ crossings:
 MISMATCH_SAMPLES ?= 100
 MISMATCH_CORNERS ?= typical slow_cold
 JOBS ?= 2
+MISMATCH_FLAGS ?=
 SEARCH_RUNS := build/signoff/mira.sim.dcsearch/spec/dcsearch
 
 # trim search over fixed mismatch seeds, outside CI
@@ -96,7 +97,7 @@ SEARCH_RUNS := build/signoff/mira.sim.dcsearch/spec/dcsearch
 mismatch: rtl
 	mkdir -p build/mismatch
 	for corner in $(MISMATCH_CORNERS); do \
-		signoff sim signoff/mira.toml dcsearch --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) > build/mismatch/$$corner.log 2>&1; \
+		signoff sim signoff/mira.toml dcsearch --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) $(MISMATCH_FLAGS) > build/mismatch/$$corner.log 2>&1; \
 		python3 benches/mismatch.py $(SEARCH_RUNS) $$corner $(MISMATCH_SAMPLES) > build/mismatch/$$corner.txt || exit 1; \
 		cat build/mismatch/$$corner.txt; \
 	done
