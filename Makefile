@@ -34,14 +34,20 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORE_GDS := $(BUILD)/layout/mira_core.gds
+CORE_FLAT := $(BUILD)/layout/mira_core_flat.spice
+CORE_NETLIST := $(BUILD)/layout/mira_core.spice
 
-# magic stays at its prompt after a script error, so stdin is closed and the GDS checked
+# magic stays at its prompt after a script error, so stdin is closed and its output checked
 layout:
 	mkdir -p $(BUILD)/layout
 	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mira_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	test -s $(CORE_GDS) || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(CORE_GDS)
+	rm -f $(CORE_FLAT) $(CORE_NETLIST)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/layout/extract.log 2>&1
+	test -s $(CORE_FLAT) || { tail -20 $(BUILD)/layout/extract.log; exit 1; }
+	$(PYTHON_EXE) layout/extnetlist.py $(CORE_FLAT) ip/core.spice $(CORE_NETLIST)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/mira_core_layout.png
