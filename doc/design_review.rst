@@ -93,8 +93,8 @@ The first landing (schematic, four corners, 16 seeds at typical) and the trim-re
    * - R1
      - A trim cell whose mirror turned off returned about 12 fC to the sinks' gate line vgn, which settles in about 0.45 us. VREFP was still moving at LATCH (slow_cold step 1 read 13.05 mV against about 13.5 mV settled), and the old dcsearch started each decision from a fresh operating point, so it could not see this.
      - high
-     - @R1FIX@
-     - @R1COVER@
+     - Each trim cell steers its current between VFB and AVDD with two lv switches under their own cascodes, so its mirror stays on and never dumps charge on vgn. The seven code complements come from lv inverters inside mira_core.
+     - dcsearch is one transient of the whole search under mira_cal and prints settle_at_latch_mv at every corner (row settle_at_latch, at most 0.05 mV). search48 balances near code 48 at slow_cold and slow_hot (rows dc_error_code48 and settle_at_latch_code48).
    * - R2
      - The trim unit's current sigma was 1.05 to 1.27% at 20 um2, so the 3-sigma DNL at the 31 to 32 carry reached 0.25 to 0.30 LSB.
      - low
