@@ -114,3 +114,21 @@ Crossings
        - 0.0393 mV
        - yes
        - 81.3
+
+Trim cells disturbing the sinks' gate line
+  A trim cell whose foot switch opened turned its mirror off and returned about 12 fC to vgn, the gate line that the main and replica sinks share, and vgn took about 0.45 us to settle. VREFP was then 0.1 to 0.45 mV short of its settled value at LATCH, and the old dcsearch could not see it because it started each decision from a fresh operating point. Each trim cell now steers its current between VFB and AVDD through two lv switches under their own hv cascodes, so the mirror stays on and vgn sees no switching charge. dcsearch is now one transient of the whole search under mira_cal and prints settle_at_latch_mv, the largest difference between VREFP at a LATCH and the settled level of that step's trial code.
+
+Trim unit mismatch
+  At 20 um2 the unit's current sigma was 1.05 to 1.27%, which gave 0.25 to 0.30 LSB of 3-sigma DNL at the 31 to 32 carry. The unit mirror is now 3 um by 15 um, 45 um2 at the sinks' current density, for about 0.8% and 0.19 LSB.
+
+Contacts in shared guard rings
+  The follower and cascode rings of the drawn core share a segment, and each device drew its own contacts there, which gave 374 Cnt.b errors. The sink cascodes are now generated without top and bottom ring contacts.
+
+Small gate contacts on metal1
+  The unused gate contacts of the lv switches and inverters were too small on metal1 (142 M1.d errors). Each now carries a metal1 pad.
+
+Core testbench operating point
+  A bench amplifier with a gain of 1e5 that forced VFB failed its operating point at typical ("timestep too small"). The core's own testbench now drives G from a plain source through an rppd, sweeps it with dc, and reads VREFP where VFB meets VREF_IN, so a failed point gives no figure.
+
+Extracted core run time
+  Magic's extraction lists every finger of the followers and sinks and every dummy as a device, 695 in all, which made the kick testbench 1.8 times slower (6.6 against 4.0 minutes at typical) and the system testbench 13.1 minutes. layout/extract.tcl now extracts the flattened core with Magic's conservative merge of parallel fingers, and layout/extnetlist.py leaves out the shorted dummies and restores the schematic's port order. The netlist has 357 devices and keeps all 2,134 capacitors (3,456 fF, the whole of Magic's wiring), signoff's netgen comparison matches it with the schematic, and kick at typical gave the same figures as with signoff's own extraction in 4.0 minutes. Magic merges the eight main units, whose terminals are all shared, into one instance with m=128, which the kit's mismatch model scales by the whole area.
