@@ -35,7 +35,9 @@ FIRST_EDGE = 50e-9
 
 # the last decision clears its bit at 13.05 us and TRIM_HALF rises at 13.15 us
 STOP = 13.2e-6
-MAX_STEP = 50e-9
+# a search that stops with "timestep too small" in a latch decision is run again
+# at the next maximum step, because the stall depends on where the steps fall
+MAX_STEPS = (50e-9, 10e-9, 20e-9)
 
 # every run reads the same netlist with the same seed and so the same mismatch draw,
 # which the level at the nominal code must confirm against the search run's start
@@ -195,8 +197,16 @@ class Bench:
 
     def search(self):
         traces = " ".join(TRACES)
-        log = self.run("search", "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces,
-                                                           stop=f"{STOP:g}", step=f"{MAX_STEP:g}"))
+        for attempt, step in enumerate(MAX_STEPS):
+            try:
+                log = self.run("search", "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces,
+                                                                   stop=f"{STOP:g}", step=f"{step:g}"))
+                break
+            except BenchError:
+                stalled = "timestep too small" in (self.folder / "search.log").read_text(errors="replace").lower()
+                if not stalled or attempt == len(MAX_STEPS) - 1:
+                    raise
+                print(f"search stalled at a maximum step of {step * 1e9:g} ns, run again")
         time, values = read_wrdata(self.folder / "search.txt")
         if values.shape[1] != len(TRACES):
             raise BenchError(f"search.txt has {values.shape[1]} vectors, expected {len(TRACES)}")

@@ -2,9 +2,9 @@ MIRA trim search with the balance near code 48, from an offset in series with th
 .include benches/fixture.inc
 .include benches/search.inc
 
-* gear because trapezoidal integration stopped with "timestep too small" in a latch
-* decision of a slow_cold mismatch seed
-.option rshunt=1e12 method=gear
+* gear with reltol=1e-4 because looser settings stopped with "timestep too small" in
+* latch decisions of some mismatch seeds
+.option rshunt=1e12 method=gear reltol=1e-4
 
 * offset at the OTA input, set by benches/search.py --balance 48 near -16 mV
 voffset ota_inp vref_in dc 0
