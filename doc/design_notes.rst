@@ -132,3 +132,9 @@ Core testbench operating point
 
 Extracted core run time
   Magic's extraction lists every finger of the followers and sinks and every dummy as a device, 695 in all, which made the kick testbench 1.8 times slower (6.6 against 4.0 minutes at typical) and the system testbench 13.1 minutes. layout/extract.tcl now extracts the flattened core with Magic's conservative merge of parallel fingers, and layout/extnetlist.py leaves out the shorted dummies and restores the schematic's port order. The netlist has 357 devices and keeps all 2,134 capacitors (3,456 fF, the whole of Magic's wiring), signoff's netgen comparison matches it with the schematic, and kick at typical gave the same figures as with signoff's own extraction in 4.0 minutes. Magic merges the eight main units, whose terminals are all shared, into one instance with m=128, which the kit's mismatch model scales by the whole area.
+
+Trim search stalling in a latch decision
+  The continuous trim search first ran with Gear integration at ngspice's default reltol and a maximum step of 50 ns. At typical, some mismatch seeds stopped with "timestep too small" inside a latch decision (seed 4 at 6.36 us on the schematic, seeds 3 and 15 at 11.16 and 4.15 us on the extracted core), while others of the same run passed. A maximum step of 10 ns passed seed 4 and stopped seed 2, so the stall depends on where the steps fall. dcsearch and search48 now run with reltol=1e-4, which passed seeds 1 to 4 on the schematic and on the extracted core, and benches/search.py runs a stalled search again at a maximum step of 10 ns and then 20 ns. A search that stalls at all three fails its run.
+
+Mismatch over 100 seeds
+  `make mismatch JOBS=5 MISMATCH_FLAGS=--schematic` ran dcsearch over seeds 1 to 100 at typical on the schematic, before the reltol change above. 97 seeds gave a result and 3 stopped with "timestep too small" in a latch decision (seed 4, and two whose logs were lost when the next corner's run reused the folder), which count as failures. Of the 97, every seed was within ±1.5 mV: DC error mean -0.048 mV, sigma 0.275 mV, worst -0.545 mV (seed 49). The error before trim had a mean of 1.26 mV, a sigma of 3.10 mV and a worst case of 8.38 mV (seed 91). The yield is 97% counting the stalled seeds as failures. The 100 seeds at slow_cold and a rerun at typical with the current search settings were not run, and stand in signoff/pending.
