@@ -16,7 +16,39 @@ MIRA is a replica-driving reference buffer for the 10-bit, 10 MS/s SAR ADC of a 
 
 An OTA forces the replica follower's feedback node VFB to VREF_IN through the gate line G. The main follower shares G and is eight times wider at the same current, so VREFP follows open loop, and 2 nF of hv MOS capacitance absorbs the kicks. The 6-bit trim DAC sinks its current at VFB through a 650 ohm trim resistor, and a mid-scale source of 32 LSB feeds the same node, so the trim step is linear (about 0.9 mV) and centred on code 32. Each trim cell steers its current between VFB and AVDD, so its mirror stays on and a code change disturbs no bias line. mira_cal searches the code with the auto-zeroed comparator and then turns on the half-LSB cell. The comparator reaches VREF_IN through an RC filter with charge-balanced switches, so auto-zero barely moves the reference.
 
-@RESULTS@
+## Results
+
+Each figure names the testbench that made it and whether the core was simulated as its extracted layout or as the schematic. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. The typical column comes from `signoff sim signoff/mira.toml BENCH --corner typical` with the extracted core. The worst column gives the worst corner over typical, slow_cold, slow_hot and fast_hot, from the runs named below the table. No figure comes from a model yet.
+
+| Figure | Typical (extracted) | Worst over the corners | Limit | Testbench |
+|---|---|---|---|---|
+| bit-window deviation, 12 conversions from the operating point | 0.246 mV | 0.317 mV (slow_hot) | 0.8 mV | kick |
+| bit-window deviation, whole circuit after calibration | 0.245 mV | 0.316 mV (slow_hot) | 0.8 mV | system |
+| DC error after calibration | +0.085 mV | +0.464 mV (fast_hot) | ±1.5 mV | system |
+| DC error after the search, 16 seeds (typical column over the seeds) | -0.488 to +0.408 mV | +0.636 mV (fast_hot seed) | ±1.5 mV | dcsearch |
+| VREFP at LATCH against its settled level | 0.021 mV | 0.023 mV (search48, slow_hot) | 0.05 mV | dcsearch |
+| DC error, balance near code 48 | | -0.307 mV (slow_hot) | ±1.5 mV | search48 |
+| error before trim | +1.24 mV | +2.50 mV (fast_hot) | reported | system |
+| load shift at 10 MS/s | -0.144 mV | -0.194 mV (slow_hot) | reported | system |
+| READY after the supply ramp | 16.65 us | 16.65 us (every corner) | 20 us | system |
+| VREFP at READY against its final value | 0.0007 mV | 0.0007 mV (typical) | 1 mV | system |
+| AVDD power with the CDAC converting | 7.19 mW | | 8 mW | system |
+| VREF_IN kick at the auto-zero edges | 0.18 mV | 0.29 mV (fast_hot) | reported | system |
+| phase margin of the replica loop | 80.6 deg | 79.6 deg (slow_cold) | 60 deg | loop |
+| VREFP noise, 1 kHz to 1 GHz, from .noise | 0.035 mV rms | 0.041 mV rms (slow_hot) | 0.3 mV | noise |
+| comparator input noise, from .noise | 72.4 uV | 93.7 uV (fast_hot) | reported | comp_noise |
+| trim reach from code 32, down and up | 30.9 and 29.1 mV | 30.4 and 28.8 mV (slow_cold) | 20 mV | trim |
+| trim step of the drawn core alone | 0.95 mV | 0.94 to 1.09 mV | 0.65 to 1.3 mV | core_trim (signoff/core.toml) |
+| charge of the worst conversion (codes 510 to 513) | 0.654 pC | 0.713 pC (slow_hot) | reported | kick |
+
+The worst-corner figures and the dcsearch and search48 figures come from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml with the extracted core. dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only; fast_hot drew 7.97 mW. The crossings of the supply, temperature and passive ranges and the 100-seed mismatch run are recorded in doc/design_notes.rst, and the faults found in the plan and in the first landing in doc/design_review.rst.
+
+## Layout
+
+mira_core is drawn by layout/mira_core.tcl from the kit's device generators in Magic as one common-centroid array of 33,347 um2 (signoff/core.toml, mira_core.area_um2). The nine follower units stand in one row with the replica in the middle (M M M M R M M M M) and a dummy at each end, and their cascoded sinks repeat that order below them. The 63 trim units and the half-LSB cell form an 8 by 8 array on the same axis, with the binary groups interleaved by column about its centre and dummies ending every row. The trim resistor, the mid-scale source and the seven code inverters sit between and below the arrays. The core passes the kit's DRC deck with no error and matches its schematic in LVS. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged and shorted dummies left out (357 devices, 3,456 fF of wiring).
+
+![mira_core layout](doc/mira_core_layout.png)
+
 ## Use
 
 | Command | What it does |
