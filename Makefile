@@ -53,13 +53,23 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/mira_core_layout.png
 
+.PHONY: model
+
+MODEL_OSDI := $(BUILD)/model/mira_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): ip/mira_model.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 .PHONY: system check test
 
 # system testbench at the typical corner
 system: rtl layout
 	signoff sim signoff/mira.toml system --corner typical
 
-test: rtl
+test: rtl model
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each run whole even when one before it fails
