@@ -81,6 +81,12 @@ check: test layout
 	done; \
 	exit $$status
 
+.PHONY: flow
+
+# stock OpenROAD flow for mira_cal, outputs in build/flow
+flow:
+	python3 benches/flow.py
+
 .PHONY: crossings
 
 CROSSING_CORNERS := fast_hot_low fast_cold_high slow_cold_bcs fast_hot_wcs
