@@ -13,6 +13,8 @@ from measure.settling import (
 from measure.charge import conversion_charges, integrate, largest, sample_charges
 from measure.ready import dc_error, error_before_trim, ready_error, ready_time
 from measure.kick import crossings, edge_excursions
+from measure.spectrum import SpectrumError, codes_from_bits, folded_bin, sinad
+from measure.events import EventError, decisions, levels_at, read_vcd
 
 # files written by the decks with wrdata, one vector each
 WAVEFORMS = {
@@ -26,26 +28,34 @@ WAVEFORMS = {
 FILES = {name: entry[0] for name, entry in WAVEFORMS.items()}
 
 __all__ = [
+    "EventError",
     "FILES",
+    "SpectrumError",
     "WAVEFORMS",
     "WaveformError",
     "bit_window_deviation",
+    "codes_from_bits",
     "conversion_charges",
     "crossings",
     "dc_error",
+    "decisions",
     "edge_excursions",
     "error_before_trim",
+    "folded_bin",
     "integrate",
     "largest",
+    "levels_at",
     "load_shift",
     "msb_error",
     "msb_error_pct",
     "quiet_level",
     "read_trace",
+    "read_vcd",
     "read_wrdata",
     "ready_error",
     "ready_time",
     "sample_charges",
+    "sinad",
     "time_mean",
     "value_at",
 ]
