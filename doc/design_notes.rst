@@ -138,3 +138,15 @@ Trim search stalling in a latch decision
 
 Mismatch over 100 seeds
   `make mismatch JOBS=5 MISMATCH_FLAGS=--schematic` ran dcsearch over seeds 1 to 100 at typical on the schematic, before the reltol change above. 97 seeds gave a result and 3 stopped with "timestep too small" in a latch decision (seed 4, and two whose logs were lost when the next corner's run reused the folder), which count as failures. Of the 97, every seed was within ±1.5 mV: DC error mean -0.048 mV, sigma 0.275 mV, worst -0.545 mV (seed 49). The error before trim had a mean of 1.26 mV, a sigma of 3.10 mV and a worst case of 8.38 mV (seed 91). The yield is 97% counting the stalled seeds as failures. The 100 seeds at slow_cold and a rerun at typical with the current search settings were not run, and stand in signoff/pending.
+
+Flow routing time
+  The clock pin of mira_cal was first placed on the east edge 0.1 um from a Metal3 stack of the power ring, and one spacing violation held detailed routing for eight more rounds (85 s). All pins now sit on the top and bottom edges, where the ring has no stacks down to the pin layers, and routing takes 30 s.
+
+Flow slack read as zero
+  The first timing script printed every slack as 0.0000 because the call it used returns seconds. benches/flow.py now reads worst_slack in nanoseconds, and agrees with the flow's own final report within 2 ps.
+
+Flow files outside build/
+  The flow's final report saves images and wrote its run-time files to /tmp/runtime-root. benches/flow.py points XDG_RUNTIME_DIR and TMPDIR into build/flow.
+
+ENOB bench sampling jitter
+  With the sampling switch driven through the XSPICE logic, each bridge edge landed on whichever analog time step saw the clock cross, which jittered the sampling instant and held the bench at 9.83 bits with an ideal reference. A pulse source with a 1 ps fall now drives the sampling switch, and an ideal reference gives 9.90 bits, against 9.92 bits for an ideal quantiser at the same input level.
