@@ -97,7 +97,7 @@ module reset_tb;
     endtask
 
     function automatic real since_edge();
-        // rising CLK edges fall at 50 ns + k * 100 ns
+        // rising CLK edges come at 50 ns + k * 100 ns
         real phase = $realtime - PERIOD / 2;
         return phase - PERIOD * $floor(phase / PERIOD);
     endfunction
