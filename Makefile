@@ -123,3 +123,17 @@ mismatch: rtl
 		python3 benches/mismatch.py $(SEARCH_RUNS) $$corner $(MISMATCH_SAMPLES) > build/mismatch/$$corner.txt || exit 1; \
 		cat build/mismatch/$$corner.txt; \
 	done
+
+.PHONY: plots
+
+PLOT_BENCHES := system kick model enob
+PLOT_JOBS ?= 4
+
+# datasheet curves at the typical corner, each bench in its own folder under build/plots
+plots: rtl model layout
+	mkdir -p $(BUILD)/plots
+	for bench in $(PLOT_BENCHES); do \
+		signoff sim signoff/mira.toml $$bench --corner typical -j $(PLOT_JOBS) --out $(BUILD)/plots/$$bench > $(BUILD)/plots/$$bench.log 2>&1 \
+			|| { tail -20 $(BUILD)/plots/$$bench.log; exit 1; }; \
+	done
+	python3 doc/plots.py $(BUILD)/plots doc $(PLOT_BENCHES)

@@ -15,12 +15,12 @@ The plan was reviewed against the specification before design work. The table ke
      - AZ fell on the edge that fired LATCH, so the preamp had a gain of 1 to 12 when the latch decided and a 7 mV latch offset survived the search.
      - high
      - AZ in cycles 6 to 9, LATCH in cycle 12, inputs move when AZ falls.
-     - tests/cal_tb.sv asserts the gap of two cycles. dcsearch (16 seeds) and system drive AZ and LATCH through mira_lsup.
+     - tests/cal_tb.sv and the logic testbench assert the gap of two cycles, and the planted fault tests/faults/latch_on_az_edge.patch fails the logic testbench. dcsearch (16 seeds) and system drive AZ and LATCH through mira_lsup.
    * - DR2
      - A fixed half-LSB cell only relabels the codes, leaving a residual of (-1, 0] LSB.
      - high
      - TRIM_HALF is off during the search and on after the last decision.
-     - tests/cal_tb.sv sweeps the error across one LSB in 0.1 LSB steps. dcsearch and system print the final DC error.
+     - tests/cal_tb.sv and the logic testbench (mira_cal around the model) sweep the error across one LSB in 0.1 LSB steps and require half an LSB at most. dcsearch and system print the final DC error.
    * - DR3
      - The trim reach above the nominal code was about 16 mV at slow_cold because of the body effect, the compression of VGS and the high cold gm/ID.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed against the specification before design work. The table ke
      - The first bit window has no kick, so an MSB figure read there compares two numbers near zero.
      - low
      - The MSB window is the second window of the first conversion.
-     - measure.settling.msb_error and its tests.
+     - measure.settling.msb_error and its tests, and the model testbench.
    * - DR9
      - One inverter a CDAC unit multiplies the CPU time by five.
      - low

@@ -59,8 +59,11 @@ mira_core is drawn by layout/mira_core.tcl from the kit's device generators in M
 | `make layout-png` | writes doc/mira_core_layout.png from the built GDS |
 | `make mismatch` | the trim search over 100 fixed seeds at typical and slow_cold, outside CI |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, outside CI |
+| `make model` | compiles the Verilog-A model ip/mira_model.va with OpenVAF into build/model/ |
+| `make flow` | runs the stock OpenROAD flow on mira_cal into build/flow/ and prints its routing violations and slack |
+| `make plots` | runs the testbenches behind the datasheet's curves at the typical corner and writes the PNG files in doc/ |
 
-The project needs `signoff`, the sign-off tool installed on the machine. It judges every row of signoff/mira.limits.toml (the locked copy of the limits) over the corners and mismatch samples, and the drawn core's DRC, LVS and extraction in signoff/core.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, which lists the parts not built yet and every figure not met. ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout's Python module and Python 3 with numpy and pytest are also needed, with the IHP SG13G2 kit under $PDK_ROOT. scipy is not used.
+The project needs `signoff`, the sign-off tool installed on the machine. It judges every row of signoff/mira.limits.toml (the locked copy of the limits) over the corners and mismatch samples, and the drawn core's DRC, LVS and extraction in signoff/core.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, which lists the parts not built yet and every figure not met. ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout's Python module, Yosys, OpenROAD with its flow scripts (ORFS) under $FLOW_HOME, and Python 3 with numpy and pytest are also needed, with the IHP SG13G2 kit under $PDK_ROOT. `make plots` needs matplotlib as well. scipy is not used: the model's fits and the spectrum are plain numpy.
 
 ## Layout of the repository
 
@@ -69,8 +72,9 @@ The project needs `signoff`, the sign-off tool installed on the machine. It judg
 | ip/ | one SPICE subcircuit a block, and ip/mira.spice connecting them |
 | layout/ | the Magic script of mira_core, its extraction and the GDS and PNG helpers |
 | rtl/ | mira_cal.sv |
+| flow/ | the configuration, constraints and hooks of the stock OpenROAD flow for mira_cal |
 | benches/ | ngspice testbenches, the bench CDAC and the post scripts |
 | measure/ | waveform measurements in Python |
 | tests/ | pytest tests, the Icarus testbench of mira_cal, generated stimulus in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet, its plots and their script, the design review table and the design notes |
