@@ -150,3 +150,12 @@ Flow files outside build/
 
 ENOB bench sampling jitter
   With the sampling switch driven through the XSPICE logic, each bridge edge landed on whichever analog time step saw the clock cross, which jittered the sampling instant and held the bench at 9.83 bits with an ideal reference. A pulse source with a 1 ps fall now drives the sampling switch, and an ideal reference gives 9.90 bits, against 9.92 bits for an ideal quantiser at the same input level.
+
+Logic testbench step size
+  The first logic testbench gave tran a 0.1 ns step, which also capped ngspice's largest step, and took 278 s for its cases. A 10 ns step with the bridges' own edges brought it to about 20 s. Driving the model through the kit's buf_1 cells, as the system testbench does, cost 13 s a case, so the logic testbench bridges mira_cal straight into the model on an ideal DVDD.
+
+Gap check on the logic fault
+  With LATCH moved to the edge on which AZ falls, the two edges land at the same time, and the check that looked for the last AZ fall strictly before each LATCH found the previous step's and passed. It now takes the latest AZ fall within one step of each LATCH rise, including one at or just after it.
+
+d_cosim with a missing image
+  d_cosim keeps ngspice running without end when the vvp image can't be opened. The logic testbench compiles the image into its run folder and checks that it exists before it starts ngspice.
