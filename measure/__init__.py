@@ -13,6 +13,14 @@ from measure.settling import (
 from measure.charge import conversion_charges, integrate, largest, sample_charges
 from measure.ready import dc_error, error_before_trim, ready_error, ready_time
 from measure.kick import crossings, edge_excursions
+from measure.model import (
+    fit_coupling,
+    fit_first_order,
+    fit_noise,
+    fit_output,
+    noise_series,
+    output_admittance,
+)
 
 # files written by the decks with wrdata, one vector each
 WAVEFORMS = {
@@ -35,11 +43,17 @@ __all__ = [
     "dc_error",
     "edge_excursions",
     "error_before_trim",
+    "fit_coupling",
+    "fit_first_order",
+    "fit_noise",
+    "fit_output",
     "integrate",
     "largest",
     "load_shift",
     "msb_error",
     "msb_error_pct",
+    "noise_series",
+    "output_admittance",
     "quiet_level",
     "read_trace",
     "read_wrdata",

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""VREFP model against the transistors at one corner, and the model's own bit-window deviation."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import patterns
+from model_card import OSDI, ROOT, ModelError, environment, model_card, osdi_line, run_deck
+from measure import bit_window_deviation, msb_error, msb_error_pct, quiet_level, read_trace
+
+# the first conversion of the kick pattern starts at KICK_START, as in model_kick.sp
+KICK_START = 0.3e-6
+QUIET = (0.1e-6, KICK_START)
+MODEL_STOP = KICK_START + 50e-9
+
+# model burst of the worst-charge codes at 10 MS/s
+BURST_START = 0.3e-6
+BURST_CODES = (510, 511, 512, 513) * 50
+BURST_QUIET = (0.1e-6, BURST_START)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_deck(name, stop):
+    deck = (ROOT / "benches" / name).read_text()
+    osdi_line()
+    return deck.replace("@MIRA_MODEL_OSDI@", str(OSDI)).replace("@STOP@", f"{stop:.6g}")
+
+
+def current_source(time, current):
+    """PWL current source that draws the CDAC's current from vrefp."""
+    points = "\n".join(f"+ {t:.6e} {i:.6e}" for t, i in zip(time, current))
+    return f"icdac vrefp vrefn pwl(\n{points})\n"
+
+
+def msb_end(start):
+    return patterns.window_ends(start, 1)[0, 1]
+
+
+def main():
+    figures = {}
+    times = {}
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+
+        # block runs and card
+        card = model_card(folder)
+        times["blocks"] = cpu_seconds()
+        (folder / "model_card.inc").write_text(card.text + "\n")
+
+        # transistors
+        run_deck(folder, "kick", (ROOT / "benches" / "model_kick.sp").read_text())
+        time, vrefp = read_trace(folder / "vrefp.txt")
+        time_i, current = read_trace(folder / "icdac.txt")
+        quiet = quiet_level(time, vrefp, *QUIET)
+        transistor = msb_error(time, vrefp, msb_end(KICK_START), quiet)
+        (folder / "transistor_vrefp.txt").write_bytes((folder / "vrefp.txt").read_bytes())
+        times["kick"] = cpu_seconds()
+
+        # model with the same current
+        (folder / "model_current.inc").write_text(current_source(time_i, current))
+        run_deck(folder, "response", model_deck("model_response.sp", min(MODEL_STOP, time_i[-1])))
+        time, vrefp = read_trace(folder / "vrefp.txt")
+        quiet = quiet_level(time, vrefp, *QUIET)
+        model = msb_error(time, vrefp, msb_end(KICK_START), quiet)
+        times["response"] = cpu_seconds()
+
+        # model burst with the bench cdac
+        command = "python3 benches/patterns.py kick --codes " + " ".join(map(str, BURST_CODES))
+        (folder / "burst_pattern.inc").write_text(patterns.render(BURST_CODES, command))
+        stop = BURST_START + len(BURST_CODES) * patterns.CONVERSION_PERIOD + 10e-9
+        run_deck(folder, "burst", model_deck("model_burst.sp", stop))
+        time, vrefp = read_trace(folder / "vrefp.txt")
+        quiet = quiet_level(time, vrefp, *BURST_QUIET)
+        ends = patterns.window_ends(BURST_START, len(BURST_CODES))
+        deviation, _ = bit_window_deviation(time, vrefp, ends, quiet)
+        times["burst"] = cpu_seconds()
+
+        figures["msb_error_pct"] = msb_error_pct(model, transistor)
+    except (ModelError, OSError, ValueError) as error:
+        sys.exit(f"model: {error}")
+
+    previous = 0.0
+    for step, total in times.items():
+        print(f"ngspice CPU time, {step}: {total - previous:.1f} s")
+        previous = total
+    print(f"card written to {folder / 'model_card.inc'}")
+    for name, value in card.figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_msb_error_mv = {transistor * 1e3:.5f}")
+    print(f"model_msb_error_mv = {model * 1e3:.5f}")
+    print(f"msb_error_pct = {figures['msb_error_pct']:.3f}")
+    print(f"deviation_mv = {deviation * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,188 @@
+"""Card of the VREFP model (ip/mira_model.va) from block runs of the transistors at one corner."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.model import (
+    fit_coupling,
+    fit_first_order,
+    fit_noise,
+    fit_output,
+    noise_series,
+    output_admittance,
+    parse_levels,
+)
+from measure.waveform import read_wrdata
+
+OSDI = ROOT / "build" / "model" / "mira_model.osdi"
+BLOCKS = ROOT / "benches" / "model_blocks.sp"
+NOMINAL = 32
+HALF = 64
+LOW_CODE, HIGH_CODE = 16, 48
+POINTS = 121
+
+# a failed gmin step is no failure while a later method converges, so only the
+# outcome is matched
+FAILURE = re.compile(r"error|aborted|timestep too small|transient op|without convergence", re.IGNORECASE)
+
+
+class ModelError(Exception):
+    """A block run that failed or an output that cannot be read."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set")
+    return value
+
+
+def run_deck(folder, name, deck):
+    """Run a deck in folder with the corner's header and netlist after its title line."""
+    title, _, body = deck.partition("\n")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(f"{title}\n.include {environment('SIGNOFF_HEADER')}\n"
+                    f".include {environment('SIGNOFF_NETLIST')}\n{body}")
+    log = Path(folder) / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise ModelError(f"{log.name}: {line.strip()}")
+    return text
+
+
+def read_complex(path, vectors):
+    """Frequency and complex vectors from a wrdata file of real and imaginary pairs."""
+    freq, values = read_wrdata(path)
+    if values.shape[1] != 2 * vectors:
+        raise ModelError(f"{path.name}: {values.shape[1]} columns, expected {2 * vectors}")
+    if freq.size != POINTS:
+        raise ModelError(f"{path.name}: {freq.size} frequencies, expected {POINTS}")
+    return freq, [values[:, 2 * k] + 1j * values[:, 2 * k + 1] for k in range(vectors)]
+
+
+def osdi_line():
+    """Control line that loads the compiled model, which must exist."""
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing (make model)")
+    return f"pre_osdi {OSDI}"
+
+
+@dataclass
+class ModelCard:
+    """Parameters of the model at one corner, with the figures they came from."""
+
+    name: str
+    parameters: dict
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def text(self):
+        values = " ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
+                          for key, value in self.parameters.items())
+        return f".model {self.name} mira_model {values}"
+
+    def __str__(self):
+        return self.text
+
+    def gate_density(self, freq):
+        """One-sided density (V^2/Hz) of the gate voltage that gives the model's noise."""
+        freq = np.asarray(freq, dtype=float)
+        current = self.parameters["noise_white"] + self.parameters["noise_flicker"] / freq
+        return current / self.parameters["gm"] ** 2
+
+    def noise_source(self, folder, stop, step=1e-9, seed=None, node="vnoise"):
+        """Lines of a seeded transient noise source on the model's vnoise input.
+
+        The samples go to folder/NODE.txt and an XSPICE filesource drives them. The seed is
+        SIGNOFF_SEED, or 1 when it is unset, unless one is given. The model's own noise
+        sources are silent in a transient, so its vnoise input takes this one in their place.
+        """
+        if seed is None:
+            seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        count = int(np.ceil(stop / step)) + 2
+        samples = noise_series(self.gate_density, step, count, seed)
+        path = Path(folder) / f"{node}.txt"
+        time = np.arange(count) * step
+        path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, samples)))
+        return (f"a{node} %v([{node}]) {node}_file\n"
+                f".model {node}_file filesource(file=\"{path.name}\" amploffset=[0] amplscale=[1] "
+                f"timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+
+
+def model_card(folder, name="mira_vrefp"):
+    """Run the block simulations in folder at the corner of the SIGNOFF_* environment and fit the card."""
+    folder = Path(folder)
+    log = run_deck(folder, "model_blocks", BLOCKS.read_text())
+
+    levels = parse_levels(log)
+    for code in (NOMINAL, LOW_CODE, HIGH_CODE):
+        if code not in levels:
+            raise ModelError(f"model_blocks.log has no level at code {code}")
+    finals = [code for code in levels if code >= HALF]
+    if len(finals) != 1:
+        raise ModelError(f"model_blocks.log has {len(finals)} final codes")
+    final = finals[0] - HALF
+    offset = levels[NOMINAL][0]
+    lsb = (levels[HIGH_CODE][0] - levels[LOW_CODE][0]) / (HIGH_CODE - LOW_CODE)
+    if not 0.3e-3 < lsb < 3e-3:
+        raise ModelError(f"trim step {lsb * 1e3:.3f} mV is not a trim step")
+
+    freq, (impedance, share) = read_complex(folder / "impedance.txt", 2)
+    loop_freq, (loop,) = read_complex(folder / "loop.txt", 1)
+    noise_freq, noise = read_wrdata(folder / "noise.txt")
+    if not (np.array_equal(freq, loop_freq) and np.allclose(freq, noise_freq)):
+        raise ModelError("impedance, loop and noise runs differ in frequency")
+    try:
+        _, tau = fit_first_order(freq, loop)
+        coupling = fit_coupling(freq, share, tau)
+        gm, cdecap, rdecap, fit_error = fit_output(freq, impedance, coupling, tau)
+        model_impedance = 1 / output_admittance(freq, gm, coupling, tau, cdecap, rdecap)
+        white, flicker, total = fit_noise(freq, noise[:, 0], model_impedance)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+
+    parameters = {
+        "offset": offset,
+        "lsb": lsb,
+        "nominal_code": NOMINAL,
+        "vlogic": float(environment("SIGNOFF_DVDD")),
+        "gm": gm,
+        "tau_loop": tau,
+        "coupling": coupling,
+        "cdecap": cdecap,
+        "rdecap": rdecap,
+        "noise_white": white,
+        "noise_flicker": flicker,
+    }
+    figures = {
+        "model_offset_mv": offset * 1e3,
+        "model_lsb_mv": lsb * 1e3,
+        "model_gm_ms": gm * 1e3,
+        "model_tau_loop_ns": tau * 1e9,
+        "model_coupling_pct": coupling * 100,
+        "model_cdecap_nf": cdecap * 1e9,
+        "model_rdecap_ohm": rdecap,
+        "model_fit_error_pct": fit_error * 100,
+        "model_noise_white_pa": np.sqrt(white) * 1e12,
+        "model_noise_flicker_na": np.sqrt(flicker) * 1e9,
+        "vrefp_noise_mv": total * 1e3,
+        "search_code": final,
+        "search_residual_mv": levels[final + HALF][0] * 1e3,
+        "model_residual_mv": (offset + lsb * (final - NOMINAL + 0.5)) * 1e3,
+    }
+    return ModelCard(name, parameters, figures)

@@ -1,0 +1,21 @@
+MIRA kick of the first conversion from the operating point, the transistor side of the model check
+.include ip/mira.spice
+.include benches/cdac.spice
+.include benches/fixture.inc
+.include benches/code.inc
+.include benches/idle.inc
+.include tests/cases/kick_pattern.inc
+.param cdac_t0=0.3u
+
+xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
+xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_d4p cdac_d5p cdac_d6p cdac_d7p cdac_d8p cdac_d9p cdac_d1n cdac_d2n cdac_d3n cdac_d4n cdac_d5n cdac_d6n cdac_d7n cdac_d8n cdac_d9n mira_cdac
+.option method=trap rshunt=1e12
+
+.control
+save v(vrefp) i(v.xcdac.vam)
+* trapezoidal integration at 0.1 ns, as in the kick testbench
+tran 0.1n 0.35u 0 0.1n
+wrdata vrefp.txt v(vrefp)
+wrdata icdac.txt i(v.xcdac.vam)
+.endc
+.end
