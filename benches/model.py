@@ -12,7 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import patterns
 from model_card import OSDI, ROOT, ModelError, environment, model_card, osdi_line, run_deck
-from measure import bit_window_deviation, msb_error, msb_error_pct, quiet_level, read_trace
+from measure import bit_window_deviation, msb_error, msb_error_pct, quiet_level, read_trace, time_mean
+from measure.model import band_integral
+from measure.waveform import read_wrdata
 
 # the first conversion of the kick pattern starts at KICK_START, as in model_kick.sp
 KICK_START = 0.3e-6
@@ -23,6 +25,11 @@ MODEL_STOP = KICK_START + 50e-9
 BURST_START = 0.3e-6
 BURST_CODES = (510, 511, 512, 513) * 50
 BURST_QUIET = (0.1e-6, BURST_START)
+
+# model noise in a transient, read after the source's first microsecond
+NOISE_STEP = 2e-9
+NOISE_STOP = 41e-6
+NOISE_START = 1e-6
 
 
 def cpu_seconds():
@@ -63,13 +70,12 @@ def main():
         time_i, current = read_trace(folder / "icdac.txt")
         quiet = quiet_level(time, vrefp, *QUIET)
         transistor = msb_error(time, vrefp, msb_end(KICK_START), quiet)
-        (folder / "transistor_vrefp.txt").write_bytes((folder / "vrefp.txt").read_bytes())
         times["kick"] = cpu_seconds()
 
         # model with the same current
         (folder / "model_current.inc").write_text(current_source(time_i, current))
         run_deck(folder, "response", model_deck("model_response.sp", min(MODEL_STOP, time_i[-1])))
-        time, vrefp = read_trace(folder / "vrefp.txt")
+        time, vrefp = read_trace(folder / "response.txt")
         quiet = quiet_level(time, vrefp, *QUIET)
         model = msb_error(time, vrefp, msb_end(KICK_START), quiet)
         times["response"] = cpu_seconds()
@@ -79,11 +85,25 @@ def main():
         (folder / "burst_pattern.inc").write_text(patterns.render(BURST_CODES, command))
         stop = BURST_START + len(BURST_CODES) * patterns.CONVERSION_PERIOD + 10e-9
         run_deck(folder, "burst", model_deck("model_burst.sp", stop))
-        time, vrefp = read_trace(folder / "vrefp.txt")
+        time, vrefp = read_trace(folder / "burst.txt")
         quiet = quiet_level(time, vrefp, *BURST_QUIET)
         ends = patterns.window_ends(BURST_START, len(BURST_CODES))
         deviation, _ = bit_window_deviation(time, vrefp, ends, quiet)
         times["burst"] = cpu_seconds()
+
+        # model noise, .noise and transient
+        (folder / "model_noise_source.inc").write_text(card.noise_source(folder, NOISE_STOP, NOISE_STEP))
+        run_deck(folder, "noise", model_deck("model_noise.sp", NOISE_STOP))
+        freq, spectrum = read_wrdata(folder / "model_noise.txt")
+        power = spectrum[:, 0] ** 2
+        figures["model_noise_mv"] = np.sqrt(band_integral(freq, power, freq[0], freq[-1])) * 1e3
+        band = (1 / (NOISE_STOP - NOISE_START), 1 / (2 * NOISE_STEP))
+        figures["transient_noise_band_mv"] = np.sqrt(band_integral(freq, power, *band)) * 1e3
+        time, vrefp = read_trace(folder / "noise_vrefp.txt")
+        mean = time_mean(time, vrefp, NOISE_START, NOISE_STOP)
+        square = time_mean(time, (vrefp - mean) ** 2, NOISE_START, NOISE_STOP)
+        figures["transient_noise_mv"] = np.sqrt(square) * 1e3
+        times["noise"] = cpu_seconds()
 
         figures["msb_error_pct"] = msb_error_pct(model, transistor)
     except (ModelError, OSError, ValueError) as error:
@@ -100,6 +120,8 @@ def main():
     print(f"model_msb_error_mv = {model * 1e3:.5f}")
     print(f"msb_error_pct = {figures['msb_error_pct']:.3f}")
     print(f"deviation_mv = {deviation * 1e3:.4f}")
+    for name in ("model_noise_mv", "transient_noise_band_mv", "transient_noise_mv"):
+        print(f"{name} = {figures[name]:.5f}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,6 @@ vtrimh trim_half 0 dc 0
 pre_osdi @MIRA_MODEL_OSDI@
 save v(vrefp)
 tran 0.1n @STOP@ 0 0.5n
-wrdata vrefp.txt v(vrefp)
+wrdata burst.txt v(vrefp)
 .endc
 .end

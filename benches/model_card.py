@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -82,22 +81,21 @@ def osdi_line():
     return f"pre_osdi {OSDI}"
 
 
-@dataclass
-class ModelCard:
-    """Parameters of the model at one corner, with the figures they came from."""
+class ModelCard(str):
+    """Text of the model card at one corner, with its parameters and the figures they came from."""
 
-    name: str
-    parameters: dict
-    figures: dict = field(default_factory=dict)
+    def __new__(cls, name, parameters, figures=None):
+        values = " ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
+                          for key, value in parameters.items())
+        card = super().__new__(cls, f".model {name} mira_model {values}")
+        card.name = name
+        card.parameters = dict(parameters)
+        card.figures = dict(figures or {})
+        return card
 
     @property
     def text(self):
-        values = " ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
-                          for key, value in self.parameters.items())
-        return f".model {self.name} mira_model {values}"
-
-    def __str__(self):
-        return self.text
+        return str(self)
 
     def gate_density(self, freq):
         """One-sided density (V^2/Hz) of the gate voltage that gives the model's noise."""
