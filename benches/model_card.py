@@ -20,7 +20,7 @@ from measure.model import (
     output_admittance,
     parse_levels,
 )
-from measure.waveform import read_wrdata
+from measure.waveform import read_trace, read_wrdata
 
 OSDI = ROOT / "build" / "model" / "mira_model.osdi"
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
@@ -142,7 +142,7 @@ def model_card(folder, name="mira_vrefp"):
 
     freq, (impedance, share) = read_complex(folder / "impedance.txt", 2)
     loop_freq, (loop,) = read_complex(folder / "loop.txt", 1)
-    noise_freq, noise = read_wrdata(folder / "noise.txt")
+    noise_freq, noise = read_trace(folder / "noise.txt")
     if not (np.array_equal(freq, loop_freq) and np.allclose(freq, noise_freq)):
         raise ModelError("impedance, loop and noise runs differ in frequency")
     try:
@@ -150,7 +150,7 @@ def model_card(folder, name="mira_vrefp"):
         coupling = fit_coupling(freq, share, tau)
         gm, cdecap, rdecap, fit_error = fit_output(freq, impedance, coupling, tau)
         model_impedance = 1 / output_admittance(freq, gm, coupling, tau, cdecap, rdecap)
-        white, flicker, total = fit_noise(freq, noise[:, 0], model_impedance)
+        white, flicker, total = fit_noise(freq, noise, model_impedance)
     except ValueError as error:
         raise ModelError(str(error)) from None
 
@@ -176,9 +176,9 @@ def model_card(folder, name="mira_vrefp"):
         "model_cdecap_nf": cdecap * 1e9,
         "model_rdecap_ohm": rdecap,
         "model_fit_error_pct": fit_error * 100,
-        "model_noise_white_pa": np.sqrt(white) * 1e12,
-        "model_noise_flicker_na": np.sqrt(flicker) * 1e9,
-        "vrefp_noise_mv": total * 1e3,
+        "model_noise_white_pa_rthz": np.sqrt(white) * 1e12,
+        "model_noise_flicker_na_rthz": np.sqrt(flicker) * 1e9,
+        "transistor_noise_mv": total * 1e3,
         "search_code": final,
         "search_residual_mv": levels[final + HALF][0] * 1e3,
         "model_residual_mv": (offset + lsb * (final - NOMINAL + 0.5)) * 1e3,

@@ -6,11 +6,10 @@ import numpy as np
 
 LEVEL = re.compile(r"^level\s+(\d+)\s+(\S+)\s*$")
 
-# coupling is read below this frequency, where the follower's gate still sees vrefp
-# through its gate capacitance alone
+# the gate's share of vrefp is fitted up to here, above which further poles bend it
 COUPLING_BAND = 100e6
 
-# decade of the lowest frequencies, which fixes the flicker term
+# span of the lowest frequencies whose noise sets the flicker term
 FLICKER_DECADE = 10.0
 
 
