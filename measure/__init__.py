@@ -15,6 +15,14 @@ from measure.ready import dc_error, error_before_trim, ready_error, ready_time
 from measure.kick import crossings, edge_excursions
 from measure.spectrum import SpectrumError, codes_from_bits, folded_bin, sinad
 from measure.events import EventError, decisions, levels_at, read_vcd
+from measure.model import (
+    fit_coupling,
+    fit_first_order,
+    fit_noise,
+    fit_output,
+    noise_series,
+    output_admittance,
+)
 
 # files written by the decks with wrdata, one vector each
 WAVEFORMS = {
@@ -42,12 +50,18 @@ __all__ = [
     "edge_excursions",
     "error_before_trim",
     "folded_bin",
+    "fit_coupling",
+    "fit_first_order",
+    "fit_noise",
+    "fit_output",
     "integrate",
     "largest",
     "levels_at",
     "load_shift",
     "msb_error",
     "msb_error_pct",
+    "noise_series",
+    "output_admittance",
     "quiet_level",
     "read_trace",
     "read_vcd",
