@@ -73,10 +73,15 @@ def model_card_at_corner(folder, card_file):
     if card_file:
         return card_parts(Path(card_file).read_text())
     try:
-        from model_card import model_card
+        from model_card import ModelError, model_card
     except ImportError as error:
         raise BenchError(f"benches/model_card.py can't be imported: {error}") from None
-    return card_parts(model_card(folder))
+    try:
+        card = model_card(folder)
+        noise = card.noise_source(folder, stop_time())
+    except ModelError as error:
+        raise BenchError(f"model card: {error}") from None
+    return card_parts((str(card), noise))
 
 
 def conversion_starts(count):
@@ -94,7 +99,7 @@ def build_deck(folder, card, noise):
         raise BenchError(f"the card defines {len(found)} mira_model models, expected one")
     if noise is None:
         noise = "vnoise vnoise 0 dc 0"
-    elif not re.search(r"^\s*\S+\s+vnoise\s", noise, re.IGNORECASE | re.MULTILINE):
+    elif not re.search(r"^\s*\S+\s+(%v\(\[)?vnoise\b", noise, re.IGNORECASE | re.MULTILINE):
         raise BenchError("the noise source from model_card() does not drive vnoise")
 
     title, _, body = DECK.read_text().partition("\n")

@@ -105,6 +105,97 @@ Pins
      - DVDD
      - high once the trim is done
 
+Electrical characteristics
+--------------------------
+
+Figures from the transistors were taken with the core as its extracted layout and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole. The circuits have not changed since that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Worst corner
+     - Limit
+     - Testbench
+   * - VREFP at the end of every bit window, 12 conversions at 10 MS/s, against the quiet level
+     - 0.246 mV
+     - 0.317 mV (slow_hot)
+     - 0.8 mV
+     - kick
+   * - Same, whole circuit from the supply ramp after calibration
+     - 0.245 mV
+     - 0.316 mV (slow_hot)
+     - 0.8 mV
+     - system
+   * - DC error after calibration, CDAC idle
+     - +0.085 mV
+     - +0.464 mV (fast_hot)
+     - ±1.5 mV
+     - system
+   * - DC error after the trim search, 16 mismatch seeds a corner
+     - -0.488 to +0.408 mV
+     - -0.561 to +0.636 mV (fast_hot)
+     - ±1.5 mV
+     - dcsearch
+   * - DC error before trim, at code 32
+     - +1.24 mV
+     - +2.50 mV (fast_hot)
+     - reported
+     - system
+   * - Mean shift of VREFP under the 10 MS/s load
+     - -0.144 mV
+     - -0.194 mV (slow_hot)
+     - reported
+     - system
+   * - READY after the start of the supply ramp
+     - 16.65 us
+     - 16.65 us
+     - 20 us
+     - system
+   * - VREFP at READY against its final value
+     - 0.0007 mV
+     - 0.0007 mV
+     - 1 mV
+     - system
+   * - AVDD power with the CDAC converting at 10 MS/s
+     - 7.19 mW
+     - 7.97 mW (fast_hot)
+     - 8 mW at typical
+     - system
+   * - Phase margin of the replica loop
+     - 80.6 deg
+     - 79.6 deg (slow_cold)
+     - 60 deg
+     - loop
+   * - VREFP noise from 1 kHz to 1 GHz, estimated from .noise
+     - 0.035 mV rms
+     - 0.041 mV rms (slow_hot)
+     - 0.3 mV
+     - noise
+   * - Trim reach from code 32, down and up
+     - 30.9 and 29.1 mV
+     - 30.4 and 28.8 mV (slow_cold)
+     - 20 mV
+     - trim
+   * - Charge of the worst conversion (codes 510 to 513)
+     - 0.654 pC
+     - 0.713 pC (slow_hot)
+     - reported
+     - kick
+   * - Excursion of VREF_IN at the auto-zero edges, through 10 kohm
+     - 0.18 mV
+     - 0.29 mV (fast_hot)
+     - reported
+     - system
+   * - Comparator noise referred to its input, estimated from .noise
+     - 72.4 uV
+     - 93.7 uV (fast_hot)
+     - reported
+     - comp_noise
+
+ngspice has no periodic noise analysis, so both noise figures are estimates from .noise of the circuit held in one phase.
+
 Calibration
 -----------
 
@@ -140,3 +231,134 @@ Every bit window draws the charge of the CDAC groups that switch in it, 0.65 pC 
 .. image:: mira_kick.png
 
 The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window (kick testbench, typical corner, extracted core, `make plots`).
+
+Verilog-A model
+---------------
+
+ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles it with OpenVAF. The replica loop sets the level VREF_IN + offset + lsb (code - 32 + TRIM_HALF/2) through a first-order lag of tau_loop, and a share of every VREFP step (coupling) reaches the follower's gate through its capacitance until the loop removes it. The follower returns charge with its gm + gmb, and the decap is cdecap in series with rdecap. Its noise is a white and a flicker current at VREFP for .noise, and a seeded voltage at the vnoise input for transient runs, because the model's own noise sources are silent in a transient. The model is continuous in time and uses no event functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vrefp, vrefn
+     - inout
+     - output and its return
+   * - vref_in
+     - input
+     - reference level
+   * - trim0 to trim5, trim_half
+     - input
+     - trim code and half-LSB cell, logic levels of vlogic (1.2 V)
+   * - vnoise
+     - input
+     - transient noise voltage added at the follower's gate, tied to zero when unused
+
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current of a transistor kick and compares the settling error at the end of the MSB window, the second window of the first conversion. The figures below come from `signoff sim signoff/mira.toml model --corner CORNER`, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gm (mS)
+     - 38.42
+     - 42.69
+     - 31.15
+     - 32.31
+   * - tau_loop (ns)
+     - 43.8
+     - 37.0
+     - 54.6
+     - 55.9
+   * - coupling (%)
+     - 16.6
+     - 18.1
+     - 15.5
+     - 15.3
+   * - cdecap (nF)
+     - 2.113
+     - 2.048
+     - 2.000
+     - 2.180
+   * - rdecap (ohm)
+     - 0.103
+     - 0.103
+     - 0.103
+     - 0.103
+   * - offset at code 32 (mV)
+     - 1.536
+     - 0.134
+     - 2.354
+     - 2.928
+   * - lsb (mV)
+     - 0.950
+     - 0.939
+     - 1.091
+     - 0.976
+   * - VREFP noise, transistors and model's .noise (mV rms)
+     - 0.0346
+     - 0.0319
+     - 0.0408
+     - 0.0379
+   * - MSB settling error, transistors and model (mV)
+     - 0.1224 and 0.1225
+     - 0.1334 and 0.1338
+     - 0.1416 and 0.1417
+     - 0.1128 and 0.1125
+   * - msb_error_pct (limit 25% at typical)
+     - 0.057
+     - 0.286
+     - 0.059
+     - 0.302
+   * - Bit-window deviation of the model, 200 conversions (limit 0.8 mV)
+     - 0.247
+     - 0.253
+     - 0.318
+     - 0.252
+
+.. image:: mira_model.png
+
+The left plot shows VREFP through the first conversion on the transistors and on the model driven by the same CDAC current, with the end of the MSB window dotted. The right plot shows the output impedance with the loop closed and the model's (model testbench, typical corner, `make plots`).
+
+ENOB on the model
+-----------------
+
+The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.89 bits (SINAD 61.29 dB, SFDR 78.0 dB, `signoff sim signoff/mira.toml enob --corner typical`), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
+
+.. image:: mira_spectrum.png
+
+Calibration logic
+-----------------
+
+mira_cal is synthesisable SystemVerilog. Its testbenches run without a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Testbench
+   * - 43 calibrations around the model through d_cosim: errors over the trim range in both directions, both sides of the 15 to 16, 31 to 32 and 47 to 48 carries, and one LSB in 0.1 LSB steps, with the final code, the residual, TRIM_HALF, AZ, LATCH and READY checked
+     - 0 failures
+     - logic
+   * - Reset asserted at 17 seeded times in the hold, the search and after READY, with every output checked for unknown values and the search for a restart from code 32
+     - 0 failures in 128 checks
+     - reset (Icarus)
+   * - Stock OpenROAD flow (ihp-sg13g2), 10 MHz, slow and fast Liberty with a 5% derate
+     - 0 routing violations, setup slack 79.24 ns (slow), hold slack 0.109 ns (fast)
+     - flow
+
+The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells). Both corners are timed on the flow's one extracted parasitics file. The figures come from `signoff sim signoff/mira.toml logic`, `reset` and `flow`.
+
+Layout
+------
+
+mira_core, the followers, sinks and trim DAC, is drawn in Magic as a common-centroid array of 33,347 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml). The other blocks are simulated as schematics.
+
+.. image:: mira_core_layout.png

@@ -159,3 +159,12 @@ Gap check on the logic fault
 
 d_cosim with a missing image
   d_cosim keeps ngspice running without end when the vvp image can't be opened. The logic testbench compiles the image into its run folder and checks that it exists before it starts ngspice.
+
+Decap fault and the bit-window deviation
+  Straps of two decap quadrants landing on VREFN halve the decap, yet moved the model's bit-window deviation only from 0.247 to 0.326 mV at typical (0.453 mV with a quarter left), because the standing droop Q f/(gm + gmb) dominates it. The model's fitted decap is therefore held to at least 1.8 nF by its own row (model_decap), which the fault takes to 1.00 to 1.09 nF at the four corners.
+
+Model testbench parsing
+  The .noise spectrum of the block deck sits in the plot noise2 after the earlier analyses, not noise1, so the deck selects it with setplot previous. echo printed levels to six digits, so offsets are printed in uV.
+
+ENOB bench noise source
+  The model's noise for a transient run is a numpy series seeded by SIGNOFF_SEED and played by an XSPICE filesource on the vnoise input. The first ENOB runs checked that the source's first token named vnoise, which the filesource line (avnoise %v([vnoise]) ...) does not, and the bench stopped. It now accepts the node in either form.

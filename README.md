@@ -18,7 +18,9 @@ An OTA forces the replica follower's feedback node VFB to VREF_IN through the ga
 
 ## Results
 
-Each figure names the testbench that made it and whether the core was simulated as its extracted layout or as the schematic. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. The typical column comes from `signoff sim signoff/mira.toml BENCH --corner typical` with the extracted core. The worst column gives the worst corner over typical, slow_cold, slow_hot and fast_hot, from the runs named below the table. No figure comes from a model yet.
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, calibration timing, model and curves.
+
+Each figure names the testbench that made it and whether the core was simulated as its extracted layout or as the schematic. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. The typical column comes from `signoff sim signoff/mira.toml BENCH --corner typical` with the extracted core. The worst column gives the worst corner over typical, slow_cold, slow_hot and fast_hot, from the runs named below the table. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
 
 | Figure | Typical (extracted) | Worst over the corners | Limit | Testbench |
 |---|---|---|---|---|
@@ -40,8 +42,26 @@ Each figure names the testbench that made it and whether the core was simulated 
 | trim reach from code 32, down and up | 30.9 and 29.1 mV | 30.4 and 28.8 mV (slow_cold) | 20 mV | trim |
 | trim step of the drawn core alone | 0.95 mV | 0.94 to 1.09 mV | 0.65 to 1.3 mV | core_trim (signoff/core.toml) |
 | charge of the worst conversion (codes 510 to 513) | 0.654 pC | 0.713 pC (slow_hot) | reported | kick |
+| model against transistors, settling error at the end of the MSB window | 0.057% | 0.302% (fast_hot) | 25% at typical | model |
+| model's bit-window deviation, 200 conversions (model) | 0.247 mV | 0.318 mV (slow_hot) | 0.8 mV | model |
+| decap fitted to the output impedance | 2.113 nF | 2.000 nF (slow_hot) | at least 1.8 nF | model |
+| ENOB at a Nyquist input, 1,024 conversions (model) | 9.89 bits | | 9.5 bits, stretch | enob |
+| calibration logic around the model, 43 cases (model) | 0 failures | | 0 | logic |
+| reset test of mira_cal in Icarus, 128 checks | 0 failures | | 0 | reset |
+| stock OpenROAD flow of mira_cal: routing violations, setup and hold slack with a 5% derate | 0, 79.24 ns (slow), 0.109 ns (fast) | | 0, 0 ns, 0 ns | flow |
 
-The worst-corner figures and the dcsearch and search48 figures come from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml with the extracted core. dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only; fast_hot drew 7.97 mW. The crossings of the supply, temperature and passive ranges and the 100-seed mismatch run are recorded in doc/design_notes.rst, and the faults found in the plan and in the first landing in doc/design_review.rst.
+The worst-corner figures and the dcsearch and search48 figures come from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml with the extracted core. dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner. The model, enob, logic, reset and flow rows come from `signoff sim signoff/mira.toml BENCH --corner CORNER` at each corner of their rows, run after that commit on the same circuits. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only; fast_hot drew 7.97 mW. The crossings of the supply, temperature and passive ranges and the 100-seed mismatch run are recorded in doc/design_notes.rst, and the faults found in the plan and in the first landing in doc/design_review.rst.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must fail the row named here.
+
+| Patch | Slip | Row that fails |
+|---|---|---|
+| tests/faults/bias_reference_width.patch | bias reference diode drawn ten times too wide | settling (kick) |
+| tests/faults/decap_straps.patch | straps of two decap quadrants land on VREFN | model_decap (model) |
+| tests/faults/latch_on_az_edge.patch | LATCH on the edge on which AZ falls | logic_bench (logic) |
+| tests/faults/vrefp_bus_short.patch | VREFP bus of the drawn core misses one main follower unit | LVS (signoff/core.toml) |
 
 ## Layout
 
@@ -69,12 +89,12 @@ The project needs `signoff`, the sign-off tool installed on the machine. It judg
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and ip/mira.spice connecting them |
+| ip/ | one SPICE subcircuit a block, ip/mira.spice connecting them, and the Verilog-A model ip/mira_model.va |
 | layout/ | the Magic script of mira_core, its extraction and the GDS and PNG helpers |
 | rtl/ | mira_cal.sv |
 | flow/ | the configuration, constraints and hooks of the stock OpenROAD flow for mira_cal |
-| benches/ | ngspice testbenches, the bench CDAC and the post scripts |
-| measure/ | waveform measurements in Python |
+| benches/ | ngspice testbenches, the bench CDAC, the post scripts and the command testbenches (trim search, model, ENOB, logic, reset, flow) |
+| measure/ | waveform, model-fit, spectrum and logic-check measurements in Python |
 | tests/ | pytest tests, the Icarus testbench of mira_cal, generated stimulus in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, its plots and their script, the design review table and the design notes |
