@@ -8,10 +8,8 @@ that holds one.
 """
 
 import argparse
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.events import EventError, decisions, read_vcd
 from measure.spectrum import SpectrumError, codes_from_bits, sinad
+from runs import BenchError, environment, ngspice
 
 DECK = ROOT / "benches" / "enob.sp"
 OSDI = Path("build") / "model" / "mira_model.osdi"
@@ -37,19 +36,7 @@ FIRST_START = BIT_PERIOD
 GROUP_NODES = [f"p{group}" for group in range(1, BITS)]
 LAST_NODE = "lsb"
 
-FAILURE = re.compile(r"error|aborted|timestep too small|transient op|without convergence", re.IGNORECASE)
 MODEL_NAME = re.compile(r"^\s*\.model\s+(\S+)\s+mira_model\b", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    """A simulation that failed or an output that cannot be read."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def card_parts(result):
@@ -73,15 +60,11 @@ def model_card_at_corner(folder, card_file):
     if card_file:
         return card_parts(Path(card_file).read_text())
     try:
-        from model_card import ModelError, model_card
+        from model_card import model_card
     except ImportError as error:
         raise BenchError(f"benches/model_card.py can't be imported: {error}") from None
-    try:
-        card = model_card(folder)
-        noise = card.noise_source(folder, stop_time())
-    except ModelError as error:
-        raise BenchError(f"model card: {error}") from None
-    return card_parts((str(card), noise))
+    card = model_card(folder)
+    return card_parts((str(card), card.noise_source(folder, stop_time())))
 
 
 def conversion_starts(count):
@@ -124,16 +107,7 @@ def build_deck(folder, card, noise):
 
 
 def simulate(folder, deck):
-    log = folder / "enob.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"{log.name}: {line.strip()}")
+    ngspice(folder, deck, folder / "enob.log")
 
 
 def record_codes(folder):

@@ -5,9 +5,7 @@ Usage: python3 benches/logic.py [DECK]
 """
 
 import argparse
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.logic import SIGNALS, check_calibration, implied_code
 from measure.waveform import read_wrdata
+from runs import BenchError, check_log, cpu_seconds, environment
 
 RTL = ROOT / "rtl" / "mira_cal.sv"
 MODEL = ROOT / "build" / "model" / "mira_model.osdi"
@@ -29,10 +28,6 @@ RESOLUTION = 10e-6
 # ngspice's own failures, and d_cosim's when Icarus cannot start
 FAILURE = re.compile(r"error|aborted|timestep too small|without convergence|cannot|can't|unknown",
                      re.IGNORECASE)
-
-
-class BenchError(Exception):
-    """A simulation that failed or an output that cannot be read."""
 
 
 def cases():
@@ -57,25 +52,6 @@ def cases():
     for tenth in range(11):
         found.append(("one LSB", 32 - 23.05 - 0.1 * tenth))
     return found
-
-
-def check_log(name, text):
-    """The first line of an ngspice log that reports a failure, as an error."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"{name}: {line.strip()}")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def compile_logic(folder):
@@ -115,7 +91,7 @@ class Bench:
                                     stderr=subprocess.STDOUT)
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-        check_log(log.name, log.read_text(errors="replace"))
+        check_log(log.name, log.read_text(errors="replace"), FAILURE)
 
         time, values = read_wrdata(waveform)
         if values.shape[1] != len(SIGNALS):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VREFP model against the transistors at one corner, and the model's own bit-window deviation."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import patterns
-from model_card import OSDI, ROOT, ModelError, environment, model_card, osdi_line, run_deck
+from model_card import OSDI, ROOT, model_card, osdi_line, run_deck
+from runs import BenchError, cpu_seconds, environment
 from measure import bit_window_deviation, msb_error, msb_error_pct, quiet_level, read_trace, time_mean
 from measure.model import band_integral
 from measure.waveform import read_wrdata
@@ -30,11 +30,6 @@ BURST_QUIET = (0.1e-6, BURST_START)
 NOISE_STEP = 2e-9
 NOISE_STOP = 41e-6
 NOISE_START = 1e-6
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def model_deck(name, stop):
@@ -106,7 +101,7 @@ def main():
         times["noise"] = cpu_seconds()
 
         figures["msb_error_pct"] = msb_error_pct(model, transistor)
-    except (ModelError, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError) as error:
         sys.exit(f"model: {error}")
 
     previous = 0.0

@@ -1,8 +1,6 @@
 """Card of the VREFP model (ip/mira_model.va) from block runs of the transistors at one corner."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ from measure.model import (
     parse_levels,
 )
 from measure.waveform import read_trace, read_wrdata
+from runs import BenchError, environment, ngspice
 
 OSDI = ROOT / "build" / "model" / "mira_model.osdi"
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
@@ -31,18 +30,6 @@ POINTS = 121
 
 # a failed gmin step is no failure while a later method converges, so only the
 # outcome is matched
-FAILURE = re.compile(r"error|aborted|timestep too small|transient op|without convergence", re.IGNORECASE)
-
-
-class ModelError(Exception):
-    """A block run that failed or an output that cannot be read."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
 
 
 def run_deck(folder, name, deck):
@@ -51,33 +38,23 @@ def run_deck(folder, name, deck):
     path = Path(folder) / f"{name}.sp"
     path.write_text(f"{title}\n.include {environment('SIGNOFF_HEADER')}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n{body}")
-    log = Path(folder) / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise ModelError(f"{log.name}: {line.strip()}")
-    return text
+    return ngspice(Path(folder), path, Path(folder) / f"{name}.log")
 
 
 def read_complex(path, vectors):
     """Frequency and complex vectors from a wrdata file of real and imaginary pairs."""
     freq, values = read_wrdata(path)
     if values.shape[1] != 2 * vectors:
-        raise ModelError(f"{path.name}: {values.shape[1]} columns, expected {2 * vectors}")
+        raise BenchError(f"{path.name}: {values.shape[1]} columns, expected {2 * vectors}")
     if freq.size != POINTS:
-        raise ModelError(f"{path.name}: {freq.size} frequencies, expected {POINTS}")
+        raise BenchError(f"{path.name}: {freq.size} frequencies, expected {POINTS}")
     return freq, [values[:, 2 * k] + 1j * values[:, 2 * k + 1] for k in range(vectors)]
 
 
 def osdi_line():
     """Control line that loads the compiled model, which must exist."""
     if not OSDI.is_file():
-        raise ModelError(f"{OSDI} is missing (make model)")
+        raise BenchError(f"{OSDI} is missing (make model)")
     return f"pre_osdi {OSDI}"
 
 
@@ -130,21 +107,21 @@ def model_card(folder, name="mira_vrefp"):
     levels = parse_levels(log)
     for code in (NOMINAL, LOW_CODE, HIGH_CODE):
         if code not in levels:
-            raise ModelError(f"model_blocks.log has no level at code {code}")
+            raise BenchError(f"model_blocks.log has no level at code {code}")
     finals = [code for code in levels if code >= HALF]
     if len(finals) != 1:
-        raise ModelError(f"model_blocks.log has {len(finals)} final codes")
+        raise BenchError(f"model_blocks.log has {len(finals)} final codes")
     final = finals[0] - HALF
     offset = levels[NOMINAL][0]
     lsb = (levels[HIGH_CODE][0] - levels[LOW_CODE][0]) / (HIGH_CODE - LOW_CODE)
     if not 0.3e-3 < lsb < 3e-3:
-        raise ModelError(f"trim step {lsb * 1e3:.3f} mV is not a trim step")
+        raise BenchError(f"trim step {lsb * 1e3:.3f} mV is not a trim step")
 
     freq, (impedance, share) = read_complex(folder / "impedance.txt", 2)
     loop_freq, (loop,) = read_complex(folder / "loop.txt", 1)
     noise_freq, noise = read_trace(folder / "noise.txt")
     if not (np.array_equal(freq, loop_freq) and np.allclose(freq, noise_freq)):
-        raise ModelError("impedance, loop and noise runs differ in frequency")
+        raise BenchError("impedance, loop and noise runs differ in frequency")
     try:
         _, tau = fit_first_order(freq, loop)
         coupling = fit_coupling(freq, share, tau)
@@ -152,7 +129,7 @@ def model_card(folder, name="mira_vrefp"):
         model_impedance = 1 / output_admittance(freq, gm, coupling, tau, cdecap, rdecap)
         white, flicker, total = fit_noise(freq, noise, model_impedance)
     except ValueError as error:
-        raise ModelError(str(error)) from None
+        raise BenchError(str(error)) from None
 
     parameters = {
         "offset": offset,

@@ -5,9 +5,7 @@ Usage: python3 benches/search.py DECK [--balance CODE]
 """
 
 import argparse
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +26,7 @@ from measure.search import (
     trial_steps,
 )
 from measure.waveform import read_wrdata
+from runs import BenchError, check_log, cpu_seconds, environment
 
 NOMINAL = 32
 CLOCK_PERIOD = 100e-9
@@ -52,12 +51,6 @@ BALANCE_MARGIN = 0.25e-3
 
 BITS = [f"v(trim{bit})" for bit in range(6)]
 TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)"]
-
-# a failed gmin step is no failure while a later method converges, so only the
-# outcome is matched
-FAILURE = re.compile(
-    r"error|aborted|timestep too small|transient op|without convergence",
-    re.IGNORECASE)
 
 SEARCH_CONTROL = """
 .control
@@ -88,22 +81,6 @@ CELL = re.compile(r"\.xtc(\d)_\d+\.(\w+)$")
 HALF_CELL = re.compile(r"\.xth\.(\w+)$")
 
 
-class BenchError(Exception):
-    """A simulation that failed or an output that cannot be read."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def clock_source(stop):
     """d_source lines of the 10 MHz clock, low at time 0 and rising at 50 ns."""
     lines = ["0 0s"]
@@ -113,13 +90,6 @@ def clock_source(stop):
         lines.append(f"{edge + CLOCK_PERIOD / 2:.6e} 0s")
         edge += CLOCK_PERIOD
     return "\n".join(lines) + "\n"
-
-
-def check_log(name, text):
-    """The first line of an ngspice log that reports a failure, as an error."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"{name}: {line.strip()}")
 
 
 def node_sets(solution, code, nominal):

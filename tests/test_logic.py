@@ -17,7 +17,7 @@ from measure.logic import (
     within_reach,
 )
 from measure.waveform import WaveformError, read_wrdata
-from logic import BenchError, cases, check_log
+from logic import FAILURE, BenchError, cases, check_log
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2
@@ -170,11 +170,11 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 def test_log_with_a_failure_fails():
-    check_log("case01.log", "Circuit: MIRA\nNo. of Data Rows : 5824\n")
+    check_log("case01.log", "Circuit: MIRA\nNo. of Data Rows : 5824\n", FAILURE)
     with pytest.raises(BenchError, match="timestep too small"):
-        check_log("case01.log", "Circuit: MIRA\nError: timestep too small\n")
+        check_log("case01.log", "Circuit: MIRA\nError: timestep too small\n", FAILURE)
     with pytest.raises(BenchError, match="d_cosim"):
-        check_log("case01.log", "d_cosim: cannot load mira_cal.vvp\n")
+        check_log("case01.log", "d_cosim: cannot load mira_cal.vvp\n", FAILURE)
 
 
 def test_cases_have_one_answer():

@@ -1,0 +1,45 @@
+"""Errors, environment and ngspice runs shared by the command testbenches."""
+
+import os
+import re
+import resource
+import subprocess
+
+# a failed gmin step is no failure while a later method converges, so only the
+# outcome is matched
+FAILURE = re.compile(r"error|aborted|timestep too small|transient op|without convergence", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A simulation that failed or an output that cannot be read."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def check_log(name, text, failure=FAILURE):
+    """The first line of an ngspice log that reports a failure, as an error."""
+    for line in text.splitlines():
+        if failure.search(line):
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def ngspice(folder, deck, log, failure=FAILURE):
+    """Run a deck in batch mode in its folder, and return its log once it is clean."""
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    check_log(log.name, text, failure)
+    return text
