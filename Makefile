@@ -79,6 +79,8 @@ check: test layout
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; \
+	echo "signoff/pending, the rows still open:"; \
+	if grep -q . signoff/pending; then cat signoff/pending; else echo "(none)"; fi; \
 	exit $$status
 
 .PHONY: flow
@@ -126,14 +128,17 @@ mismatch: rtl
 
 .PHONY: plots
 
-PLOT_BENCHES := system kick model enob
+# each datasheet curve as BENCH:CORNER; the burst of conversions is shown at the
+# corner where the kick testbench's bit-window deviation is largest
+PLOT_RUNS := system:typical kick:slow_hot model:typical enob:typical loop:typical noise:typical trimcurve:typical
 PLOT_JOBS ?= 4
 
-# datasheet curves at the typical corner, each bench in its own folder under build/plots
+# datasheet curves, each bench in its own folder under build/plots
 plots: rtl model layout
 	mkdir -p $(BUILD)/plots
-	for bench in $(PLOT_BENCHES); do \
-		signoff sim signoff/mira.toml $$bench --corner typical -j $(PLOT_JOBS) --out $(BUILD)/plots/$$bench > $(BUILD)/plots/$$bench.log 2>&1 \
+	for run in $(PLOT_RUNS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		signoff sim doc/plots.toml $$bench --corner $$corner -j $(PLOT_JOBS) --out $(BUILD)/plots/$$bench > $(BUILD)/plots/$$bench.log 2>&1 \
 			|| { tail -20 $(BUILD)/plots/$$bench.log; exit 1; }; \
 	done
-	python3 doc/plots.py $(BUILD)/plots doc $(PLOT_BENCHES)
+	python3 doc/plots.py $(BUILD)/plots doc $(PLOT_RUNS)

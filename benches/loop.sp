@@ -62,6 +62,8 @@ let ti = (1 + i(vinj))/(-i(vinj))
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let gain = db(loop)
 let phase = 180*cph(loop)/pi
+* loop gain and phase for the datasheet plot
+wrdata loop_gain.txt gain phase
 meas ac ugb_hz when gain=0
 meas ac phase_ugb find phase when gain=0
 meas ac gain_1khz_db find gain at=1k

@@ -9,6 +9,8 @@ xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 
 .control
 op
 noise v(vrefp,vrefn) vbandgap dec 20 1k 1g
+* noise density of VREFP for the datasheet plot
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let total_mv = onoise_total*1000
 echo "vrefp_noise_mv = $&total_mv"

@@ -149,7 +149,17 @@ class Bench:
         if solution is not None:
             sets = "".join(f".nodeset v({name})={value:.6g}\n"
                            for name, value in node_sets(solution, code, NOMINAL).items())
-        text = self.run(f"{name}_{code}", sets, LEVEL_CONTROL.format(prelude=self.prelude, code=code))
+        control = LEVEL_CONTROL.format(prelude=self.prelude, code=code)
+        try:
+            text = self.run(f"{name}_{code}", sets, control)
+        except BenchError:
+            if not sets:
+                raise
+            # the node sets are a guess from another code's cells, and a guess that
+            # starts the iteration far from the solution can stall every method of
+            # the operating point, so the point is found again from ngspice's own start
+            print(f"{name} at code {code} failed from the node sets, see {name}_{code}.log; run again without them")
+            text = self.run(f"{name}_{code}_free", "", control)
         found = parse_levels(text)
         if list(found) != [code]:
             raise BenchError(f"{name}_{code}.log printed levels at codes {list(found)}")

@@ -138,6 +138,16 @@ Figures from the transistors were taken with the core as its extracted layout an
      - -0.561 to +0.636 mV (fast_hot)
      - ±1.5 mV
      - dcsearch
+   * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI
+     - mean -0.018 mV, sigma 0.285 mV, worst -0.554 mV
+     - worst -0.481 mV at slow_cold (mean -0.029 mV, sigma 0.270 mV)
+     - ±1.5 mV
+     - dcsearch
+   * - DC error before trim, 100 mismatch seeds, `make mismatch` outside CI
+     - sigma 3.73 mV, worst +9.80 mV
+     - sigma 3.10 mV, worst -7.72 mV at slow_cold
+     - reported
+     - dcsearch
    * - DC error before trim, at code 32
      - +1.24 mV
      - +2.50 mV (fast_hot)
@@ -196,6 +206,21 @@ Figures from the transistors were taken with the core as its extracted layout an
 
 ngspice has no periodic noise analysis, so both noise figures are estimates from .noise of the circuit held in one phase.
 
+.. image:: mira_loop.png
+
+The replica loop's gain by Tian's method at the OTA's feedback input, the figure behind the phase-margin row (loop testbench, typical corner, extracted core, `make plots`).
+
+.. image:: mira_noise.png
+
+The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots`).
+
+Trim DAC
+--------
+
+.. image:: mira_trim.png
+
+VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots`). At typical the steps run from 0.92 to 0.98 mV and shrink slowly towards the top codes, so the curve is monotonic and the search with the half-LSB cell leaves at most half a step, 0.49 mV, before the comparator's own error. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
+
 Calibration
 -----------
 
@@ -230,7 +255,7 @@ Every bit window draws the charge of the CDAC groups that switch in it, 0.65 pC 
 
 .. image:: mira_kick.png
 
-The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window (kick testbench, typical corner, extracted core, `make plots`).
+The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window at slow_hot, the corner with the largest deviation (kick testbench, extracted core, `make plots`).
 
 Verilog-A model
 ---------------

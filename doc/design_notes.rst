@@ -137,7 +137,11 @@ Trim search stalling in a latch decision
   The continuous trim search first ran with Gear integration at ngspice's default reltol and a maximum step of 50 ns. At typical, some mismatch seeds stopped with "timestep too small" inside a latch decision (seed 4 at 6.36 us on the schematic, seeds 3 and 15 at 11.16 and 4.15 us on the extracted core), while others of the same run passed. A maximum step of 10 ns passed seed 4 and stopped seed 2, so the stall depends on where the steps fall. dcsearch and search48 now run with reltol=1e-4, which passed seeds 1 to 4 on the schematic and on the extracted core, and benches/search.py runs a stalled search again at a maximum step of 10 ns and then 20 ns. A search that stalls at all three fails its run.
 
 Mismatch over 100 seeds
-  `make mismatch JOBS=5 MISMATCH_FLAGS=--schematic` ran dcsearch over seeds 1 to 100 at typical on the schematic, before the reltol change above. 97 seeds gave a result and 3 stopped with "timestep too small" in a latch decision (seed 4, and two whose logs were lost when the next corner's run reused the folder), which count as failures. Of the 97, every seed was within ±1.5 mV: DC error mean -0.048 mV, sigma 0.275 mV, worst -0.545 mV (seed 49). The error before trim had a mean of 1.26 mV, a sigma of 3.10 mV and a worst case of 8.38 mV (seed 91). The yield is 97% counting the stalled seeds as failures. The 100 seeds at slow_cold and a rerun at typical with the current search settings were not run, and stand in signoff/pending.
+  A first `make mismatch JOBS=5 MISMATCH_FLAGS=--schematic` at typical on the schematic, before the reltol change above, gave 97 results and 3 stops with "timestep too small" in a latch decision.
+
+  With the current search and the extracted core, `signoff sim signoff/mira.toml dcsearch --corner typical --samples 100 -j 4` followed by `python3 benches/mismatch.py` gave a result for all 100 seeds at typical: DC error mean -0.018 mV, sigma 0.285 mV, worst -0.554 mV (seed 63), so all 100 within ±1.5 mV. The error before trim had a mean of 1.51 mV, a sigma of 3.73 mV and a worst case of 9.80 mV (seed 1).
+
+  The same run at slow_cold gave 99 results. At seed 65 the operating point at trial code 40 failed in every method (gmin and source stepping, then the transient operating point), while the search itself had run. The same deck without its node sets converged in 6 s, at 1.00731 V. benches/search.py now runs a level whose node sets fail once more without them, and says so in its log. A second run at slow_cold with this change (`-j 6`) gave all 100 seeds, with seed 65 at +0.210 mV after its level at code 40 was found without node sets, and the other 99 seeds as before: DC error mean -0.029 mV, sigma 0.270 mV, worst -0.481 mV (seed 55), so all 100 within ±1.5 mV. The error before trim had a mean of 0.10 mV, a sigma of 3.10 mV and a worst case of -7.72 mV (seed 2). The typical run needed no level without node sets, so its figures stand for the current search.
 
 Flow routing time
   The clock pin of mira_cal was first placed on the east edge 0.1 um from a Metal3 stack of the power ring, and one spacing violation held detailed routing for eight more rounds (85 s). All pins now sit on the top and bottom edges, where the ring has no stacks down to the pin layers, and routing takes 30 s.

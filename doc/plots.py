@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from testbench runs at the typical corner, made by `make plots`."""
+"""Datasheet plots from testbench runs, made by `make plots`.
+
+Each plot reads one bench's run folder at one corner, RUNS/BENCH/spec/BENCH/CORNER,
+as `signoff sim doc/plots.toml BENCH --corner CORNER --out RUNS/BENCH` leaves it.
+"""
 
 import re
 import sys
@@ -23,14 +27,13 @@ from measure.model import output_admittance
 from measure.spectrum import sinad
 from measure.waveform import read_wrdata
 
-CORNER = "typical"
 SIZE = (6.4, 3.2)
 
 
-def run_folder(runs, bench):
-    folder = runs / bench / "spec" / bench / CORNER
+def run_folder(runs, bench, corner):
+    folder = runs / bench / "spec" / bench / corner
     if not folder.is_dir():
-        raise FileNotFoundError(f"no {bench} run at {CORNER} in {runs / bench}")
+        raise FileNotFoundError(f"no {bench} run at {corner} in {runs / bench}")
     return folder
 
 
@@ -41,8 +44,8 @@ def finish(figure, path):
     print(f"wrote {path}")
 
 
-def calibration(runs, out):
-    folder = run_folder(runs, "system")
+def calibration(runs, out, corner):
+    folder = run_folder(runs, "system", corner)
     time, vrefp = read_trace(folder / "vrefp.txt")
     time_in, vref_in = read_trace(folder / "vref_in.txt")
     time_ready, ready = read_trace(folder / "ready.txt")
@@ -58,13 +61,13 @@ def calibration(runs, out):
     twin = axis.twinx()
     twin.plot(time_ready * 1e6, ready, color="tab:red", lw=0.8, label="READY")
     twin.set_ylabel("READY (V)")
-    axis.set_title("power-up calibration, typical corner, extracted core")
+    axis.set_title(f"power-up calibration, {corner} corner, extracted core")
     axis.grid(alpha=0.3)
     finish(figure, out / "mira_calibration.png")
 
 
-def kick(runs, out):
-    folder = run_folder(runs, "kick")
+def kick(runs, out, corner):
+    folder = run_folder(runs, "kick", corner)
     time, vrefp = read_trace(folder / "vrefp.txt")
     start = patterns.KICK_START
     quiet = quiet_level(time, vrefp, *patterns.idle_window(start))
@@ -79,7 +82,7 @@ def kick(runs, out):
     axis.axhline(0.8, color="tab:red", lw=0.8, ls="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VREFP - quiet level (mV)")
-    axis.set_title("12 conversions at 10 MS/s, typical corner, extracted core")
+    axis.set_title(f"12 conversions at 10 MS/s, {corner} corner, extracted core")
     axis.legend(loc="lower left", fontsize=8)
     axis.grid(alpha=0.3)
     finish(figure, out / "mira_kick.png")
@@ -90,8 +93,8 @@ def card_parameters(folder):
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", text)}
 
 
-def model(runs, out):
-    folder = run_folder(runs, "model")
+def model(runs, out, corner):
+    folder = run_folder(runs, "model", corner)
     time, vrefp = read_trace(folder / "vrefp.txt")
     time_model, vrefp_model = read_trace(folder / "response.txt")
     start = model_bench.KICK_START
@@ -124,12 +127,12 @@ def model(runs, out):
     right.set_title("output impedance, loop closed")
     right.legend(fontsize=8)
     right.grid(alpha=0.3, which="both")
-    figure.suptitle("Verilog-A model against the transistors, typical corner, extracted core", fontsize=10)
+    figure.suptitle(f"Verilog-A model against the transistors, {corner} corner, extracted core", fontsize=10)
     finish(figure, out / "mira_model.png")
 
 
-def spectrum(runs, out):
-    folder = run_folder(runs, "enob")
+def spectrum(runs, out, corner):
+    folder = run_folder(runs, "enob", corner)
     codes = enob_bench.record_codes(folder)
     result = sinad(codes, enob_bench.CYCLES, bits=enob_bench.BITS)
     values = codes - codes.mean()
@@ -143,23 +146,82 @@ def spectrum(runs, out):
     axis.set_ylim(-130, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
-    axis.set_title(f"1,024 conversions on the model, typical corner: "
+    axis.set_title(f"1,024 conversions on the model, {corner} corner: "
                    f"SINAD {result['sinad_db']:.1f} dB, ENOB {result['enob_bits']:.2f} bits", fontsize=10)
     axis.grid(alpha=0.3)
     finish(figure, out / "mira_spectrum.png")
 
 
-PLOTS = {"system": calibration, "kick": kick, "model": model, "enob": spectrum}
+def loop(runs, out, corner):
+    folder = run_folder(runs, "loop", corner)
+    freq, values = read_wrdata(folder / "loop_gain.txt")
+    gain, phase = values[:, 0], values[:, 1]
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.semilogx(freq, gain, lw=1.0, label="gain")
+    axis.axhline(0, color="gray", lw=0.6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("loop gain (dB)")
+    twin = axis.twinx()
+    twin.semilogx(freq, phase, color="tab:red", lw=1.0, label="phase")
+    twin.set_ylabel("phase (deg)", color="tab:red")
+    axis.set_title(f"replica loop gain (Tian's method), {corner} corner, extracted core", fontsize=10)
+    axis.grid(alpha=0.3, which="both")
+    finish(figure, out / "mira_loop.png")
+
+
+def noise(runs, out, corner):
+    folder = run_folder(runs, "noise", corner)
+    freq, values = read_wrdata(folder / "noise_density.txt")
+    density = values[:, 0]
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(freq, density * 1e9, lw=1.0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VREFP noise (nV/rtHz)")
+    axis.set_title(f"VREFP - VREFN noise density, comparator idle, {corner} corner, extracted core",
+                   fontsize=10)
+    axis.grid(alpha=0.3, which="both")
+    finish(figure, out / "mira_noise.png")
+
+
+def trim_curve(runs, out, corner):
+    folder = run_folder(runs, "trimcurve", corner)
+    code, values = read_wrdata(folder / "trim_curve.txt")
+    level = values[:, 0]
+    middle = level[np.argmin(np.abs(code - 32))]
+    steps = np.diff(level) * 1e3
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.2))
+    left.plot(code, (level - middle) * 1e3, ".-", ms=3, lw=0.8)
+    left.set_xlabel("trim code")
+    left.set_ylabel("VREFP - VREFP at code 32 (mV)")
+    left.set_title("transfer curve")
+    left.grid(alpha=0.3)
+    right.plot(code[1:], steps, ".", ms=4)
+    right.set_ylim(0, max(1.2, steps.max() * 1.1))
+    right.set_xlabel("trim code")
+    right.set_ylabel("step from the code below (mV)")
+    right.set_title("step size")
+    right.grid(alpha=0.3)
+    figure.suptitle(f"trim DAC with the replica loop closed, {corner} corner, extracted core", fontsize=10)
+    finish(figure, out / "mira_trim.png")
+
+
+PLOTS = {"system": calibration, "kick": kick, "model": model, "enob": spectrum,
+         "loop": loop, "noise": noise, "trimcurve": trim_curve}
 
 
 def main():
-    if len(sys.argv) < 3:
-        sys.exit("usage: plots.py RUNS OUT [BENCH ...]")
+    if len(sys.argv) < 4:
+        sys.exit("usage: plots.py RUNS OUT BENCH:CORNER ...")
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
-    benches = sys.argv[3:] or list(PLOTS)
     out.mkdir(parents=True, exist_ok=True)
-    for bench in benches:
-        PLOTS[bench](runs, out)
+    for pair in sys.argv[3:]:
+        bench, _, corner = pair.partition(":")
+        if bench not in PLOTS or not corner:
+            sys.exit(f"plots.py: {pair!r} is not BENCH:CORNER with BENCH one of {', '.join(PLOTS)}")
+        PLOTS[bench](runs, out, corner)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from measure.search import (
     settle_at_latch,
     trial_steps,
 )
-from search import BenchError, check_log, clock_source, node_sets
+from search import Bench, BenchError, check_log, clock_source, node_sets
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2
@@ -222,6 +222,46 @@ def test_node_sets_follow_the_code():
     assert node_sets(nodes, 16 + 64, 32)["xmira.xcore.xth.a"] == pytest.approx(0.423761)
     # at the nominal code every cell keeps a voltage of its own group
     assert node_sets(nodes, 32, 32)["xmira.xcore.xtc4_1.a"] == pytest.approx(0.972993)
+
+
+class ScriptedBench(Bench):
+    """A Bench whose ngspice runs are replaced by given outcomes, in order."""
+
+    def __init__(self, outcomes):
+        self.prelude = ""
+        self.outcomes = list(outcomes)
+        self.calls = []
+
+    def run(self, name, extra, control):
+        self.calls.append((name, bool(extra)))
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+LEVEL_40 = "level 40 op1\nv(vrefp) = 1.0073094828e+00\nv(vref_in) = 9.9999990360e-01\n"
+
+
+def test_level_runs_again_without_node_sets():
+    bench = ScriptedBench([BenchError("ngspice exited with 1"), LEVEL_40])
+    vrefp, vref_in = bench.level(40, initial_solution(SOLUTION))
+    assert (vrefp, vref_in) == pytest.approx((1.0073094828, 0.9999999036))
+    assert bench.calls == [("level_40", True), ("level_40_free", False)]
+
+
+def test_level_fails_when_the_free_run_fails():
+    bench = ScriptedBench([BenchError("ngspice exited with 1"), BenchError("ngspice exited with 1")])
+    with pytest.raises(BenchError):
+        bench.level(40, initial_solution(SOLUTION))
+    assert len(bench.calls) == 2
+
+
+def test_level_without_node_sets_is_not_run_again():
+    bench = ScriptedBench([BenchError("ngspice exited with 1"), LEVEL_40])
+    with pytest.raises(BenchError):
+        bench.level(40)
+    assert bench.calls == [("level_40", False)]
 
 
 def test_clock_source():

@@ -28,6 +28,7 @@ Each figure names the testbench that made it and whether the core was simulated 
 | bit-window deviation, whole circuit after calibration | 0.245 mV | 0.316 mV (slow_hot) | 0.8 mV | system |
 | DC error after calibration | +0.085 mV | +0.464 mV (fast_hot) | ±1.5 mV | system |
 | DC error after the search, 16 seeds (typical column over the seeds) | -0.488 to +0.408 mV | +0.636 mV (fast_hot seed) | ±1.5 mV | dcsearch |
+| DC error after the search, 100 seeds at typical and slow_cold, outside CI (typical column: mean, sigma, worst) | -0.018, 0.285, -0.554 mV | -0.481 mV (slow_cold seed) | ±1.5 mV | dcsearch, `make mismatch` |
 | VREFP at LATCH against its settled level | 0.021 mV | 0.023 mV (search48, slow_hot) | 0.05 mV | dcsearch |
 | DC error, balance near code 48 | | -0.307 mV (slow_hot) | ±1.5 mV | search48 |
 | error before trim | +1.24 mV | +2.50 mV (fast_hot) | reported | system |
@@ -50,7 +51,7 @@ Each figure names the testbench that made it and whether the core was simulated 
 | reset test of mira_cal in Icarus, 128 checks | 0 failures | | 0 | reset |
 | stock OpenROAD flow of mira_cal: routing violations, setup and hold slack with a 5% derate | 0, 79.24 ns (slow), 0.109 ns (fast) | | 0, 0 ns, 0 ns | flow |
 
-The worst-corner figures and the dcsearch and search48 figures come from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml with the extracted core. dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner. The model, enob, logic, reset and flow rows come from `signoff sim signoff/mira.toml BENCH --corner CORNER` at each corner of their rows, run after that commit on the same circuits. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only; fast_hot drew 7.97 mW. The crossings of the supply, temperature and passive ranges and the 100-seed mismatch run are recorded in doc/design_notes.rst, and the faults found in the plan and in the first landing in doc/design_review.rst.
+The worst-corner figures and the dcsearch and search48 figures come from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml with the extracted core. dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner. The model, enob, logic, reset and flow rows come from `signoff sim signoff/mira.toml BENCH --corner CORNER` at each corner of their rows, run after that commit on the same circuits. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only; fast_hot drew 7.97 mW. The 100-seed rows come from `signoff sim signoff/mira.toml dcsearch --samples 100` at typical and at slow_cold with the extracted core, read by benches/mismatch.py; all 200 seeds were within ±1.5 mV. The crossings of the supply, temperature and passive ranges and the 100-seed mismatch runs are recorded in doc/design_notes.rst, and the faults found in the plan and in the first landing in doc/design_review.rst.
 
 ## Planted faults
 
@@ -81,7 +82,7 @@ mira_core is drawn by layout/mira_core.tcl from the kit's device generators in M
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make model` | compiles the Verilog-A model ip/mira_model.va with OpenVAF into build/model/ |
 | `make flow` | runs the stock OpenROAD flow on mira_cal into build/flow/ and prints its routing violations and slack |
-| `make plots` | runs the testbenches behind the datasheet's curves at the typical corner and writes the PNG files in doc/ |
+| `make plots` | runs the testbenches behind the datasheet's curves (doc/plots.toml, typical corner, the burst at slow_hot) and writes the PNG files in doc/ |
 
 The project needs `signoff`, the sign-off tool installed on the machine. It judges every row of signoff/mira.limits.toml (the locked copy of the limits) over the corners and mismatch samples, and the drawn core's DRC, LVS and extraction in signoff/core.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, which lists the parts not built yet and every figure not met. ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout's Python module, Yosys, OpenROAD with its flow scripts (ORFS) under $FLOW_HOME, and Python 3 with numpy and pytest are also needed, with the IHP SG13G2 kit under $PDK_ROOT. `make plots` needs matplotlib as well. scipy is not used: the model's fits and the spectrum are plain numpy.
 
@@ -97,4 +98,4 @@ The project needs `signoff`, the sign-off tool installed on the machine. It judg
 | measure/ | waveform, model-fit, spectrum and logic-check measurements in Python |
 | tests/ | pytest tests, the Icarus testbench of mira_cal, generated stimulus in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet, its plots and their script, the design review table and the design notes |
+| doc/ | the datasheet, its plots, their script and the configuration of their extra bench (plots.toml), the design review table and the design notes |
