@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.logic import SIGNALS, check_calibration, implied_code
 from measure.waveform import read_wrdata
-from runs import BenchError, check_log, cpu_seconds, environment
+from runs import BenchError, cpu_seconds, environment, ngspice
 
 RTL = ROOT / "rtl" / "mira_cal.sv"
 MODEL = ROOT / "build" / "model" / "mira_model.osdi"
@@ -85,13 +85,7 @@ class Bench:
                         f".param pretrim={pretrim:.6e} lsb={LSB:.6e}\n{self.body}")
         waveform = self.folder / WAVEFORM
         waveform.unlink(missing_ok=True)
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-        check_log(log.name, log.read_text(errors="replace"), FAILURE)
+        ngspice(self.folder, path, self.folder / f"{name}.log", FAILURE)
 
         time, values = read_wrdata(waveform)
         if values.shape[1] != len(SIGNALS):

@@ -28,9 +28,6 @@ HALF = 64
 LOW_CODE, HIGH_CODE = 16, 48
 POINTS = 121
 
-# a failed gmin step is no failure while a later method converges, so only the
-# outcome is matched
-
 
 def run_deck(folder, name, deck):
     """Run a deck in folder with the corner's header and netlist after its title line."""

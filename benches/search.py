@@ -6,7 +6,6 @@ Usage: python3 benches/search.py DECK [--balance CODE]
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,7 +25,7 @@ from measure.search import (
     trial_steps,
 )
 from measure.waveform import read_wrdata
-from runs import BenchError, check_log, cpu_seconds, environment
+from runs import BenchError, cpu_seconds, environment, ngspice
 
 NOMINAL = 32
 CLOCK_PERIOD = 100e-9
@@ -133,15 +132,7 @@ class Bench:
         title, _, body = self.deck.partition("\n")
         path = self.folder / f"{name}.sp"
         path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n{extra}{control}")
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-        check_log(log.name, text)
-        return text
+        return ngspice(self.folder, path, self.folder / f"{name}.log")
 
     def level(self, code, solution=None, name="level"):
         """Settled VREFP and VREF_IN at one code, by an operating point."""

@@ -17,7 +17,8 @@ from measure.logic import (
     within_reach,
 )
 from measure.waveform import WaveformError, read_wrdata
-from logic import FAILURE, BenchError, cases, check_log
+from logic import FAILURE, BenchError, cases
+from runs import check_log
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2

@@ -18,7 +18,8 @@ from measure.search import (
     settle_at_latch,
     trial_steps,
 )
-from search import Bench, BenchError, check_log, clock_source, node_sets
+from runs import check_log
+from search import Bench, BenchError, clock_source, node_sets
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2
