@@ -4,7 +4,7 @@ MIRA core trim step and main-to-replica offset, g driven from a bench source
 .include benches/code.inc
 
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
-xcore avdd 0 dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
 
 * the comparator's input diode on the bias block's spare branch
 xicomp icomp icomp 0 0 sg13_hv_nmos w=2u l=2u ng=1

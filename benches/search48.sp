@@ -11,7 +11,7 @@ voffset ota_inp vref_in dc 0
 
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
 xota avdd 0 vbp vcp vbn vcn ota_inp vfb g mira_ota
-xcore avdd 0 dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
 xdecap vrefp vrefn 0 mira_decap
 xlsaz dvdd avdd 0 az azh azhb mira_lsup
 xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup

@@ -1,4 +1,4 @@
-.subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
+.subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
 
 * main follower, 8 units of 200 uA
 xfm1 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16 ; 320u at 0.45u gives gm/id near 20 at 27 C, gm + gmb above 25 mS at slow_hot
@@ -36,8 +36,14 @@ xsrm srn vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
 * trim resistor, 650 ohm for a linear 0.65 mV of the lsb
 xrtrim sr vfb avss rppd w=2u l=4.9u b=0
 
-* mid-scale source, 32 lsb into vfb, so code 32 drops nothing across rtrim
-xmid1 midm vbp avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2
+* mid-scale source, 32 unit cells mirrored once into vfb, so code 32 drops nothing
+* across rtrim at any temperature
+xmr mrm vgn avss avss sg13_hv_nmos w=96u l=15u ng=32 ; 32 unit mirrors as fingers of the unit's width
+xms mrs dvdd mrm avss sg13_lv_nmos w=16u l=0.13u ng=32 ; the units' switch, held on, so the mirrors see the same vds
+xmc mrd vcn mrs avss sg13_hv_nmos w=32u l=5u ng=32 ; the units' cascode
+xmd1 mdm mrd avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2 ; 1:1 pmos mirror at the bias pmos density, low-voltage cascode diode
+xmd2 mrd vcp mdm avdd sg13_hv_pmos w=25.6u l=1u ng=2
+xmid1 midm mrd avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2
 xmid2 vfb vcp midm avdd sg13_hv_pmos w=25.6u l=1u ng=2
 
 * binary trim dac, one steered cell an lsb

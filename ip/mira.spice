@@ -3,7 +3,7 @@
 * replica loop and output stage
 xbias avdd avss ibias vbp vcp vbn vcn vgn icomp mira_bias
 xota avdd avss vbp vcp vbn vcn vref_in vfb g mira_ota
-xcore avdd avss dvdd g vfb vrefp vgn vcn vbp vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xcore avdd avss dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
 xdecap vrefp vrefn avss mira_decap
 
 * trim comparator
