@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock OpenROAD flow for mira_cal on ihp-sg13g2, then timing at the slow and fast corners."""
+"""Stock OpenROAD flow for mira_cal on ihp-sg13g2, then timing and limit checks at the slow and fast corners."""
 
 import json
 import os
@@ -15,6 +15,9 @@ CORNER_LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+SLACKS = ("setup_slack_ns", "hold_slack_ns")
+# pins over the limit, as counted by OpenSTA in flow/timing.tcl
+COUNTS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
 
 
 def fail(message):
@@ -71,7 +74,44 @@ def route_violations(work):
     return sum(counts)
 
 
-def corner_slack(root, work, flow_home, corner):
+def printed(text, name, corner, log):
+    """The value of the one line `name = value` in the timing log."""
+    found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"timing at the {corner} corner printed {name} {len(found)} times, see {log}")
+    return found[0]
+
+
+def timing_figures(text, corner, log):
+    """The slacks and the limit violation counts printed by flow/timing.tcl."""
+    figures = {}
+    for name in SLACKS:
+        value = printed(text, name, corner, log)
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            fail(f"timing at the {corner} corner printed {name} = {value}")
+        if figures[name] != figures[name] or abs(figures[name]) > 1e6:
+            fail(f"timing at the {corner} corner found no constrained path for {name}")
+    for name in COUNTS:
+        value = printed(text, name, corner, log)
+        if not re.fullmatch(r"[0-9]+", value):
+            fail(f"timing at the {corner} corner printed {name} = {value}, not a count")
+        figures[name] = int(value)
+    return figures
+
+
+def worst_over(corners):
+    """The least slack and the most violations of each figure over the corners."""
+    worst = {}
+    for figures in corners.values():
+        for name, value in figures.items():
+            pick = max if name in COUNTS else min
+            worst[name] = pick(value, worst.get(name, value))
+    return worst
+
+
+def corner_timing(root, work, flow_home, corner):
     results = work / "results" / PLATFORM / DESIGN / "base"
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
@@ -94,19 +134,7 @@ def corner_slack(root, work, flow_home, corner):
         fail(f"timing at the {corner} corner stopped (exit {status})\n{tail(log)}")
     if re.search(r"^\[ERROR", text, re.MULTILINE):
         fail(f"timing at the {corner} corner reported an error, see {log}")
-
-    slack = {}
-    for name in ("setup_slack_ns", "hold_slack_ns"):
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            fail(f"timing at the {corner} corner printed {name} {len(found)} times, see {log}")
-        try:
-            slack[name] = float(found[0])
-        except ValueError:
-            fail(f"timing at the {corner} corner printed {name} = {found[0]}")
-        if slack[name] != slack[name] or abs(slack[name]) > 1e6:
-            fail(f"timing at the {corner} corner found no constrained path for {name}")
-    return slack
+    return timing_figures(text, corner, log)
 
 
 def main():
@@ -126,15 +154,20 @@ def main():
     run_flow(root, work, flow_home)
     violations = route_violations(work)
 
-    worst = {}
+    corners = {}
     for corner in CORNER_LIBERTY:
-        for name, value in corner_slack(root, work, flow_home, corner).items():
-            print(f"{name.removesuffix('_ns')}_{corner}_ns = {value:.4f}")
-            worst[name] = min(value, worst.get(name, value))
+        corners[corner] = corner_timing(root, work, flow_home, corner)
+        for name in SLACKS:
+            print(f"{name.removesuffix('_ns')}_{corner}_ns = {corners[corner][name]:.4f}")
+        for name in COUNTS:
+            print(f"{name}_{corner} = {corners[corner][name]}")
+    worst = worst_over(corners)
 
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    for name in SLACKS:
+        print(f"{name} = {worst[name]:.4f}")
+    for name in COUNTS:
+        print(f"{name} = {worst[name]}")
 
 
 if __name__ == "__main__":

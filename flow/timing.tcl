@@ -25,3 +25,13 @@ check_setup -verbose
 
 puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
+
+# OpenSTA's own counts of the pins over each limit; a check that finds no limit
+# on any pin would count none, so that stops the script instead
+foreach check {max_slew max_capacitance max_fanout} {
+    set limit [sta::${check}_check_limit]
+    if {!($limit > 0 && $limit < 1e29)} {
+        error "no pin has a $check limit"
+    }
+    puts "${check}_violations = [sta::${check}_violation_count]"
+}
