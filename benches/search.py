@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Trim search as one transient under mira_cal, then the settled level of each trial code.
 
-Usage: python3 benches/search.py DECK [--balance CODE]
+Usage: python3 benches/search.py DECK [--balance CODE | --offset VOLTS] [--held]
 """
 
 import argparse
@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure.search import (
     HALF,
     STEPS,
+    analysis_temperatures,
     codes_at,
     initial_solution,
     parse_levels,
@@ -48,6 +49,10 @@ LEVEL_WINDOW = (0.9, 1.1)
 # settles a quarter LSB above VREF_IN
 BALANCE_MARGIN = 0.25e-3
 
+# --held reads the searched code again at each end of the temperature range that the
+# search did not run at
+ENDS = {"cold": -40.0, "hot": 125.0}
+
 BITS = [f"v(trim{bit})" for bit in range(6)]
 TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)"]
 
@@ -57,7 +62,7 @@ SEARCH_CONTROL = """
 set xtrtol=7
 {prelude}save {traces}
 tran 1n {stop} 0 {step}
-wrdata search.txt {traces}
+wrdata {name}.txt {traces}
 .endc
 .end
 """
@@ -125,14 +130,33 @@ class Bench:
         self.netlist = environment("SIGNOFF_NETLIST")
         self.threshold = float(environment("SIGNOFF_DVDD")) / 2
         self.deck = (ROOT / deck).read_text()
-        self.prelude = ""
+        self.offset = None
+        self.temperature = None
         (self.folder / "clock.txt").write_text(clock_source(STOP + CLOCK_PERIOD))
 
     def run(self, name, extra, control):
         title, _, body = self.deck.partition("\n")
         path = self.folder / f"{name}.sp"
         path.write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n{extra}{control}")
-        return ngspice(self.folder, path, self.folder / f"{name}.log")
+        text = ngspice(self.folder, path, self.folder / f"{name}.log")
+        if self.temperature is not None:
+            try:
+                ran = analysis_temperatures(text)
+            except ValueError as error:
+                raise BenchError(f"{name}.log: {error}") from None
+            if any(abs(value - self.temperature) > 1e-6 for value in ran):
+                raise BenchError(f"{name}.log ran at {ran} C, not at {self.temperature:g} C")
+        return text
+
+    @property
+    def prelude(self):
+        """Control lines ahead of every analysis: the temperature and the offset at the OTA input."""
+        lines = ""
+        if self.temperature is not None:
+            lines += f"option temp={self.temperature:g}\n"
+        if self.offset is not None:
+            lines += f"alter voffset dc = {self.offset:.7g}\n"
+        return lines
 
     def level(self, code, solution=None, name="level"):
         """Settled VREFP and VREF_IN at one code, by an operating point."""
@@ -162,27 +186,26 @@ class Bench:
     def balance(self, code):
         """Offset at the OTA input that puts the level at a code a quarter LSB above VREF_IN."""
         vrefp, vref_in = self.level(code, name="balance")
-        offset = vref_in + BALANCE_MARGIN - vrefp
-        self.prelude = f"alter voffset dc = {offset:.7g}\n"
-        return offset
+        self.offset = vref_in + BALANCE_MARGIN - vrefp
+        return self.offset
 
-    def search(self):
+    def search(self, name="search"):
         traces = " ".join(TRACES)
         for attempt, step in enumerate(MAX_STEPS):
             try:
-                log = self.run("search", "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces,
-                                                                   stop=f"{STOP:g}", step=f"{step:g}"))
+                log = self.run(name, "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
+                                                               stop=f"{STOP:g}", step=f"{step:g}"))
                 break
             except BenchError:
-                stalled = "timestep too small" in (self.folder / "search.log").read_text(errors="replace").lower()
+                stalled = "timestep too small" in (self.folder / f"{name}.log").read_text(errors="replace").lower()
                 if not stalled or attempt == len(MAX_STEPS) - 1:
                     raise
                 print(f"search stalled at a maximum step of {step * 1e9:g} ns, run again")
-        time, values = read_wrdata(self.folder / "search.txt")
+        time, values = read_wrdata(self.folder / f"{name}.txt")
         if values.shape[1] != len(TRACES):
-            raise BenchError(f"search.txt has {values.shape[1]} vectors, expected {len(TRACES)}")
+            raise BenchError(f"{name}.txt has {values.shape[1]} vectors, expected {len(TRACES)}")
         trace = dict(zip(TRACES, values.T))
-        bits = [trace[name] for name in BITS]
+        bits = [trace[bit] for bit in BITS]
 
         latches, codes, at_latch = trial_steps(time, trace["v(vrefp)"], trace["v(latch)"], bits,
                                                self.threshold)
@@ -201,43 +224,67 @@ class Bench:
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
-    parser.add_argument("--balance", type=int, metavar="CODE",
-                        help="set voffset so that VREFP at CODE settles just above VREF_IN")
+    offsets = parser.add_mutually_exclusive_group()
+    offsets.add_argument("--balance", type=int, metavar="CODE",
+                         help="set voffset so that VREFP at CODE settles just above VREF_IN")
+    offsets.add_argument("--offset", type=float, metavar="VOLTS", help="set voffset to this value")
+    parser.add_argument("--held", action="store_true",
+                        help="read the searched code at the ends of the temperature range the search did not run at")
     arguments = parser.parse_args()
 
     try:
         bench = Bench(arguments.deck)
+        # a mismatch sample is judged on its DC error alone, so the settled levels of the
+        # trial codes, which only settle_at_latch needs, are left out there
+        sampled = "_mismatch" in Path(bench.header).read_text()
         if arguments.balance is not None:
-            offset = bench.balance(arguments.balance)
+            bench.balance(arguments.balance)
+        elif arguments.offset is not None:
+            bench.offset = arguments.offset
         balanced = cpu_seconds()
 
         latches, codes, at_latch, final, start, solution = bench.search()
         searched = cpu_seconds() - balanced
 
-        wanted = list(dict.fromkeys(int(code) for code in codes)) + [final + HALF]
-        levels = {code: bench.level(code, solution) for code in wanted}
-        leveled = cpu_seconds() - searched - balanced
-
+        trials = [NOMINAL] if sampled else list(dict.fromkeys(int(code) for code in codes))
+        levels = {code: bench.level(code, solution) for code in trials + [final + HALF]}
         if abs(levels[NOMINAL][0] - start[0]) > SAME_LEVEL:
             raise BenchError(f"level at code {NOMINAL} is {levels[NOMINAL][0]:.7f} V in its own run "
                              f"and {start[0]:.7f} V in the search run")
-        settled = np.array([levels[int(code)][0] for code in codes])
-        worst, _ = settle_at_latch(at_latch, settled)
+        if not sampled:
+            settled = np.array([levels[int(code)][0] for code in codes])
+            worst, _ = settle_at_latch(at_latch, settled)
         final_vrefp, final_vref_in = levels[final + HALF]
+
+        held = {}
+        if arguments.held:
+            own = float(environment("SIGNOFF_TEMP"))
+            for end, temperature in ENDS.items():
+                if abs(temperature - own) > 1:
+                    bench.temperature = temperature
+                    held[end] = bench.level(final + HALF, solution, name=f"held_{end}")
+        leveled = cpu_seconds() - searched - balanced
     except (BenchError, OSError, ValueError) as error:
         sys.exit(f"search: {error}")
 
+    if bench.offset is not None:
+        print(f"offset at the OTA input {bench.offset * 1e3:.4f} mV")
     if arguments.balance is not None:
-        print(f"offset at the OTA input {offset * 1e3:.4f} mV, code {arguments.balance} "
-              f"{BALANCE_MARGIN * 1e3:g} mV above VREF_IN, {balanced:.1f} s")
+        print(f"code {arguments.balance} settles {BALANCE_MARGIN * 1e3:g} mV above VREF_IN, {balanced:.1f} s")
     for step in range(STEPS):
+        against = "" if sampled else f" against {settled[step] * 1e3:.4f} mV settled"
         print(f"step {step + 1}: code {codes[step]}, LATCH at {latches[step] * 1e6:.4f} us, "
-              f"VREFP {at_latch[step] * 1e3:.4f} mV against {settled[step] * 1e3:.4f} mV settled")
-    print(f"ngspice CPU time: search {searched:.1f} s, {len(levels)} levels {leveled:.1f} s")
+              f"VREFP {at_latch[step] * 1e3:.4f} mV{against}")
+    print(f"ngspice CPU time: search {searched:.1f} s, {len(levels) + len(held)} levels {leveled:.1f} s")
+    if sampled:
+        print("mismatch sample: the trial codes' settled levels are left out, settle_at_latch is judged without mismatch")
     print(f"error_before_trim_mv = {(start[0] - start[1]) * 1e3:.4f}")
     print(f"final_code = {final}")
     print(f"dc_error_mv = {(final_vrefp - final_vref_in) * 1e3:.4f}")
-    print(f"settle_at_latch_mv = {worst * 1e3:.4f}")
+    if not sampled:
+        print(f"settle_at_latch_mv = {worst * 1e3:.4f}")
+    for end, (vrefp, vref_in) in held.items():
+        print(f"held_error_{end}_mv = {(vrefp - vref_in) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

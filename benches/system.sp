@@ -21,7 +21,7 @@ xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_
 
 .control
 save v(vrefp) v(vref_in) v(ready) v(az) i(vavdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)
-tran 0.5n 20.1u 0 0.5n
+tran 0.5n 20.1u 0 2n
 wrdata vrefp.txt v(vrefp)
 wrdata vref_in.txt v(vref_in)
 wrdata ready.txt v(ready)

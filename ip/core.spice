@@ -132,7 +132,7 @@ xinp_half trimb_half trim_half dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .subckt mira_trim_cell out dump vcn vgn en enb avss
 xm m vgn avss avss sg13_hv_nmos w=3u l=15u ng=1 ; 1 uA at the sinks' density, 45 um2 for 0.8% sigma
-xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; lv switches take the 1.2 V code, the cascodes hold them below 0.6 V
+xsa a en m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; lv switches on the 1.2 V code, the off side rises to vcn less a threshold, about 1.2 V
 xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
 xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1

@@ -9,6 +9,7 @@ HALF = 64
 
 LEVEL = re.compile(r"^level\s+(\d+)\s+(\S+)\s*$")
 VALUE = re.compile(r"^(v\(vrefp\)|v\(vref_in\))\s*=\s*(\S+)\s*$")
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM")
 
 
 def rising_edges(time, values, threshold):
@@ -121,3 +122,18 @@ def settle_at_latch(at_latch, settled):
         raise ValueError(f"{at_latch.size} LATCH values against {settled.size} settled levels")
     differences = at_latch - settled
     return float(np.max(np.abs(differences))), differences
+
+
+def analysis_temperatures(text):
+    """Temperatures of every analysis that ngspice reports in a log, in C."""
+    found = []
+    for line in text.splitlines():
+        match = TEMPERATURE.match(line.strip())
+        if match:
+            try:
+                found.append(float(match[1]))
+            except ValueError:
+                raise ValueError(f"unparsed temperature line: {line.strip()!r}") from None
+    if not found:
+        raise ValueError("the log reports no analysis temperature")
+    return found

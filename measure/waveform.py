@@ -72,3 +72,41 @@ def read_trace(path):
     if values.shape[1] != 1:
         raise WaveformError(f"{path}: {values.shape[1]} vectors, expected one")
     return time, values[:, 0]
+
+
+def read_raw(path):
+    """Time and named vectors of a binary ngspice rawfile of one real transient plot."""
+    path = Path(path)
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            for entry in header[index + 1:]:
+                parts = entry.split()
+                if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                    raise WaveformError(f"{path}: unparsed variable line {entry.strip()!r}")
+                names.append(parts[1])
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: no variable or point count") from None
+    if fields.get("Flags") != "real" or count != len(names) or not names or names[0] != "time":
+        raise WaveformError(f"{path}: not a real transient plot of {count} vectors")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if values.size != count * points or points < 2:
+        raise WaveformError(f"{path}: {values.size} numbers for {points} points of {count} vectors")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: non-finite sample")
+    time = values[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time decreases")
+    return time, {name: values[:, column] for column, name in enumerate(names[1:], start=1)}

@@ -272,14 +272,14 @@ def run_post(script, folder):
 
 
 def test_kick_post_figures(tmp_path):
-    time, value, _, _, _ = burst(-1e-3, -0.2e-3)
+    time, value, _, _, _ = burst(-1e-3, -0.2e-3, start=patterns.KICK_START)
     write(tmp_path / FILES["vrefp"], time, value)
     charge_time, current = pulses([0.3e-12] * 4 + [0.65e-12] + [0.3e-12] * 7, offset=50e-9)
     write(tmp_path / FILES["icdac"], charge_time + patterns.KICK_START - 1e-6, current)
     result = run_post("kick_post.py", tmp_path)
     assert result.returncode != 0
-    write(tmp_path / FILES["icdac"], np.concatenate(([0.0], charge_time + patterns.KICK_START)),
-          np.concatenate(([0.0], current)))
+    write(tmp_path / FILES["icdac"], np.concatenate(([0.0], charge_time + patterns.KICK_START, [patterns.KICK_START + 1.3e-6])),
+          np.concatenate(([0.0], current, [0.0])))
     result = run_post("kick_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())

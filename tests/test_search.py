@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.search import (
+    analysis_temperatures,
     codes_at,
     initial_solution,
     parse_levels,
@@ -229,7 +230,8 @@ class ScriptedBench(Bench):
     """A Bench whose ngspice runs are replaced by given outcomes, in order."""
 
     def __init__(self, outcomes):
-        self.prelude = ""
+        self.offset = None
+        self.temperature = None
         self.outcomes = list(outcomes)
         self.calls = []
 
@@ -290,3 +292,22 @@ def test_check_log_clean():
     check_log("level_32.log", "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
               "Note: Dynamic gmin stepping completed\nWarning: Dynamic gmin stepping failed\n"
               "Note: True gmin stepping completed\nThis VVP simulation has already run and can not be reused\n")
+
+
+def test_analysis_temperatures():
+    text = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+            "v(vrefp) = 1.0\n"
+            "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+    assert analysis_temperatures(text) == [-40.0, 125.0]
+    with pytest.raises(ValueError, match="no analysis temperature"):
+        analysis_temperatures("v(vrefp) = 1.0\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        analysis_temperatures("Doing analysis at TEMP = hot and TNOM = 27.000000\n")
+
+
+def test_prelude_sets_temperature_and_offset():
+    bench = ScriptedBench([])
+    assert bench.prelude == ""
+    bench.temperature = -40.0
+    bench.offset = -0.01
+    assert bench.prelude == "option temp=-40\nalter voffset dc = -0.01\n"

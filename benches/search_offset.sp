@@ -1,4 +1,4 @@
-MIRA trim search with the balance near code 48, from an offset in series with the OTA input
+MIRA trim search with an offset in series with the OTA input
 .include benches/fixture.inc
 .include benches/search.inc
 
@@ -6,7 +6,7 @@ MIRA trim search with the balance near code 48, from an offset in series with th
 * latch decisions of some mismatch seeds
 .option rshunt=1e12 method=gear reltol=1e-4
 
-* offset at the OTA input, set by benches/search.py --balance 48 near -16 mV
+* offset at the OTA input, set by --balance in benches/search.py or --offset in benches/drift.py
 voffset ota_inp vref_in dc 0
 
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
