@@ -56,7 +56,7 @@ xwcomp comp 0 cap_cmim w=3.6u l=3.6u
 save v(comp) v(latchd) v(dvdd) i(vmeter) v(xcomp.g3p) v(xcomp.g3n) v(vrefp) v(vref)
 
 * decisions at -0.3 mV then +0.3 mV
-tran 0.2n 3010n
+tran 0.2n 3010n 0 2n
 meas tran dvdd_level find v(dvdd) at=100n
 let half = 0.5*dvdd_level
 meas tran a_first_1300 find v(comp) at=1300n
@@ -75,7 +75,7 @@ set half = "$&half"
 alterparam offset_first=0.3m
 alterparam offset_second=-0.3m
 reset
-tran 0.2n 3010n
+tran 0.2n 3010n 0 2n
 let half = $half
 meas tran b_first_1300 find v(comp) at=1300n
 meas tran b_first_1400 find v(comp) at=1400n

@@ -115,3 +115,82 @@ The first landing (schematic, four corners, 16 seeds at typical) and the trim-re
      - medium
      - Input-referred noise estimated from .noise of the preamp in its compare phase, 58.6 to 93.7 uV over the corners. The 3-sigma addition to the DC error bound, 0.25 to 0.40 mV, comes partly out of the budget's margin.
      - comp_noise at every corner, and doc/design_notes.rst.
+
+Review of the drawn core, the model and the logic, and of the plan beyond the specification
+------------------------------------------------------------------------------------------
+
+The landing that met every row of the specification with the core drawn and extracted was read again by blocks (analog blocks and testbenches, the drawn core and its extraction, the model and the logic), with short decks of their own run one corner at a time, and the plan for temperature-stable trim, background tracking, power-down, supply rejection and more drawn blocks was read against it. T1 to T8 concern the landing, TA1 to TA5 the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the code frozen, the trimmed level moved with temperature: ss, trimmed at -40 C and read at 125 C gave +1.79 mV, and +3.72 mV with -10 mV at the OTA input. The mid-scale PMOS (25.6u/2u from vbp) and the NMOS unit cells drifted apart, 32 I_cell - I_mid from +0.15 to +2.35 uA, and the error before trim moved from -0.17 mV at slow_cold to +1.71 mV at slow_hot.
+     - high
+     - The mid-scale current is 32 unit mirrors (one 32-finger device of the unit's 3 um by 15 um fingers, with the units' switch and cascode) mirrored once by a cascoded 1:1 PMOS mirror into VFB, so code 32 drops nothing across the trim resistor at any temperature. The step still grows by about 16% over the range, which is left to background tracking.
+     - drift at every corner (row drift_code32, at most 0.5 mV); dcsearch reads the searched code again at the other end of the range (frozen_error rows, 16 seeds at slow_cold and fast_hot); offset10 with -10 mV at the OTA input at slow_cold and slow_hot.
+   * - T2
+     - model_agreement compared the model and the transistors 7.7 ns after the MSB switch, where the follower barely acts: halving gm moved the figure 4% and a model with almost no follower 8.5%.
+     - medium
+     - An own row compares the signed bit-window deviation over the whole kick pattern, model against transistors driven by the same recorded current.
+     - model at every corner (row model_pattern_agreement), and a test of the measurement in which a model without the follower fails.
+   * - T3
+     - The own extraction wrote the eight main units as one instance with m=128, so the kit drew their dl and dw mismatch once: the follower pair's sigma was 3.67 mV against 2.72 mV as eight instances (240 seeds, follower pair alone).
+     - medium
+     - layout/extnetlist.py splits a merged device into as many instances as the schematic has with the same terminals and size.
+     - tests/test_extnetlist.py, dcsearch over 16 seeds, `make mismatch` at typical and slow_cold.
+   * - T4
+     - The flow row read setup and hold slack and routing violations, but not the slew, capacitance and fanout violations that the timing script prints.
+     - low
+     - benches/flow.py reads OpenSTA's counts of each at the slow and fast corners and fails on a missing or garbled count.
+     - flow (rows flow_max_slew, flow_max_capacitance, flow_max_fanout, at most 0), tests/test_flow.py.
+   * - T5
+     - The off side of an lv trim switch rises to vcn less a threshold, 1.18 V at slow_hot at DC and 1.21 V across gate and drain during the supply ramp, not below 0.6 V as the netlist's comment said.
+     - low
+     - The comment is corrected, and the system testbench reads the voltage across every terminal pair of the core's lv devices over the whole run.
+     - system at every corner (row lv_stress, at most 1.32 V held for 10 ns; lv_logic and lv_peak reported).
+   * - T6
+     - The drawn core's wiring added about +0.25 mV of systematic offset: the replica was sensed 8.2 um further down its Metal4 spine than the main output is taken (+0.36 mV), the AVSS strap under the sinks was fed from one end, the mid-scale PMOS's NWell sat 2.55 um from the replica's sink, and the trim array had no dummy rows above and below it.
+     - low
+     - Replica and main sensed at the same point, the strap fed from both ends, the PMOS moved away, dummy rows added.
+     - error before trim at every corner before and after (doc/design_notes.rst), DRC and LVS in signoff/core.toml.
+   * - T7
+     - The comparator and its bias branch (69 uA, 0.23 mW) stay on after READY.
+     - low
+     - The comparator is switched off when it has no decision to make, with the tracking logic that decides when that is.
+     - not built yet (listed in signoff/pending); system power.
+   * - T8
+     - Ground noise reaches VREFP: from AVSS with the loop closed and VREFN as the quiet ground, -48.7 dB at 10 kHz, -9.6 dB at 1 MHz and -5.3 to -5.7 dB near 3 MHz at every corner. The compensation capacitor on G and the comparator's 2 pF reference filter return to AVSS, the followers' bodies sit at AVSS, and the decap's gate-to-bulk capacitance couples the substrate onto VREFP above about 30 MHz. From AVDD the worst gain up to 1 GHz was -29.9 to -30.5 dB.
+     - high
+     - Every path from AVSS and AVDD to VREFP and VREF_IN cut at its cause, at most -30 dB from 1 kHz to 100 MHz.
+     - not built yet (listed in signoff/pending); the rejection testbench comes with the repair.
+   * - TA1
+     - Tracking that starts after the power-up search works off up to half a coarse LSB (+0.55 mV at slow_hot) during the first burst, and two steps on top of the 0.32 mV deviation gave 0.86 to 0.92 mV against the quiet level.
+     - high
+     - The power-up search goes on through the fine bits with the CDAC idle.
+     - not built yet (listed in signoff/pending); the tracking burst on the transistors.
+   * - TA2
+     - A follower current cut to 55% leaves a deviation near 0.58 mV and a time constant of 121 ns, longer than the 100 ns conversion.
+     - high
+     - Fine steps of at most 0.1 mV, and a large cut of the follower current only once a replica load cell cancels the standing droop.
+     - not built yet; kick and the tracking burst at slow_hot.
+   * - TA3
+     - A fine trim that carries into the coarse cells steps VREFP by 0.07 to 0.47 mV at the 31 to 32 carry, and finer bits there make the DAC non-monotonic.
+     - medium
+     - A separate fine DAC of at least ±2.5 mV that never carries while converting, with saturation flagged on TRACK_LIMIT.
+     - not built yet (listed in signoff/pending); the logic testbench at the fine code's ends, the tracking burst.
+   * - TA4
+     - Pulling the bias lines at power-down leaves G charged, so the main follower charges VREFP with no sink, to 1.35 V at fast_hot after 200 us and still rising. Cutting IBIAS alone left 155 uA flowing.
+     - high
+     - G and vgn pulled to AVSS together at the core on the PD edge.
+     - not built yet; the power-down testbench (AVDD current, peak VREFP at fast_hot, wake time).
+   * - TA5
+     - A transistor burst long enough for two counted tracking steps needs about 6.4 us of conversions, twice the kick testbench, at four corners.
+     - medium
+     - The transistor burst steps the fine code directly at the worst instant, the counter is checked in the logic testbench, and the long record runs on the model.
+     - not built yet (listed in signoff/pending); CI time on a clean clone.
