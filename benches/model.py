@@ -12,14 +12,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import patterns
 from model_card import OSDI, ROOT, model_card, osdi_line, run_deck
 from runs import BenchError, cpu_seconds, environment
-from measure import bit_window_deviation, msb_error, msb_error_pct, quiet_level, read_trace, time_mean
+from measure import (
+    bit_window_deviation,
+    msb_error,
+    msb_error_pct,
+    pattern_agreement,
+    quiet_level,
+    read_trace,
+    time_mean,
+)
 from measure.model import band_integral
 from measure.waveform import read_wrdata
 
-# the first conversion of the kick pattern starts at KICK_START, as in model_kick.sp
+# the kick pattern (tests/cases/kick_pattern.inc) starts at KICK_START, as in model_kick.sp,
+# which runs to 10 ns after its last conversion
 KICK_START = 0.3e-6
+KICK_COUNT = len(patterns.KICK_CODES)
 QUIET = (0.1e-6, KICK_START)
-MODEL_STOP = KICK_START + 50e-9
 
 # model burst of the worst-charge codes at 10 MS/s
 BURST_START = 0.3e-6
@@ -63,16 +72,20 @@ def main():
         run_deck(folder, "kick", (ROOT / "benches" / "model_kick.sp").read_text())
         time, vrefp = read_trace(folder / "vrefp.txt")
         time_i, current = read_trace(folder / "icdac.txt")
+        kick_ends = patterns.window_ends(KICK_START, KICK_COUNT)
         quiet = quiet_level(time, vrefp, *QUIET)
         transistor = msb_error(time, vrefp, msb_end(KICK_START), quiet)
+        _, transistor_windows = bit_window_deviation(time, vrefp, kick_ends, quiet)
         times["kick"] = cpu_seconds()
 
-        # model with the same current
+        # model with the same current over the same span
         (folder / "model_current.inc").write_text(current_source(time_i, current))
-        run_deck(folder, "response", model_deck("model_response.sp", min(MODEL_STOP, time_i[-1])))
+        run_deck(folder, "response", model_deck("model_response.sp", time_i[-1]))
         time, vrefp = read_trace(folder / "response.txt")
         quiet = quiet_level(time, vrefp, *QUIET)
         model = msb_error(time, vrefp, msb_end(KICK_START), quiet)
+        _, model_windows = bit_window_deviation(time, vrefp, kick_ends, quiet)
+        agreement = pattern_agreement(model_windows, transistor_windows)
         times["response"] = cpu_seconds()
 
         # model burst with the bench cdac
@@ -114,6 +127,10 @@ def main():
     print(f"transistor_msb_error_mv = {transistor * 1e3:.5f}")
     print(f"model_msb_error_mv = {model * 1e3:.5f}")
     print(f"msb_error_pct = {figures['msb_error_pct']:.3f}")
+    print(f"transistor_pattern_deviation_mv = {agreement.transistor * 1e3:.5f}")
+    print(f"model_pattern_deviation_mv = {agreement.model * 1e3:.5f}")
+    print(f"pattern_error_pct = {agreement.error_pct:.3f}")
+    print(f"pattern_window_error_pct = {agreement.window_pct:.3f}")
     print(f"deviation_mv = {deviation * 1e3:.4f}")
     for name in ("model_noise_mv", "transient_noise_band_mv", "transient_noise_mv"):
         print(f"{name} = {figures[name]:.5f}")

@@ -41,6 +41,9 @@ if settled = 0
 end
 let offset_uv = (v(vrefp) - v(vref_in))*1e6
 echo "level 32 $&offset_uv"
+set level32 = "$&offset_uv"
+let below = offset_uv lt 0
+set below32 = "$&below"
 
 * output impedance and the gate's share of vrefp, loop closed
 alter @iinj[acmag] = 1
@@ -100,12 +103,30 @@ foreach trial 16 48
   end
   let offset_uv = (v(vrefp) - v(vref_in))*1e6
   echo "level $trial $&offset_uv"
+  set level$trial = "$&offset_uv"
+  let below = offset_uv lt 0
+  set below$trial = "$&below"
 end
 
-* search with an ideal comparator, which keeps a trial bit while vrefp is below vref_in
+* search with an ideal comparator, which keeps a trial bit while vrefp is below vref_in;
+* its first two trials, code 32 and then 16 or 48, are the levels above, so only the
+* later ones take an operating point of their own
 setplot const
 let found = 0
-foreach bit 32 16 8 4 2 1
+echo "level 32 $level32"
+if $below32 = 1
+  let found = 32
+  echo "level 48 $level48"
+  if $below48 = 1
+    let found = 48
+  end
+else
+  echo "level 16 $level16"
+  if $below16 = 1
+    let found = 16
+  end
+end
+foreach bit 8 4 2 1
   setplot const
   let trial = found + $bit
   set trial = "$&trial"

@@ -1,4 +1,4 @@
-MIRA kick of the first conversion from the operating point, the transistor side of the model check
+MIRA kick of the 12 conversions of the kick pattern from the operating point, the transistor side of the model check
 .include ip/mira.spice
 .include benches/cdac.spice
 .include benches/fixture.inc
@@ -13,8 +13,9 @@ xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_
 
 .control
 save v(vrefp) i(v.xcdac.vam)
-* trapezoidal integration at 0.1 ns, as in the kick testbench
-tran 0.1n 0.35u 0 0.1n
+* trapezoidal integration at 0.1 ns, as in the kick testbench, to 10 ns after the
+* last of the 12 conversions (0.3 us + 12 x 100 ns)
+tran 0.1n 1.51u 0 0.1n
 wrdata vrefp.txt v(vrefp)
 wrdata icdac.txt i(v.xcdac.vam)
 .endc

@@ -101,10 +101,12 @@ def model(runs, out, corner):
     quiet = quiet_level(time, vrefp, *model_bench.QUIET)
     quiet_model = quiet_level(time_model, vrefp_model, *model_bench.QUIET)
     end = model_bench.msb_end(start)
+    # the first of the kick pattern's conversions, up to half of it
+    stop = start + patterns.CONVERSION_PERIOD / 2
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.4))
-    shown = (time > start - 5e-9) & (time < model_bench.MODEL_STOP)
-    shown_model = (time_model > start - 5e-9) & (time_model < model_bench.MODEL_STOP)
+    shown = (time > start - 5e-9) & (time < stop)
+    shown_model = (time_model > start - 5e-9) & (time_model < stop)
     left.plot((time[shown] - start) * 1e9, (vrefp[shown] - quiet) * 1e3, lw=1.0, label="transistors")
     left.plot((time_model[shown_model] - start) * 1e9, (vrefp_model[shown_model] - quiet_model) * 1e3,
               lw=1.0, ls="--", label="model")

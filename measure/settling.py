@@ -1,4 +1,6 @@
-"""Quiet level, bit-window deviation, load shift and MSB settling error of VREFP."""
+"""Quiet level, bit-window deviation, load shift and MSB settling error of VREFP, and model agreement."""
+
+from typing import NamedTuple
 
 import numpy as np
 
@@ -59,3 +61,47 @@ def msb_error_pct(model_error, transistor_error):
     if transistor_error == 0:
         raise ValueError("transistor MSB error is zero")
     return abs(abs(model_error) - abs(transistor_error)) / abs(transistor_error) * 100
+
+
+def signed_deviation(deviations):
+    """The deviation of largest magnitude, with its sign."""
+    deviations = np.asarray(deviations, dtype=float).ravel()
+    if deviations.size == 0:
+        raise ValueError("no deviations")
+    if not np.all(np.isfinite(deviations)):
+        raise ValueError("non-finite deviation")
+    return float(deviations[np.argmax(np.abs(deviations))])
+
+
+class PatternAgreement(NamedTuple):
+    """Signed bit-window deviations of two runs of one pattern and how far apart they are."""
+
+    model: float          # signed deviation of largest magnitude of the model, V
+    transistor: float     # the same of the transistors, V
+    error_pct: float      # |model - transistor| / |transistor| in percent
+    window_pct: float     # largest difference at any one window end, in percent of |transistor|
+
+
+def pattern_agreement(model_deviations, transistor_deviations):
+    """Model against transistors over a pattern, from the deviations at every window end of each run.
+
+    Each run's figure is its signed deviation (the one of largest magnitude, sign kept), so a
+    model whose worst window droops where the transistors' rises, or lands at the same size
+    with the opposite sign, reads above 100%. Both arrays hold the same windows, in the same
+    shape, each less its own run's quiet level.
+    """
+    model = np.asarray(model_deviations, dtype=float)
+    transistor = np.asarray(transistor_deviations, dtype=float)
+    if model.shape != transistor.shape:
+        raise ValueError(f"model deviations of shape {model.shape} against transistor deviations of {transistor.shape}")
+    model_worst = signed_deviation(model)
+    transistor_worst = signed_deviation(transistor)
+    if transistor_worst == 0:
+        raise ValueError("transistor deviation is zero")
+    scale = 100 / abs(transistor_worst)
+    return PatternAgreement(
+        model_worst,
+        transistor_worst,
+        abs(model_worst - transistor_worst) * scale,
+        float(np.max(np.abs(model - transistor))) * scale,
+    )

@@ -22,12 +22,14 @@ from measure import (
     load_shift,
     msb_error,
     msb_error_pct,
+    pattern_agreement,
     quiet_level,
     read_trace,
     read_wrdata,
     ready_error,
     ready_time,
     sample_charges,
+    signed_deviation,
 )
 
 PERIOD = 100e-9 / 13
@@ -175,6 +177,93 @@ def test_msb_error_pct(model, transistor, expected):
 def test_msb_error_pct_zero_reference():
     with pytest.raises(ValueError):
         msb_error_pct(0.1e-3, 0.0)
+
+
+# model against transistors over a pattern
+
+@pytest.mark.parametrize("values, expected", [((-0.3e-3, 0.2e-3), -0.3e-3), ((0.3e-3, -0.2e-3), 0.3e-3),
+                                              ([[0.1e-3], [-0.4e-3]], -0.4e-3)])
+def test_signed_deviation_keeps_sign(values, expected):
+    assert signed_deviation(values) == expected
+
+
+@pytest.mark.parametrize("model, expected", [(-0.3e-3, 20.0), (-0.2e-3, 20.0), (-0.25e-3, 0.0)])
+def test_pattern_agreement_known(model, expected):
+    transistor = np.array([[-0.1e-3, -0.25e-3], [0.05e-3, -0.2e-3]])
+    windows = transistor.copy()
+    windows[0, 1] = model
+    windows[1, 0] = 0.1e-3
+    result = pattern_agreement(windows, transistor)
+    assert result.transistor == pytest.approx(-0.25e-3, abs=1e-15)
+    assert result.model == pytest.approx(model, abs=1e-15)
+    assert result.error_pct == pytest.approx(expected)
+    # the window at 0.1 mV against 0.05 mV is the largest per-window difference unless the worst is
+    assert result.window_pct == pytest.approx(max(expected, 20.0))
+
+
+def test_pattern_agreement_both_orders():
+    model, transistor = np.array([-0.3e-3, 0.1e-3]), np.array([-0.25e-3, 0.1e-3])
+    assert pattern_agreement(model, transistor).error_pct == pytest.approx(20.0)
+    swapped = pattern_agreement(transistor, model)
+    assert (swapped.model, swapped.transistor) == (-0.25e-3, -0.3e-3)
+    assert swapped.error_pct == pytest.approx(100 * 0.05 / 0.3)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_pattern_agreement_opposite_sign_above_100(sign):
+    transistor = sign * np.array([-0.25e-3, -0.1e-3])
+    result = pattern_agreement(-transistor, transistor)
+    assert result.model == -result.transistor
+    assert result.error_pct == pytest.approx(200.0)
+    # a model that only misses the sign of a smaller window is judged by the largest one
+    model = transistor.copy()
+    model[1] = -model[1]
+    assert pattern_agreement(model, transistor).error_pct == pytest.approx(0.0)
+    assert pattern_agreement(model, transistor).window_pct == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([-0.3e-3, 0.1e-3], [-0.25e-3]),
+    ([], []),
+    ([-0.3e-3, np.nan], [-0.25e-3, 0.1e-3]),
+    ([-0.3e-3, 0.1e-3], [np.inf, 0.1e-3]),
+    ([-0.3e-3, 0.1e-3], [0.0, 0.0]),
+])
+def test_pattern_agreement_garbled(model, transistor):
+    with pytest.raises(ValueError):
+        pattern_agreement(model, transistor)
+
+
+def follower_response(gm, cdecap=2e-9, start=0.3e-6, count=12, step=0.05e-9):
+    """VREFP of a follower of gm and a decap, from one pulse of CDAC current after each group's switch.
+
+    gm = 0 leaves the decap alone. The current is exact, piecewise constant on the time step.
+    """
+    stop = start + count * patterns.CONVERSION_PERIOD + 10e-9
+    time = np.arange(0.0, stop + step / 2, step)
+    current = np.zeros_like(time)
+    for begin in patterns.conversion_starts(start, count):
+        for group, charge in zip(range(1, 10), 0.3e-12 / 2.0 ** np.arange(9)):
+            switch = begin + (patterns.SAMPLE_PERIODS + group) * patterns.BIT_PERIOD
+            current[(time >= switch) & (time < switch + 1e-9)] = charge / 1e-9
+    vrefp = np.full_like(time, 1.0)
+    decay = np.exp(-gm * step / cdecap)
+    drop = step / cdecap if gm == 0 else (1 - decay) / gm
+    for n in range(time.size - 1):
+        vrefp[n + 1] = 1.0 + (vrefp[n] - 1.0) * decay - current[n] * drop
+    quiet = quiet_level(time, vrefp, start - 200e-9, start)
+    return bit_window_deviation(time, vrefp, patterns.window_ends(start, count), quiet)[1]
+
+
+def test_pattern_agreement_needs_the_follower():
+    transistor = follower_response(38e-3)
+    assert pattern_agreement(transistor, transistor).error_pct == 0.0
+    assert pattern_agreement(follower_response(40e-3), transistor).error_pct < 25
+    # halved gm, and no follower: only the decap holds the node against the pattern
+    assert pattern_agreement(follower_response(19e-3), transistor).error_pct > 25
+    decap_alone = pattern_agreement(follower_response(0.0), transistor)
+    assert decap_alone.model < decap_alone.transistor < 0
+    assert decap_alone.error_pct > 100
 
 
 # charge
