@@ -2,7 +2,9 @@ MIRA block runs for the VREFP model: output impedance, replica loop, noise and t
 .include ip/mira.spice
 .include benches/fixture.inc
 .include benches/idle.inc
-.option rshunt=1e12
+* KLU takes the operating points and ac runs in less time than the default solver;
+* the noise run, which KLU does not support, switches back to it below
+.option rshunt=1e12 klu
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 
@@ -80,6 +82,7 @@ wrdata loop.txt hr hi
 alter @vbandgap[acmag] = 0
 setplot const
 let swept = 0
+option sparse
 noise v(vrefp,vrefn) vbandgap dec 20 1k 1g
 * the spectrum is the plot before the integrated noise
 setplot previous
@@ -89,6 +92,8 @@ if swept = 0
   quit 1
 end
 wrdata noise.txt onoise_spectrum
+
+option klu
 
 * levels at the ends of the code range
 foreach trial 16 48

@@ -23,8 +23,8 @@ vtrimh trim_half 0 dc 0
 .control
 pre_osdi @MIRA_MODEL_OSDI@
 save v(vrefp)
-* the CDAC's edges set most steps; a maximum step of 2 ns moves no window end by more
-* than 0.25 uV from a run at 0.1 ns, as 0.5 ns does, in two thirds of its time
+* the CDAC's edges set most steps, and a maximum step of 2 ns keeps every window end
+* within 0.5 uV of a run at 0.1 ns, as 0.5 ns does, in two thirds of its time
 tran 0.1n @STOP@ 0 2n
 wrdata burst.txt v(vrefp)
 .endc
