@@ -2,7 +2,9 @@ MIRA block runs for the VREFP model: output impedance, replica loop, noise and t
 .include ip/mira.spice
 .include benches/fixture.inc
 .include benches/idle.inc
-.option rshunt=1e12
+* KLU takes the operating points and ac runs in less time than the default solver;
+* the noise run, which KLU does not support, switches back to it below
+.option rshunt=1e12 klu
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 
@@ -41,6 +43,9 @@ if settled = 0
 end
 let offset_uv = (v(vrefp) - v(vref_in))*1e6
 echo "level 32 $&offset_uv"
+set level32 = "$&offset_uv"
+let below = offset_uv lt 0
+set below32 = "$&below"
 
 * output impedance and the gate's share of vrefp, loop closed
 alter @iinj[acmag] = 1
@@ -77,6 +82,7 @@ wrdata loop.txt hr hi
 alter @vbandgap[acmag] = 0
 setplot const
 let swept = 0
+option sparse
 noise v(vrefp,vrefn) vbandgap dec 20 1k 1g
 * the spectrum is the plot before the integrated noise
 setplot previous
@@ -86,6 +92,8 @@ if swept = 0
   quit 1
 end
 wrdata noise.txt onoise_spectrum
+
+option klu
 
 * levels at the ends of the code range
 foreach trial 16 48
@@ -100,12 +108,30 @@ foreach trial 16 48
   end
   let offset_uv = (v(vrefp) - v(vref_in))*1e6
   echo "level $trial $&offset_uv"
+  set level$trial = "$&offset_uv"
+  let below = offset_uv lt 0
+  set below$trial = "$&below"
 end
 
-* search with an ideal comparator, which keeps a trial bit while vrefp is below vref_in
+* search with an ideal comparator, which keeps a trial bit while vrefp is below vref_in;
+* its first two trials, code 32 and then 16 or 48, are the levels above, so only the
+* later ones take an operating point of their own
 setplot const
 let found = 0
-foreach bit 32 16 8 4 2 1
+echo "level 32 $level32"
+if $below32 = 1
+  let found = 32
+  echo "level 48 $level48"
+  if $below48 = 1
+    let found = 48
+  end
+else
+  echo "level 16 $level16"
+  if $below16 = 1
+    let found = 16
+  end
+end
+foreach bit 8 4 2 1
   setplot const
   let trial = found + $bit
   set trial = "$&trial"
