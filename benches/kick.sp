@@ -9,7 +9,8 @@ MIRA kick of 12 back-to-back conversions at 10 MS/s from the operating point
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_d4p cdac_d5p cdac_d6p cdac_d7p cdac_d8p cdac_d9p cdac_d1n cdac_d2n cdac_d3n cdac_d4n cdac_d5n cdac_d6n cdac_d7n cdac_d8n cdac_d9n mira_cdac
-.option method=trap rshunt=1e12
+* KLU gives the same steps as the default solver in less time
+.option method=trap rshunt=1e12 klu
 
 .control
 save v(vrefp) i(v.xcdac.vam)

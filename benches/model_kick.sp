@@ -14,9 +14,9 @@ xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_
 
 .control
 save v(vrefp) i(v.xcdac.vam)
-* trapezoidal integration at 0.1 ns, as in the kick testbench, to 10 ns after the
+* trapezoidal integration at 0.5 ns, as in the kick testbench, to 10 ns after the
 * last of the 12 conversions (0.3 us + 12 x 100 ns)
-tran 0.1n 1.51u 0 0.1n
+tran 0.1n 1.51u 0 0.5n
 wrdata vrefp.txt v(vrefp)
 wrdata icdac.txt i(v.xcdac.vam)
 .endc

@@ -3,8 +3,8 @@ MIRA trim search with an offset in series with the OTA input
 .include benches/search.inc
 
 * gear with reltol=1e-4 because looser settings stopped with "timestep too small" in
-* latch decisions of some mismatch seeds
-.option rshunt=1e12 method=gear reltol=1e-4
+* latch decisions of some mismatch seeds; KLU gives the same steps in less time
+.option rshunt=1e12 method=gear reltol=1e-4 klu
 
 * offset at the OTA input, set by --balance in benches/search.py or --offset in benches/drift.py
 voffset ota_inp vref_in dc 0

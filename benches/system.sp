@@ -17,7 +17,8 @@ xbrst rst_n rst_in dvdd 0 sg13g2_buf_1
 xcal dvdd 0 clk rst_n comp trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch ready mira_cal_cosim
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 xcdac vrefp vrefn cdac_vinp cdac_vinn cdac_samp cdac_d1p cdac_d2p cdac_d3p cdac_d4p cdac_d5p cdac_d6p cdac_d7p cdac_d8p cdac_d9p cdac_d1n cdac_d2n cdac_d3n cdac_d4n cdac_d5n cdac_d6n cdac_d7n cdac_d8n cdac_d9n mira_cdac
-.option method=trap rshunt=1e12
+* KLU gives the same steps as the default solver in less time
+.option method=trap rshunt=1e12 klu
 
 .control
 save v(vrefp) v(vref_in) v(ready) v(az) i(vavdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim_half)

@@ -3,7 +3,7 @@ MIRA trim DAC reach with the replica loop closed
 .include benches/fixture.inc
 .include benches/code.inc
 .include benches/idle.inc
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 
