@@ -17,6 +17,10 @@ from measure.mismatch import parse_figures, statistics
 LIMITS = ROOT / "signoff" / "mira.limits.toml"
 FIGURES = {"dc_error_mv": "dc_error_mismatch", "error_before_trim_mv": "error_before_trim_mismatch"}
 
+# the searched code read at an end of the temperature range the search did not run at,
+# printed only at the corners where that end lies away from the corner's own temperature
+HELD = ("held_error_cold_mv", "held_error_hot_mv")
+
 
 def main():
     if len(sys.argv) != 4:
@@ -24,7 +28,7 @@ def main():
     folder, corner, samples = Path(sys.argv[1]), sys.argv[2], int(sys.argv[3])
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
 
-    values = {name: {} for name in FIGURES}
+    values = {name: {} for name in (*FIGURES, *HELD)}
     for seed in range(1, samples + 1):
         log = folder / f"{corner}_sample_{seed}" / "command.log"
         try:
@@ -32,11 +36,12 @@ def main():
         except (OSError, ValueError) as error:
             print(f"seed {seed}: {error}")
             figures = {}
-        for name in FIGURES:
+        for name in values:
             values[name][seed] = figures.get(name)
 
-    for name, row_name in FIGURES.items():
-        row = rows[row_name]
+    held = [name for name in HELD if any(value is not None for value in values[name].values())]
+    for name in (*FIGURES, *held):
+        row = rows.get(FIGURES.get(name), {})
         low, high = row.get("min"), row.get("max")
         try:
             result = statistics(values[name], low, high)
