@@ -4,7 +4,8 @@ MIRA trim search as one transient under mira_cal, then the settled level of each
 .include benches/search.inc
 
 * gear with reltol=1e-4 because looser settings stopped with "timestep too small" in
-* latch decisions of some mismatch seeds; KLU gives the same steps in less time
-.option rshunt=1e12 method=gear reltol=1e-4 klu
+* latch decisions of some mismatch seeds; KLU, though faster, failed the first operating
+* point of some seeds on a singular matrix, so the default solver stays
+.option rshunt=1e12 method=gear reltol=1e-4
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira

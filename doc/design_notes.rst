@@ -131,7 +131,7 @@ Core testbench operating point
   A bench amplifier with a gain of 1e5 that forced VFB failed its operating point at typical ("timestep too small"). The core's own testbench now drives G from a plain source through an rppd, sweeps it with dc, and reads VREFP where VFB meets VREF_IN, so a failed point gives no figure.
 
 Extracted core run time
-  Magic's extraction lists every finger of the followers and sinks and every dummy as a device, 695 in all, which made the kick testbench 1.8 times slower (6.6 against 4.0 minutes at typical) and the system testbench 13.1 minutes. layout/extract.tcl now extracts the flattened core with Magic's conservative merge of parallel fingers, and layout/extnetlist.py leaves out the shorted dummies and restores the schematic's port order. The netlist has 357 devices and keeps all 2,134 capacitors (3,456 fF, the whole of Magic's wiring), signoff's netgen comparison matches it with the schematic, and kick at typical gave the same figures as with signoff's own extraction in 4.0 minutes. Magic merges the eight main units, whose terminals are all shared, into one instance with m=128, which the kit's mismatch model scales by the whole area.
+  Magic's extraction lists every finger of the followers and sinks and every dummy as a device, 695 in all, which made the kick testbench 1.8 times slower (6.6 against 4.0 minutes at typical) and the system testbench 13.1 minutes. layout/extract.tcl now extracts the flattened core with Magic's conservative merge of parallel fingers, and layout/extnetlist.py leaves out the shorted dummies and restores the schematic's port order. The netlist has 357 devices and keeps all 2,134 capacitors (3,456 fF, the whole of Magic's wiring), signoff's netgen comparison matches it with the schematic, and kick at typical gave the same figures as with signoff's own extraction in 4.0 minutes. Magic merges the eight main units, whose terminals are all shared, into one instance with m=128. The kit's hv mismatch model scales delvto and factuo by the whole area, but it draws the dl and dw terms once an instance, so the merged instance gave the eight units a single draw of those terms, and the third review's deck found the follower pair's sigma at 3.67 mV merged against 2.72 mV as eight instances (240 seeds, follower pair alone, review T3 in doc/design_review.rst). layout/extnetlist.py now splits such a merged device back into as many instances as the schematic has with the same terminals and size, so each main unit keeps its own draw.
 
 Trim search stalling in a latch decision
   The continuous trim search first ran with Gear integration at ngspice's default reltol and a maximum step of 50 ns. At typical, some mismatch seeds stopped with "timestep too small" inside a latch decision (seed 4 at 6.36 us on the schematic, seeds 3 and 15 at 11.16 and 4.15 us on the extracted core), while others of the same run passed. A maximum step of 10 ns passed seed 4 and stopped seed 2, so the stall depends on where the steps fall. dcsearch and search48 now run with reltol=1e-4, which passed seeds 1 to 4 on the schematic and on the extracted core, and benches/search.py runs a stalled search again at a maximum step of 10 ns and then 20 ns. A search that stalls at all three fails its run.
@@ -172,3 +172,48 @@ Model testbench parsing
 
 ENOB bench noise source
   The model's noise for a transient run is a numpy series seeded by SIGNOFF_SEED and played by an XSPICE filesource on the vnoise input. The first ENOB runs checked that the source's first token named vnoise, which the filesource line (avnoise %v([vnoise]) ...) does not, and the bench stopped. It now accepts the node in either form.
+
+Mid-scale source drifting from the unit cells
+  The mid-scale source was a PMOS from the bias line vbp, and the trim units are NMOS mirrors of vgn, so the two currents followed different temperature laws and 32 I_cell - I_mid grew with temperature. A development deck of operating points at code 32 (extracted core of c87499c, ss, 3.0 V) read VREFP - VREF_IN as +0.134 mV at -40 C and +2.354 mV at 125 C. The mid-scale current is now taken from 32 unit mirrors in one device of the unit's 3 um by 15 um fingers, with the units' on switch and cascode, and returned into VFB by a cascoded 1:1 PMOS mirror. On the schematic the drift at code 32 fell to 0.054 mV at typical and 0.011 mV at ss (drift deck), and the error before trim at 27 C from +1.24 to -0.01 mV (system, typical). The trim step still grows by about 16% from -40 C to 125 C, which background tracking is to take up. The new branch draws 32 uA more from AVDD, 0.11 mW at typical (system, 7.30 against 7.19 mW).
+
+Held code read at the far end of the range
+  The frozen-code figures reuse the trim searches that CI already runs. dcsearch with --held reads the searched code again at each end of the temperature range that its corner did not run at, so the 16 mismatch seeds at slow_cold give the error at 125 C after a search at -40 C, and those at fast_hot the error at -40 C after a search at 125 C, for one operating point a seed. A separate search at -40 C for 16 seeds at typical would have added about 16 CPU-minutes a CI run. The -10 mV case at the OTA input runs as its own bench, offset10, at slow_cold and slow_hot.
+
+Voltage across the lv devices
+  The system testbench reads ngspice's expanded listing of the circuit, saves every net of the core's lv devices and measures each terminal pair over the whole run. Read as an instantaneous peak, the figure was 1.39 V at fast_hot, set by the code inverters: their outputs overshoot DVDD for about 20 ps at each edge through the Miller capacitance, and trapezoidal integration rings by about 8 mV after each edge. Held for 1 ns, the pairs between DVDD-domain nets still read 1.3226 V, because the ringing outlasts a nanosecond, and held for 10 ns they read 1.32008 V, 0.08 mV above DVDD through the switches' coupling into the inverters' outputs. Those nets sit at DVDD by design, which the specification allows up to 1.32 V. lv_stress_v is therefore the largest voltage held for 10 ns across a pair that reaches a node no supply or gate drives (the switches' off sides and sources, where vcn less a threshold can appear), lv_logic_v reports the DVDD-domain pairs and lv_peak_v the instantaneous peak. On the schematic at fast_hot they read 1.143, 1.3201 and 1.392 V.
+
+Operating points of the whole circuit
+  Each level of the trim search is an operating point of the whole circuit, and at typical it needs ngspice's dynamic gmin stepping (about 1,400 iterations, 6 s), while at slow_cold the same deck with node sets converges directly in 44 iterations. Node sets on the comparator's hold latch, AZ held high, the comparator and the level shifters left out, a larger iteration limit, source stepping and a transient operating point were tried, and none converged directly at typical. KLU halves the time of each iteration, but with KLU the first operating point of the search failed at 2 of 100 mismatch seeds at typical (seed 55: singular matrix at a noise node of a bench mux, then every gmin, source and transient method failed), while the default solver found it in the same deck. The search decks therefore keep the default solver, and KLU stays only in decks without a mismatch run (kick, system, drift, trim and the model's block runs and kick).
+
+CPU of the testbenches
+  A clean-clone CI run of the closed specification took 189 CPU-minutes. The largest cuts, each measured at typical with its figures compared against the run before:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Testbench
+       - Change
+       - CPU before and after
+       - Figures
+     * - system
+       - maximum step 2 ns in place of 0.5 ns, then KLU
+       - 390, 250 and 183 s
+       - equal to 0.1 uV, 0.1 uW and 0.1 ns (5 ns also gave equal figures, in 227 s)
+     * - kick
+       - conversions from 0.6 us in place of 2 us, maximum step 0.5 ns in place of 0.1 ns, KLU
+       - 205, 70 and 40 s
+       - deviation, load shift and charge equal to 0.2 uV and 0.1 fC
+     * - comp
+       - maximum step 2 ns in place of 0.2 ns, four supply crossings a corner
+       - 115 and 27 s
+       - decisions equal, delays within 0.01 ns
+     * - dcsearch, a mismatch seed
+       - KLU, and no settled levels of the trial codes, which only settle_at_latch needs and which is judged without mismatch
+       - about 97 and 70 s
+       - the search, its code-32 check and the DC error unchanged
+     * - model
+       - transistor kick over the whole pattern at 0.5 ns, KLU, two repeated operating points dropped, model burst at 2 ns
+       - 143 and 100 s
+       - pattern_error_pct 0.30% at 0.1 ns and 0.87% at 0.5 ns, the other figures within 0.02 points
+
+  Gear integration in place of trapezoidal in system gave the same figures in 346 s. Six copies of the drift deck run together, with two other jobs on the machine, took 13.2 to 14.5 s of CPU each against 13.3 s for one run alone, so most of the CPU of a CI run is the work itself and not the load.
