@@ -18,13 +18,13 @@ set trim_cascode_l 5
 set switch_w 0.5
 set switch_l 0.13
 
-# trim resistor, mid-scale source, code inverters
+# trim resistor, mid-scale pmos mirror, code inverters
 set rtrim_w 2
 set rtrim_l 4.9
-set mid_w 12.8
-set mid_source_l 2
-set mid_cascode_l 1
-set mid_nf 2
+set pair_w 6.4
+set pair_l 2
+set pair_nf 8
+set pair_cascode_l 1
 set inverter_nw 0.5
 set inverter_pw 1
 set inverter_l 0.13
@@ -40,6 +40,10 @@ set trim_map {
     54522545
     54533545
 }
+
+# rows of 8 mid-scale units above and below the trim rows, dummy rows at the ends
+set mid_rows 2
+set dummy_rows 0
 
 set out build/layout/mira_core.gds
 
@@ -111,8 +115,10 @@ set follower [device sg13_hv_nmos w $follower_w l $follower_l nf $follower_nf {*
 # the cascode's ring lies on the follower's and the mirror's, which carry the contacts
 set sink_cascode [device sg13_hv_nmos w $sink_cascode_w l $sink_cascode_l nf $sink_cascode_nf {*}$fingered gtc 0 gbc 0]
 set sink_mirror [device sg13_hv_nmos w $sink_mirror_w l $sink_mirror_l nf $sink_mirror_nf {*}$fingered]
-set mid_source [device sg13_hv_pmos w $mid_w l $mid_source_l nf $mid_nf {*}$fingered]
-set mid_cascode [device sg13_hv_pmos w $mid_w l $mid_cascode_l nf $mid_nf {*}$fingered]
+# the pair's mirror fingers carry the ring contacts that its cascodes' rings lie on
+set pair_mirror [device sg13_hv_pmos w $pair_w l $pair_l nf $pair_nf {*}$fingered]
+set pair_cascode_a [device sg13_hv_pmos w $pair_w l $pair_cascode_l nf [expr {$pair_nf / 4}] {*}$fingered gtc 0]
+set pair_cascode_b [device sg13_hv_pmos w $pair_w l $pair_cascode_l nf [expr {$pair_nf / 2}] {*}$fingered gtc 0]
 set rtrim [device rppd w $rtrim_w l $rtrim_l bar 0]
 # the mirror's gate contacts cover half its length, so its drain and source leave on metal1
 set trim_mirror [device sg13_hv_nmos w $trim_w l $trim_l polycov 50 {*}$bare]
@@ -126,9 +132,10 @@ set inverter_p [device sg13_lv_pmos w $inverter_pw l $inverter_l {*}$bare]
 lassign [halfsize $follower] follower_hx follower_hy
 lassign [halfsize $sink_cascode] cascode_hx cascode_hy
 lassign [halfsize $sink_mirror] mirror_hx mirror_hy
-lassign [halfsize $mid_source] source_hx source_hy
-set midc_hx [lindex [halfsize $mid_cascode] 0]
-set rtrim_hx [lindex [halfsize $rtrim] 0]
+lassign [halfsize $pair_mirror] pair_hx pair_hy
+set cascode_a_hx [lindex [halfsize $pair_cascode_a] 0]
+set cascode_b_hx [lindex [halfsize $pair_cascode_b] 0]
+lassign [halfsize $rtrim] rtrim_hx rtrim_hy
 
 load mira_core
 units microns
@@ -216,52 +223,104 @@ for {set i -5} {$i <= 5} {incr i} {
     if {$i != 0} {rect via4 [expr {$x - 0.1}] [expr {$yf - 7.5}] [expr {$x + 0.1}] [expr {$yf - 4.5}]}
 }
 
-# trim resistor under the replica, the mid-scale pair beside it in one shared n-ring
-set yp [expr {$ym - $mirror_hy - 1.5 - $source_hy}]
-set xp2 [expr {$rtrim_hx + 1.5 + $midc_hx}]
-set xp1 [expr {$xp2 + ($midc_hx - 0.77) + ($source_hx - 0.77)}]
+# mid-scale pmos pair: mirror row above its cascode row in one n-ring, a b b a across the
+# mirror's drains and a b a across the cascodes (a the diode side, b the output)
+proc pmos_pair {xq yq yk} {
+    global pair_mirror pair_cascode_a pair_cascode_b pair_w pair_l pair_nf pair_cascode_l pair_hx cascode_a_hx cascode_b_hx
+    set s [expr {($pair_w - 0.15) * 0.45 + 0.045}]
+    set g [expr {$pair_w / 2.0 + 0.22}]
+    set half [expr {$pair_nf / 2.0 * ($pair_l + 0.38)}]
+    set na [expr {$pair_nf / 4}]
+    set nb [expr {$pair_nf / 2}]
+    set half_a [expr {$na / 2.0 * ($pair_cascode_l + 0.38)}]
+    set half_b [expr {$nb / 2.0 * ($pair_cascode_l + 0.38)}]
+    set xa [expr {($cascode_b_hx - 0.77) + ($cascode_a_hx - 0.77)}]
+    place $pair_mirror $xq $yq
+    place $pair_cascode_b $xq $yk
+    foreach side {-1 1} {place $pair_cascode_a [expr {$xq + $side * $xa}] $yk}
+
+    # mirror: even stripes avdd, 1 and 7 the diode's drain, 3 and 5 the output's
+    set xring [expr {$xq + $pair_hx - 0.77}]
+    rect m3 [expr {$xq - $half - 0.2}] [expr {$yq + 0.5}] [expr {$xring + 0.4}] [expr {$yq + $s - 0.2}]
+    stripe_vias $xq $pair_nf $pair_l 0 [expr {$yq + 0.7}] [expr {$yq + $s - 0.4}]
+    set a1 [stripe $xq 1 $pair_nf $pair_l]
+    set a2 [stripe $xq [expr {$pair_nf - 1}] $pair_nf $pair_l]
+    set b1 [stripe $xq 3 $pair_nf $pair_l]
+    set b2 [stripe $xq [expr {$pair_nf - 3}] $pair_nf $pair_l]
+    rect m3 [expr {$a1 - 0.2}] [expr {$yq - $s + 0.2}] [expr {$a2 + 0.2}] [expr {$yq - 1.7}]
+    rect m3 [expr {$b1 - 0.2}] [expr {$yq - 1.45}] [expr {$b2 + 0.2}] [expr {$yq - 0.5}]
+    foreach xs [list $a1 $a2] {rect via2 [expr {$xs - 0.1}] [expr {$yq - $s + 0.4}] [expr {$xs + 0.1}] [expr {$yq - 1.9}]}
+    foreach xs [list $b1 $b2] {rect via2 [expr {$xs - 0.1}] [expr {$yq - 1.25}] [expr {$xs + 0.1}] [expr {$yq - 0.7}]}
+
+    # n-ring to the avdd strap
+    rect m1 [expr {$xring - 0.08}] [expr {$yq + 0.5}] [expr {$xring + 0.32}] [expr {$yq + $s - 0.2}]
+    rect m2 [expr {$xring - 0.08}] [expr {$yq + 0.5}] [expr {$xring + 0.32}] [expr {$yq + $s - 0.2}]
+    rect via1 [expr {$xring + 0.02}] [expr {$yq + 0.7}] [expr {$xring + 0.22}] [expr {$yq + $s - 0.4}]
+    rect via2 [expr {$xring + 0.02}] [expr {$yq + 0.7}] [expr {$xring + 0.22}] [expr {$yq + $s - 0.4}]
+
+    # mirror gates on their top contacts
+    rect m3 [expr {$xq - $half}] [expr {$yq + $g - 0.25}] [expr {$xq + $half}] [expr {$yq + $g + 0.25}]
+    rect via2 [expr {$xq - $half + 0.3}] [expr {$yq + $g - 0.1}] [expr {$xq + $half - 0.3}] [expr {$yq + $g + 0.1}]
+
+    # cascodes: sources on the upper stripes, drains on the lower, gates on the bottom contacts
+    foreach {xc n hc} [list [expr {$xq - $xa}] $na $half_a $xq $nb $half_b [expr {$xq + $xa}] $na $half_a] {
+        rect m3 [expr {$xc - $hc - 0.2}] [expr {$yk + 0.5}] [expr {$xc + $hc + 0.2}] [expr {$yk + $s - 0.2}]
+        rect m3 [expr {$xc - $hc - 0.2}] [expr {$yk - $s + 0.2}] [expr {$xc + $hc + 0.2}] [expr {$yk - 0.5}]
+        stripe_vias $xc $n $pair_cascode_l 0 [expr {$yk + 0.7}] [expr {$yk + $s - 0.4}]
+        stripe_vias $xc $n $pair_cascode_l 1 [expr {$yk - $s + 0.4}] [expr {$yk - 0.7}]
+        rect via2 [expr {$xc - $hc + 0.3}] [expr {$yk - $g - 0.1}] [expr {$xc + $hc - 0.3}] [expr {$yk - $g + 0.1}]
+    }
+    rect m3 [expr {$xq - $xa - $half_a}] [expr {$yk - $g - 0.25}] [expr {$xq + $xa + $half_a}] [expr {$yk - $g + 0.25}]
+
+    # metal4: mirror drains to cascode sources, cascode a drains to the mirror gates
+    set ya_band [expr {$yq - ($s + 1.5) / 2.0}]
+    set yb_band [expr {$yq - 0.975}]
+    set ysource [expr {$yk + ($s + 0.3) / 2.0}]
+    set ydrain [expr {$yk - ($s + 0.3) / 2.0}]
+    foreach side {-1 1} {
+        set x [expr {$xq + $side * $xa}]
+        rect m4 [expr {$x - 0.2}] [expr {$ysource - 0.25}] [expr {$x + 0.2}] [expr {$ya_band + 0.25}]
+        cut 3 $x $ysource
+        cut 3 $x $ya_band
+        set x [expr {$xq + $side * ($xa + $half_a - 0.1)}]
+        rect m4 [expr {$x - 0.2}] [expr {$ydrain - 0.25}] [expr {$x + 0.2}] [expr {$yq + $g + 0.25}]
+        cut 3 $x $ydrain
+        cut 3 $x [expr {$yq + $g}]
+    }
+    rect m4 [expr {$xq - 0.2}] [expr {$ysource - 0.25}] [expr {$xq + 0.2}] [expr {$yb_band + 0.25}]
+    cut 3 $xq $ysource
+    cut 3 $xq $yb_band
+
+    # output drains up to metal5
+    stack $xq $ydrain 3 5
+}
+
+# trim resistor under the replica, the mid-scale pair beside it
 set tr [expr {$rtrim_l / 2.0 + 0.24}]
+set sq [expr {($pair_w - 0.15) * 0.45 + 0.045}]
+set gq [expr {$pair_w / 2.0 + 0.22}]
+set yq [expr {$ym - $mirror_hy - 1.5 - $pair_hy}]
+set yk [expr {$yq - 2 * ($pair_hy - 0.77)}]
+set xq [expr {$rtrim_hx + 1.5 + $pair_hx}]
+set yp [expr {($yq + $yk) / 2.0}]
 place $rtrim 0 $yp
-place $mid_cascode $xp2 $yp
-place $mid_source $xp1 $yp
-set sp [expr {($mid_w - 0.15) * 0.45 + 0.045}]
-set gp [expr {$mid_w / 2.0 + 0.22}]
-set xpc [expr {$mid_nf / 2.0 * ($mid_cascode_l + 0.38)}]
-set xps [expr {$mid_nf / 2.0 * ($mid_source_l + 0.38)}]
+pmos_pair $xq $yq $yk
 
 # replica source down to the resistor
 rect m4 -0.2 [expr {$yp + $tr - 0.25}] 0.2 [expr {$yf - 0.8}]
 stack 0 [expr {$yp + $tr}] 2 4
 
-# vfb: resistor foot and the cascode's middle stripe, then a metal5 spine into the trim array
-rect m3 -0.5 [expr {$yp - $sp + 0.2}] [expr {$xp2 + 0.4}] [expr {$yp - 0.5}]
+# vfb: resistor foot and the pair's output on a metal5 spine into the trim array
 stack 0 [expr {$yp - $tr}] 2 5
-stripe_vias $xp2 $mid_nf $mid_cascode_l 1 [expr {$yp - $sp + 0.4}] [expr {$yp - 0.7}]
+set ydrain_q [expr {$yk - ($sq + 0.3) / 2.0}]
+rect m5 -0.2 [expr {$ydrain_q - 0.25}] [expr {$xq + 0.2}] [expr {$ydrain_q + 0.25}]
 
-# midm: cascode outer stripes and source middle stripe
-rect m3 [expr {$xp2 - $xpc - 0.2}] [expr {$yp + 0.5}] [expr {$xp1 + 0.4}] [expr {$yp + $sp - 0.2}]
-stripe_vias $xp2 $mid_nf $mid_cascode_l 0 [expr {$yp + 0.7}] [expr {$yp + $sp - 0.4}]
-stripe_vias $xp1 $mid_nf $mid_source_l 1 [expr {$yp + 0.7}] [expr {$yp + $sp - 0.4}]
-
-# avdd: source outer stripes and the shared n-ring, fed from the follower strap
-set xring [expr {$xp1 + $source_hx - 0.77}]
-rect m3 [expr {$xp1 - $xps - 0.2}] [expr {$yp - $sp + 0.2}] [expr {$xring + 0.4}] [expr {$yp - 0.5}]
-stripe_vias $xp1 $mid_nf $mid_source_l 0 [expr {$yp - $sp + 0.4}] [expr {$yp - 0.7}]
-rect m1 [expr {$xring - 0.08}] [expr {$yp - 4.0}] [expr {$xring + 0.32}] [expr {$yp - 2.0}]
-rect m2 [expr {$xring - 0.08}] [expr {$yp - 4.0}] [expr {$xring + 0.32}] [expr {$yp - 2.0}]
-rect via1 [expr {$xring + 0.02}] [expr {$yp - 3.9}] [expr {$xring + 0.22}] [expr {$yp - 2.1}]
-rect via2 [expr {$xring + 0.02}] [expr {$yp - 3.9}] [expr {$xring + 0.22}] [expr {$yp - 2.1}]
-set xfeed [expr {$xp1 + 1.2}]
-rect m4 [expr {$xfeed - 0.2}] [expr {$yp - 4.2}] [expr {$xfeed + 0.2}] [expr {$yf + 6.0}]
-rect via3 [expr {$xfeed - 0.1}] [expr {$yp - 4.0}] [expr {$xfeed + 0.1}] [expr {$yp - 1.0}]
+# avdd from the follower strap down to the pair's mirror
+set xfeed [expr {$xq - 2.2}]
+rect m4 [expr {$xfeed - 0.2}] [expr {$yq + 1.0}] [expr {$xfeed + 0.2}] [expr {$yf + 6.0}]
+rect via3 [expr {$xfeed - 0.1}] [expr {$yq + 1.2}] [expr {$xfeed + 0.1}] [expr {$yq + $sq - 0.4}]
 rect via3 [expr {$xfeed - 0.1}] [expr {$yf + 2.0}] [expr {$xfeed + 0.1}] [expr {$yf + 5.5}]
-
-# gates of the mid-scale source
-foreach {xg half name} [list $xp1 $xps vbp $xp2 $xpc vcp] {
-    rect m3 [expr {$xg - $half}] [expr {$yp + $gp - 0.25}] [expr {$xg + $half}] [expr {$yp + $gp + 0.25}]
-    rect via2 [expr {$xg - $half + 0.3}] [expr {$yp + $gp - 0.1}] [expr {$xg + $half - 0.3}] [expr {$yp + $gp + 0.1}]
-    pin $name m3 $xg [expr {$yp + $gp}]
-}
+pin vcp m3 $xq [expr {$yk - $gq}]
 
 # trim cell geometry, from the cell's lower left corner; as the generator draws them,
 # contact centres sit 0.19 um beyond the gate and gate contacts 0.22 um beyond the channel
@@ -368,13 +427,85 @@ proc trim_cell {x0 y0 mirror w en enb} {
     }
 }
 
-# trim array: 8 rows of 8 cells, a dummy at each end, centred under the replica
-set ytop [expr {$yp - $source_hy - 1.5}]
-set rows [llength $trim_map]
+# mid-scale unit: the trim unit's mirror, one switch held on by dvdd and one cascode,
+# with every unit's mirror drain, switch drain and cascode drain on their row buses
+set y_mrm [expr {$mirror_top + 0.87}]
+set y_mrs [expr {$yb + 0.525}]
+set x_mrs [expr {($xa_casc + $dc + $xa_sw - $ds) / 2.0}]
+
+proc mid_cell {x0 y0} {
+    global trim_mirror trim_cascode trim_switch trim_w switch_w mirror_top yb gs gk yg ya dc ds dm xa_casc xa_sw xmir xgate xm_node y_mrm y_mrs x_mrs
+    set top [expr {$y0 + $mirror_top}]
+    set y [expr {$y0 + $yb}]
+    set ma [expr {$x0 + $xa_casc}]
+    set mx [expr {$x0 + $xmir}]
+    set sa [expr {$x0 + $xa_sw}]
+    place $trim_mirror $mx [expr {$top - $trim_w / 2.0}]
+    place $trim_cascode $ma $y
+    place $trim_switch $sa $y
+    rect m1 [expr {$sa - 0.15}] [expr {$y - $gs - 0.22}] [expr {$sa + 0.15}] [expr {$y - $gs + 0.08}]
+
+    # mirror source to the tap strip, drain to the switch
+    rect m1 [expr {$mx + $dm - 0.13}] [expr {$y0 + 0.17}] [expr {$mx + $dm + 0.13}] [expr {$top - $trim_w + 0.2}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top - 0.2}] [expr {$mx - $dm + 0.13}] [expr {$top + 0.75}]
+    set xn [expr {$x0 + $xm_node}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top + 0.55}] [expr {$xn + 0.1}] [expr {$top + 0.75}]
+    rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
+    set ch [expr {max(0.18, $switch_w / 2.0 - 0.07)}]
+    rect m1 [expr {$sa + $ds - 0.13}] [expr {$y - $ch}] [expr {$xn + 0.1}] [expr {$y + $ch}]
+    rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$sa - $ds + 0.13}] [expr {$y + 0.18}]
+
+    # mrm, mrs and mrd up to their buses
+    pad m1 $xn [expr {$y0 + $y_mrm}]
+    pad m2 $xn [expr {$y0 + $y_mrm}]
+    cut 1 $xn [expr {$y0 + $y_mrm}]
+    cut 2 $xn [expr {$y0 + $y_mrm}]
+    set xs [expr {$x0 + $x_mrs}]
+    rect m2 [expr {$xs - 0.15}] [expr {$y - 0.25}] [expr {$xs + 0.15}] [expr {$y0 + $y_mrs + 0.25}]
+    cut 1 $xs $y
+    cut 2 $xs [expr {$y0 + $y_mrs}]
+    set xo [expr {$ma - $dc}]
+    pad m2 $xo [expr {$y - 0.18}]
+    cut 1 $xo [expr {$y - 0.18}]
+    cut 2 $xo [expr {$y - 0.18}]
+
+    # vcn and vgn as in the trim cell
+    pad m1 $ma [expr {$y + $gk}] 0.5 0.3
+    rect m2 [expr {$ma - 0.15}] [expr {$top - 1.4}] [expr {$ma + 0.15}] [expr {$y + $gk + 0.15}]
+    cut 1 $ma [expr {$y + $gk}]
+    cut 2 $ma [expr {$top - 1.15}]
+    set xg [expr {$x0 + $xgate}]
+    pad m1 $xg [expr {$top + 0.22}] 0.5 0.3
+    pad m2 $xg [expr {$top + 0.2}]
+    cut 1 $xg [expr {$top + 0.22}]
+    cut 2 $xg [expr {$top + 0.2}]
+
+    # switch gate up to the dvdd bus
+    rect m1 [expr {$sa - 0.15}] [expr {$y + $gs - 0.08}] [expr {$sa + 0.15}] [expr {$y + $gs + 0.22}]
+    rect m2 [expr {$sa - 0.15}] [expr {$y + $yg - 0.25}] [expr {$sa + 0.15}] [expr {$y + $ya + 0.25}]
+    cut 1 $sa [expr {$y + $yg}]
+    cut 2 $sa [expr {$y + $ya}]
+}
+
+# array rows, top first: dummy rows, mid-scale rows, the trim rows, mid-scale rows, dummy rows
+set plan [concat [lrepeat $dummy_rows dummy] [lrepeat $mid_rows mid] $trim_map [lrepeat $mid_rows mid] [lrepeat $dummy_rows dummy]]
+set ytop [expr {min($yk - $pair_hy, $yp - $rtrim_hy) - 1.5}]
+set rows [llength $plan]
 set columns [string length [lindex $trim_map 0]]
 set ybot [expr {$ytop - $rows * $cell_h}]
 set x_first [expr {-($columns / 2.0 + 1) * $cell_w}]
 set x_last [expr {$x_first + ($columns + 2) * $cell_w}]
+set first_trim [expr {$dummy_rows + $mid_rows}]
+set last_trim [expr {$first_trim + [llength $trim_map] - 1}]
+set y_first_trim [expr {$ytop - ($first_trim + 1) * $cell_h}]
+set y_last_trim [expr {$ytop - ($last_trim + 1) * $cell_h}]
+set y_last_bused [expr {$ytop - ($rows - $dummy_rows) * $cell_h}]
+
+# spines beside the array: dvdd on the west, the mid-scale units' links on the east
+set x_dvdd [expr {$x_vgn + 2.0}]
+set x_mrs_link [expr {$x_last + 2.0}]
+set x_mrm_link [expr {$x_last + 3.5}]
+set x_mrd_link [expr {$x_last + 5.0}]
 
 # code lines: per column the groups it holds, an en and an enb line for each
 set signals {}
@@ -397,7 +528,9 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
+set mid_ys {}
 for {set r 0} {$r < $rows} {incr r} {
+    set kind [lindex $plan $r]
     set y0 [expr {$ytop - ($r + 1) * $cell_h}]
 
     # tap strip, avss spine
@@ -407,17 +540,47 @@ for {set r 0} {$r < $rows} {incr r} {
     pad m1 $x_avss [expr {$y0 + 0.25}]
     stack $x_avss [expr {$y0 + 0.25}] 1 4
 
-    # buses
     set tm [expr {$y0 + $mirror_top}]
     set y [expr {$y0 + $yb}]
     set east [expr {$x_last - $cell_w}]
+    set west [expr {$x_first + $cell_w}]
+    if {$kind eq "dummy"} {
+        for {set c -1} {$c <= $columns} {incr c} {
+            trim_cell [expr {$x_first + ($c + 1) * $cell_w}] $y0 $trim_mirror $trim_w "" ""
+        }
+        continue
+    }
+
+    # bias buses
     rect m3 [expr {$x_vcn - 0.3}] [expr {$tm - 1.4}] $east [expr {$tm - 0.9}]
     rect m3 [expr {$x_vgn - 0.3}] [expr {$tm - 0.05}] $east [expr {$tm + 0.45}]
-    rect m3 [expr {$x_first + $cell_w}] [expr {$y - 0.5}] $east $y
-    rect m3 [expr {$x_avdd - 0.3}] [expr {$y + $ya - 0.2}] $east [expr {$y + $ya + 0.2}]
-    foreach {x yv} [list $x_vcn [expr {$tm - 1.15}] $x_vgn [expr {$tm + 0.2}] $x_avdd [expr {$y + $ya}]] {
-        cut 3 $x $yv
+    cut 3 $x_vcn [expr {$tm - 1.15}]
+    cut 3 $x_vgn [expr {$tm + 0.2}]
+
+    if {$kind eq "mid"} {
+        # dvdd for the switches, the units' three nodes out to their links
+        rect m3 [expr {$x_dvdd - 0.3}] [expr {$y + $ya - 0.2}] $east [expr {$y + $ya + 0.2}]
+        cut 3 $x_dvdd [expr {$y + $ya}]
+        foreach {x yl half} [list $x_mrm_link [expr {$y0 + $y_mrm}] 0.2 $x_mrs_link [expr {$y0 + $y_mrs}] 0.2 $x_mrd_link [expr {$y - 0.25}] 0.25] {
+            rect m3 $west [expr {$yl - $half}] [expr {$x + 0.3}] [expr {$yl + $half}]
+            cut 3 $x $yl
+        }
+        lappend mid_ys $y0
+        for {set c -1} {$c <= $columns} {incr c} {
+            set x0 [expr {$x_first + ($c + 1) * $cell_w}]
+            if {$c < 0 || $c == $columns} {
+                trim_cell $x0 $y0 $trim_mirror $trim_w "" ""
+            } else {
+                mid_cell $x0 $y0
+            }
+        }
+        continue
     }
+
+    # vfb and avdd buses of a trim row
+    rect m3 $west [expr {$y - 0.5}] $east $y
+    rect m3 [expr {$x_avdd - 0.3}] [expr {$y + $ya - 0.2}] $east [expr {$y + $ya + 0.2}]
+    cut 3 $x_avdd [expr {$y + $ya}]
     pad m4 0 [expr {$y - 0.25}]
     cut 3 0 [expr {$y - 0.25}]
     cut 4 0 [expr {$y - 0.25}]
@@ -428,7 +591,7 @@ for {set r 0} {$r < $rows} {incr r} {
             trim_cell $x0 $y0 $trim_mirror $trim_w "" ""
             continue
         }
-        set bit [string index [lindex $trim_map $r] $c]
+        set bit [string index $kind $c]
         if {$bit eq "h"} {
             trim_cell $x0 $y0 $half_mirror $half_w $line_en($c,$bit) $line_enb($c,$bit)
         } else {
@@ -438,15 +601,25 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # vfb spine and its label
-rect m5 -0.2 [expr {$ybot + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
-pin vfb m3 0 [expr {$yp - $sp + 0.5}]
+rect m5 -0.2 [expr {$y_last_trim + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
+pin vfb m3 0 [expr {$yp - $tr}]
+
+# mid-scale links: mrm and mrs between the rows, mrd up to the pair's mirror gates
+set y_mid_top [lindex $mid_ys 0]
+set y_mid_bottom [lindex $mid_ys end]
+foreach {x offset} [list $x_mrm_link $y_mrm $x_mrs_link $y_mrs] {
+    rect m4 [expr {$x - 0.2}] [expr {$y_mid_bottom + $offset - 0.25}] [expr {$x + 0.2}] [expr {$y_mid_top + $offset + 0.25}]
+}
+rect m4 [expr {$x_mrd_link - 0.2}] [expr {$y_mid_bottom + $yb - 0.5}] [expr {$x_mrd_link + 0.2}] [expr {$yq + $gq + 0.25}]
+rect m3 [expr {$xq + 9.0}] [expr {$yq + $gq - 0.25}] [expr {$x_mrd_link + 0.3}] [expr {$yq + $gq + 0.25}]
+cut 3 $x_mrd_link [expr {$yq + $gq}]
 
 # spines from the main array down the left side
-rect m4 [expr {$x_avdd - 0.2}] [expr {$ybot + $yb + $ya - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
+rect m4 [expr {$x_avdd - 0.2}] [expr {$y_last_trim + $yb + $ya - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
 rect via3 [expr {$x_avdd - 0.1}] [expr {$yf + 1.0}] [expr {$x_avdd + 0.1}] [expr {$yf + $sf - 0.5}]
-rect m4 [expr {$x_vcn - 0.2}] [expr {$ybot + $mirror_top - 1.4}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
+rect m4 [expr {$x_vcn - 0.2}] [expr {$y_last_bused + $mirror_top - 1.4}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
 cut 3 $x_vcn [expr {$yc + $gc}]
-rect m4 [expr {$x_vgn - 0.2}] [expr {$ybot + $mirror_top - 0.05}] [expr {$x_vgn + 0.2}] [expr {$ym - $gm + 0.25}]
+rect m4 [expr {$x_vgn - 0.2}] [expr {$y_last_bused + $mirror_top - 0.05}] [expr {$x_vgn + 0.2}] [expr {$ym - $gm + 0.25}]
 cut 3 $x_vgn [expr {$ym - $gm}]
 
 # code collectors under the array
@@ -462,7 +635,7 @@ for {set c 0} {$c < $columns} {incr c} {
         set bit [lindex [split $key ,] 1]
         set name [code $bit]
         foreach x [list $line_en($key) $line_enb($key)] sig [list $name [string map {trim trimb} $name]] {
-            rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$ytop - $cell_h + $yb + $yg + 0.25}]
+            rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$y_first_trim + $yb + $yg + 0.25}]
             cut 3 $x $ycol($sig)
         }
     }
@@ -525,6 +698,13 @@ box grow c 0.07um
 paint nsd
 rect m1 [expr {$x_inv - 0.85}] [expr {$yip + 1.37}] [expr {$x_end + 1.31}] [expr {$yip + 1.53}]
 pin dvdd m1 [expr {$x_inv}] [expr {$yip + 1.45}]
+
+# dvdd spine up to the mid-scale rows' switch buses
+rect m1 [expr {$x_dvdd - 0.15}] [expr {$yip + 1.37}] [expr {$x_inv - 0.85}] [expr {$yip + 1.53}]
+pad m1 $x_dvdd [expr {$yip + 1.45}]
+stack $x_dvdd [expr {$yip + 1.45}] 1 4
+rect m4 [expr {$x_dvdd - 0.2}] [expr {$yip + 1.2}] [expr {$x_dvdd + 0.2}] [expr {$y_mid_top + $yb + $ya + 0.25}]
+
 box values [grid [expr {$x_inv - 0.8}]]um [grid [expr {$yin - 1.33}]]um [grid [expr {$x_end + 1.26}]]um [grid [expr {$yin - 1.17}]]um
 sg13g2::subconn_draw
 rect m1 [expr {$x_avss - 0.15}] [expr {$yin - 1.33}] [expr {$x_inv - 0.8}] [expr {$yin - 1.17}]
