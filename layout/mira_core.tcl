@@ -43,7 +43,7 @@ set trim_map {
 
 # rows of 8 mid-scale units above and below the trim rows, dummy rows at the ends
 set mid_rows 2
-set dummy_rows 0
+set dummy_rows 1
 
 set out build/layout/mira_core.gds
 
@@ -168,7 +168,30 @@ rect m3 [expr {-$right - $xf}] [expr {$yf + $gf - 0.25}] [expr {$right + $xf}] [
 rect m3 [expr {$x_vcn - 0.3}] [expr {$yc + $gc - 0.25}] [expr {$right + $xc + 0.3}] [expr {$yc + $gc + 0.25}]
 rect m3 [expr {$x_vgn - 0.3}] [expr {$ym - $gm - 0.25}] [expr {$right + $xm + 0.3}] [expr {$ym - $gm + 0.25}]
 rect m3 [expr {$x_avss - 0.3}] [expr {$ym - $sm + 0.2}] [expr {5 * $pitch + $ring_m + 0.4}] [expr {$ym - 0.5}]
-rect m5 [expr {-$right - 1.0}] [expr {$yf - 8.0}] [expr {$right + 1.0}] [expr {$yf - 4.0}]
+
+# avss bar on topmetal1 over the sinks, tied to the strap at both ends and on either side of every unit;
+# the strap alone drops a parabola along the row that the common centroid does not cancel
+set ystrap [expr {$ym - ($sm - 0.7) / 2.0 - 0.5}]
+rect m6 [expr {$x_avss - 1.0}] [expr {$ym - 8.5}] [expr {-$x_avss + 2.45}] [expr {$ym + 1.5}]
+set ties [list $x_avss [expr {-$x_avss}]]
+for {set i -4} {$i <= 4} {incr i} {
+    lappend ties [expr {$i * $pitch - 5.0}] [expr {$i * $pitch + 5.0}]
+}
+foreach xt $ties {
+    if {$xt != $x_avss} {
+        rect via3 [expr {$xt - 0.1}] [expr {$ystrap - 1.0}] [expr {$xt + 0.1}] [expr {$ystrap + 1.0}]
+        rect m4 [expr {$xt - 0.3}] [expr {$ystrap - 1.2}] [expr {$xt + 0.3}] [expr {$ystrap + 1.2}]
+    }
+    rect via4 [expr {$xt - 0.1}] [expr {$ystrap - 1.0}] [expr {$xt + 0.1}] [expr {$ystrap + 1.0}]
+    rect m5 [expr {$xt - 0.3}] [expr {$ystrap - 1.2}] [expr {$xt + 2.1}] [expr {$ystrap + 1.2}]
+    rect via5 [expr {$xt + 0.5}] [expr {$ystrap - 1.15}] [expr {$xt + 2.0}] [expr {$ystrap + 1.15}]
+}
+
+# vrefp bus on metal5, open around the replica's tap and closed above it
+set notch 0.7
+rect m5 [expr {-$right - 1.0}] [expr {$yf - 8.0}] [expr {-$notch}] [expr {$yf - 2.5}]
+rect m5 $notch [expr {$yf - 8.0}] [expr {$right + 1.0}] [expr {$yf - 2.5}]
+rect m5 [expr {-$notch}] [expr {$yf - 3.95}] $notch [expr {$yf - 2.5}]
 
 for {set i -5} {$i <= 5} {incr i} {
     set x [expr {$i * $pitch}]
@@ -213,14 +236,15 @@ for {set i -5} {$i <= 5} {incr i} {
     stripe_vias $x $sink_mirror_nf $sink_mirror_l 1 [expr {$ym - $sm + 0.4}] [expr {$ym - 0.7}]
     rect via2 [expr {$x - $xm + 0.3}] [expr {$ym - $gm - 0.1}] [expr {$x + $xm - 0.3}] [expr {$ym - $gm + 0.1}]
 
-    # metal4 down the column: output to cascode drain, cascode source to mirror drain
-    if {$i != 0} {rect m4 [expr {$x - 0.2}] [expr {$yc + 0.8}] [expr {$x + 0.2}] [expr {$yf - 0.8}]}
+    # metal4 down the column: output to cascode drain, cascode source to mirror drain;
+    # every unit meets metal5 at the same point, the replica on its own sense line
+    rect m4 [expr {$x - 0.2}] [expr {$yc + 0.8}] [expr {$x + 0.2}] [expr {$yf - 0.8}]
     rect via3 [expr {$x - 0.1}] [expr {$yf - 3.0}] [expr {$x + 0.1}] [expr {$yf - 1.0}]
     rect via3 [expr {$x - 0.1}] [expr {$yc + 1.0}] [expr {$x + 0.1}] [expr {$yc + 3.0}]
     rect m4 [expr {$x + 1.8}] [expr {$ym + 0.8}] [expr {$x + 2.2}] [expr {$yc - 0.8}]
     rect via3 [expr {$x + 1.9}] [expr {$yc - 3.0}] [expr {$x + 2.1}] [expr {$yc - 1.0}]
     rect via3 [expr {$x + 1.9}] [expr {$ym + 1.0}] [expr {$x + 2.1}] [expr {$ym + 3.0}]
-    if {$i != 0} {rect via4 [expr {$x - 0.1}] [expr {$yf - 7.5}] [expr {$x + 0.1}] [expr {$yf - 4.5}]}
+    rect via4 [expr {$x - 0.1}] [expr {$yf - 7.5}] [expr {$x + 0.1}] [expr {$yf - 4.5}]
 }
 
 # mid-scale pmos pair: mirror row above its cascode row in one n-ring, a b b a across the
@@ -295,32 +319,17 @@ proc pmos_pair {xq yq yk} {
     stack $xq $ydrain 3 5
 }
 
-# trim resistor under the replica, the mid-scale pair beside it
+# trim resistor under the replica
 set tr [expr {$rtrim_l / 2.0 + 0.24}]
-set sq [expr {($pair_w - 0.15) * 0.45 + 0.045}]
-set gq [expr {$pair_w / 2.0 + 0.22}]
-set yq [expr {$ym - $mirror_hy - 1.5 - $pair_hy}]
-set yk [expr {$yq - 2 * ($pair_hy - 0.77)}]
-set xq [expr {$rtrim_hx + 1.5 + $pair_hx}]
-set yp [expr {($yq + $yk) / 2.0}]
+set yp [expr {$ym - $mirror_hy - 1.5 - $rtrim_hy}]
 place $rtrim 0 $yp
-pmos_pair $xq $yq $yk
 
-# replica source down to the resistor
-rect m4 -0.2 [expr {$yp + $tr - 0.25}] 0.2 [expr {$yf - 0.8}]
-stack 0 [expr {$yp + $tr}] 2 4
+# replica sense line down to the resistor
+rect m5 -0.2 [expr {$yp + $tr - 0.25}] 0.2 [expr {$yf - 4.45}]
+stack 0 [expr {$yp + $tr}] 2 5
 
-# vfb: resistor foot and the pair's output on a metal5 spine into the trim array
+# vfb at the resistor foot, on a metal5 spine into the trim array
 stack 0 [expr {$yp - $tr}] 2 5
-set ydrain_q [expr {$yk - ($sq + 0.3) / 2.0}]
-rect m5 -0.2 [expr {$ydrain_q - 0.25}] [expr {$xq + 0.2}] [expr {$ydrain_q + 0.25}]
-
-# avdd from the follower strap down to the pair's mirror
-set xfeed [expr {$xq - 2.2}]
-rect m4 [expr {$xfeed - 0.2}] [expr {$yq + 1.0}] [expr {$xfeed + 0.2}] [expr {$yf + 6.0}]
-rect via3 [expr {$xfeed - 0.1}] [expr {$yq + 1.2}] [expr {$xfeed + 0.1}] [expr {$yq + $sq - 0.4}]
-rect via3 [expr {$xfeed - 0.1}] [expr {$yf + 2.0}] [expr {$xfeed + 0.1}] [expr {$yf + 5.5}]
-pin vcp m3 $xq [expr {$yk - $gq}]
 
 # trim cell geometry, from the cell's lower left corner; as the generator draws them,
 # contact centres sit 0.19 um beyond the gate and gate contacts 0.22 um beyond the channel
@@ -489,7 +498,7 @@ proc mid_cell {x0 y0} {
 
 # array rows, top first: dummy rows, mid-scale rows, the trim rows, mid-scale rows, dummy rows
 set plan [concat [lrepeat $dummy_rows dummy] [lrepeat $mid_rows mid] $trim_map [lrepeat $mid_rows mid] [lrepeat $dummy_rows dummy]]
-set ytop [expr {min($yk - $pair_hy, $yp - $rtrim_hy) - 1.5}]
+set ytop [expr {$yp - $rtrim_hy - 1.5}]
 set rows [llength $plan]
 set columns [string length [lindex $trim_map 0]]
 set ybot [expr {$ytop - $rows * $cell_h}]
@@ -604,15 +613,35 @@ for {set r 0} {$r < $rows} {incr r} {
 rect m5 -0.2 [expr {$y_last_trim + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
 pin vfb m3 0 [expr {$yp - $tr}]
 
-# mid-scale links: mrm and mrs between the rows, mrd up to the pair's mirror gates
+# mid-scale pmos pair east of the array at the trim rows' centre, away from every sink
+set sq [expr {($pair_w - 0.15) * 0.45 + 0.045}]
+set gq [expr {$pair_w / 2.0 + 0.22}]
+set xq [expr {$x_mrd_link + 2.5 + $pair_hx}]
+set ys [expr {($y_first_trim + $cell_h + $y_last_trim) / 2.0}]
+set yq [expr {$ys + ($pair_hy - 0.77)}]
+set yk [expr {$ys - ($pair_hy - 0.77)}]
+pmos_pair $xq $yq $yk
+pin vcp m3 $xq [expr {$yk - $gq}]
+
+# vfb from the pair's output on metal5 across to the spine
+set ydrain_q [expr {$yk - ($sq + 0.3) / 2.0}]
+rect m5 -0.2 [expr {$ydrain_q - 0.25}] [expr {$xq + 0.2}] [expr {$ydrain_q + 0.25}]
+
+# mid-scale links: mrm and mrs between the rows, mrd between the rows and to the pair's mirror gates
 set y_mid_top [lindex $mid_ys 0]
 set y_mid_bottom [lindex $mid_ys end]
 foreach {x offset} [list $x_mrm_link $y_mrm $x_mrs_link $y_mrs] {
     rect m4 [expr {$x - 0.2}] [expr {$y_mid_bottom + $offset - 0.25}] [expr {$x + 0.2}] [expr {$y_mid_top + $offset + 0.25}]
 }
-rect m4 [expr {$x_mrd_link - 0.2}] [expr {$y_mid_bottom + $yb - 0.5}] [expr {$x_mrd_link + 0.2}] [expr {$yq + $gq + 0.25}]
-rect m3 [expr {$xq + 9.0}] [expr {$yq + $gq - 0.25}] [expr {$x_mrd_link + 0.3}] [expr {$yq + $gq + 0.25}]
+rect m4 [expr {$x_mrd_link - 0.2}] [expr {$y_mid_bottom + $yb - 0.5}] [expr {$x_mrd_link + 0.2}] [expr {$y_mid_top + $yb}]
+rect m3 [expr {$x_mrd_link - 0.3}] [expr {$yq + $gq - 0.25}] [expr {$xq - 9.0}] [expr {$yq + $gq + 0.25}]
 cut 3 $x_mrd_link [expr {$yq + $gq}]
+
+# avdd from the follower strap down the east side to the pair's mirror
+set xfeed [expr {$right + $xf}]
+rect m4 [expr {$xfeed - 0.2}] [expr {$yq + 1.0}] [expr {$xfeed + 0.2}] [expr {$yf + 6.0}]
+rect via3 [expr {$xfeed - 0.1}] [expr {$yq + 1.2}] [expr {$xfeed + 0.1}] [expr {$yq + $sq - 0.4}]
+rect via3 [expr {$xfeed - 0.1}] [expr {$yf + 2.0}] [expr {$xfeed + 0.1}] [expr {$yf + 5.5}]
 
 # spines from the main array down the left side
 rect m4 [expr {$x_avdd - 0.2}] [expr {$y_last_trim + $yb + $ya - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
