@@ -38,8 +38,9 @@ xrtrim sr vfb avss rppd w=2u l=4.9u b=0
 
 * mid-scale source, 32 unit cells mirrored once into vfb, so code 32 drops nothing
 * across rtrim at any temperature
-xmr mrm vgn avss avss sg13_hv_nmos w=96u l=15u ng=32 ; 32 unit mirrors as fingers of the unit's width
-xms mrs dvdd mrm avss sg13_lv_nmos w=16u l=0.13u ng=32 ; the units' switch, held on, so the mirrors see the same vds
+* no lv switch in the units: an on switch would shift the mirrors' vds by only 6 mV, and
+* its nodes floated to 1.6 V in the supply ramp while vgn still held the mirrors off
+xmr mrs vgn avss avss sg13_hv_nmos w=96u l=15u ng=32 ; 32 unit mirrors as fingers of the unit's width
 xmc mrd vcn mrs avss sg13_hv_nmos w=32u l=5u ng=32 ; the units' cascode
 xmd1 mdm mrd avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2 ; 1:1 pmos mirror at the bias pmos density, low-voltage cascode diode
 xmd2 mrd vcp mdm avdd sg13_hv_pmos w=25.6u l=1u ng=2

@@ -436,35 +436,30 @@ proc trim_cell {x0 y0 mirror w en enb} {
     }
 }
 
-# mid-scale unit: the trim unit's mirror, one switch held on by dvdd and one cascode,
-# with every unit's mirror drain, switch drain and cascode drain on their row buses
+# mid-scale unit: the trim unit's mirror and one cascode, with every unit's mirror drain
+# and cascode drain on their row buses
 set y_mrm [expr {$mirror_top + 0.87}]
 set y_mrs [expr {$yb + 0.525}]
 set x_mrs [expr {($xa_casc + $dc + $xa_sw - $ds) / 2.0}]
 
 proc mid_cell {x0 y0} {
-    global trim_mirror trim_cascode trim_switch trim_w switch_w mirror_top yb gs gk yg ya dc ds dm xa_casc xa_sw xmir xgate xm_node y_mrm y_mrs x_mrs
+    global trim_mirror trim_cascode trim_w mirror_top yb gk dc dm xa_casc xmir xgate xm_node y_mrm y_mrs x_mrs
     set top [expr {$y0 + $mirror_top}]
     set y [expr {$y0 + $yb}]
     set ma [expr {$x0 + $xa_casc}]
     set mx [expr {$x0 + $xmir}]
-    set sa [expr {$x0 + $xa_sw}]
     place $trim_mirror $mx [expr {$top - $trim_w / 2.0}]
     place $trim_cascode $ma $y
-    place $trim_switch $sa $y
-    rect m1 [expr {$sa - 0.15}] [expr {$y - $gs - 0.22}] [expr {$sa + 0.15}] [expr {$y - $gs + 0.08}]
 
-    # mirror source to the tap strip, drain to the switch
+    # mirror source to the tap strip, drain straight to the cascode
     rect m1 [expr {$mx + $dm - 0.13}] [expr {$y0 + 0.17}] [expr {$mx + $dm + 0.13}] [expr {$top - $trim_w + 0.2}]
     rect m1 [expr {$mx - $dm - 0.13}] [expr {$top - 0.2}] [expr {$mx - $dm + 0.13}] [expr {$top + 0.75}]
     set xn [expr {$x0 + $xm_node}]
     rect m1 [expr {$mx - $dm - 0.13}] [expr {$top + 0.55}] [expr {$xn + 0.1}] [expr {$top + 0.75}]
     rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
-    set ch [expr {max(0.18, $switch_w / 2.0 - 0.07)}]
-    rect m1 [expr {$sa + $ds - 0.13}] [expr {$y - $ch}] [expr {$xn + 0.1}] [expr {$y + $ch}]
-    rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$sa - $ds + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$xn + 0.1}] [expr {$y + 0.18}]
 
-    # mrm, mrs and mrd up to their buses
+    # the mirror drain and cascode source (both buses) and mrd up to their buses
     pad m1 $xn [expr {$y0 + $y_mrm}]
     pad m2 $xn [expr {$y0 + $y_mrm}]
     cut 1 $xn [expr {$y0 + $y_mrm}]
@@ -488,12 +483,6 @@ proc mid_cell {x0 y0} {
     pad m2 $xg [expr {$top + 0.2}]
     cut 1 $xg [expr {$top + 0.22}]
     cut 2 $xg [expr {$top + 0.2}]
-
-    # switch gate up to the dvdd bus
-    rect m1 [expr {$sa - 0.15}] [expr {$y + $gs - 0.08}] [expr {$sa + 0.15}] [expr {$y + $gs + 0.22}]
-    rect m2 [expr {$sa - 0.15}] [expr {$y + $yg - 0.25}] [expr {$sa + 0.15}] [expr {$y + $ya + 0.25}]
-    cut 1 $sa [expr {$y + $yg}]
-    cut 2 $sa [expr {$y + $ya}]
 }
 
 # array rows, top first: dummy rows, mid-scale rows, the trim rows, mid-scale rows, dummy rows
