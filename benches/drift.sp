@@ -3,7 +3,7 @@ MIRA level at the nominal code and the trim step at both ends of the temperature
 .include benches/fixture.inc
 .include benches/code.inc
 .include benches/idle.inc
-.option rshunt=1e12 klu
+.option rshunt=1e12
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
 
