@@ -142,3 +142,16 @@ plots: rtl model layout
 			|| { tail -20 $(BUILD)/plots/$$bench.log; exit 1; }; \
 	done
 	python3 doc/plots.py $(BUILD)/plots doc $(PLOT_RUNS)
+
+.PHONY: wiring
+
+WIRING_CORNERS ?= typical slow_cold slow_hot fast_hot
+
+# error before trim with the core's wiring resistance extracted, outside CI
+wiring: rtl layout
+	mkdir -p $(BUILD)/wiring
+	for corner in $(WIRING_CORNERS); do \
+		signoff sim doc/wiring.toml wiring --corner $$corner --out $(BUILD)/wiring/$$corner > $(BUILD)/wiring/$$corner.log 2>&1 \
+			|| { tail -20 $(BUILD)/wiring/$$corner.log; exit 1; }; \
+		grep "^wiring " $(BUILD)/wiring/$$corner.log; \
+	done

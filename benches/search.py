@@ -67,6 +67,17 @@ wrdata {name}.txt {traces}
 .end
 """
 
+# a short run at ngspice's default reltol, whose initial solution gives node sets for a
+# search whose first operating point failed at reltol=1e-4
+START_CONTROL = """
+.control
+set xtrtol=7
+{prelude}option reltol=1e-3
+tran 1n 1n
+.endc
+.end
+"""
+
 LEVEL_CONTROL = """
 .control
 {prelude}alter vcode dc = {code}
@@ -189,18 +200,40 @@ class Bench:
         self.offset = vref_in + BALANCE_MARGIN - vrefp
         return self.offset
 
+    def start_sets(self, name):
+        """Node sets for the search's first operating point, from a run at ngspice's default reltol."""
+        log = self.run(f"{name}_start", "", START_CONTROL.format(prelude=self.prelude))
+        try:
+            solution = initial_solution(log)
+        except ValueError as error:
+            raise BenchError(f"{name}_start.log: {error}") from None
+        return "".join(f".nodeset v({node})={value:.6g}\n"
+                       for node, value in node_sets(solution, NOMINAL, NOMINAL).items())
+
     def search(self, name="search"):
         traces = " ".join(TRACES)
-        for attempt, step in enumerate(MAX_STEPS):
+        sets = ""
+        attempt = 0
+        while True:
+            step = MAX_STEPS[attempt]
             try:
-                log = self.run(name, "", SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
-                                                               stop=f"{STOP:g}", step=f"{step:g}"))
+                log = self.run(name, sets, SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
+                                                                 stop=f"{STOP:g}", step=f"{step:g}"))
                 break
             except BenchError:
-                stalled = "timestep too small" in (self.folder / f"{name}.log").read_text(errors="replace").lower()
+                text = (self.folder / f"{name}.log").read_text(errors="replace").lower()
+                # gmin and source stepping failed at reltol=1e-4, and the transient operating
+                # point cannot serve, because it runs mira_cal's simulation, which runs once
+                if "transient op started" in text and not sets:
+                    print("search: the first operating point failed, run again from node sets "
+                          f"found at ngspice's default reltol, see {name}_start.log")
+                    sets = self.start_sets(name)
+                    continue
+                stalled = "timestep too small" in text
                 if not stalled or attempt == len(MAX_STEPS) - 1:
                     raise
                 print(f"search stalled at a maximum step of {step * 1e9:g} ns, run again")
+                attempt += 1
         time, values = read_wrdata(self.folder / f"{name}.txt")
         if values.shape[1] != len(TRACES):
             raise BenchError(f"{name}.txt has {values.shape[1]} vectors, expected {len(TRACES)}")

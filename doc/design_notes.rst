@@ -143,6 +143,10 @@ Mismatch over 100 seeds
 
   The same run at slow_cold gave 99 results. At seed 65 the operating point at trial code 40 failed in every method (gmin and source stepping, then the transient operating point), while the search itself had run. The same deck without its node sets converged in 6 s, at 1.00731 V. benches/search.py now runs a level whose node sets fail once more without them, and says so in its log. A second run at slow_cold with this change (`-j 6`) gave all 100 seeds, with seed 65 at +0.210 mV after its level at code 40 was found without node sets, and the other 99 seeds as before: DC error mean -0.029 mV, sigma 0.270 mV, worst -0.481 mV (seed 55), so all 100 within ±1.5 mV. The error before trim had a mean of 0.10 mV, a sigma of 3.10 mV and a worst case of -7.72 mV (seed 2). The typical run needed no level without node sets, so its figures stand for the current search.
 
+  With the eight main units written as eight instances (layout/extnetlist.py, review T3) and the core of 45b6b39, `make mismatch JOBS=7` gave at typical 99 results of 100: DC error mean -0.059 mV, sigma 0.287 mV, worst -0.596 mV (seed 52), all 99 within ±1.5 mV; error before trim mean -0.18 mV, sigma 3.44 mV, worst +9.65 mV (seed 29). At slow_cold it gave all 100: DC error mean -0.028 mV, sigma 0.271 mV, worst -0.501 mV (seed 20), all within ±1.5 mV; error before trim mean -0.30 mV, sigma 3.02 mV, worst -8.76 mV (seed 35). Slow_cold seed 42 found its level at 125 C again without node sets. At typical, seed 35 failed its first operating point (see "First operating point of the search" below); run again alone with the same header after the fix, it gave a DC error of -0.443 mV from an error before trim of -10.45 mV, which is not part of the summary above. The sigma of the error before trim fell from 3.73 to 3.44 mV at typical and from 3.10 to 3.02 mV at slow_cold against the merged extraction of c87499c, whose core also had the mid-scale source from vbp, so the two runs differ in more than the split.
+
+  The same runs read the searched code again at the ends of the range. At typical, read at -40 C: mean -0.068 mV, sigma 0.372 mV, worst -0.922 mV (seed 33); read at 125 C: mean -0.012 mV, sigma 0.450 mV, worst -1.215 mV (seed 97). Searched at slow_cold and read at 125 C: mean +0.013 mV, sigma 0.630 mV, worst +1.900 mV (seed 33), with seeds 33 (+1.900 mV) and 35 (+1.787 mV) beyond 1.5 mV and seed 96 next at +1.298 mV. These three seeds had errors before trim of -6.9 to -8.8 mV and codes 39 to 41, and the trim step grows by about 16% from -40 C to 125 C, so a code eight or nine steps from 32 moves by about 1.3 mV on top of its half-step residual. The frozen code therefore does not hold ±1.5 mV over the whole range at every seed, and the rows frozen_error_hot_mismatch and frozen_error_cold_mismatch are reported, not bound; background tracking (signoff/pending, tracking) is what holds the level after READY.
+
 Flow routing time
   The clock pin of mira_cal was first placed on the east edge 0.1 um from a Metal3 stack of the power ring, and one spacing violation held detailed routing for eight more rounds (85 s). All pins now sit on the top and bottom edges, where the ring has no stacks down to the pin layers, and routing takes 30 s.
 
@@ -174,16 +178,22 @@ ENOB bench noise source
   The model's noise for a transient run is a numpy series seeded by SIGNOFF_SEED and played by an XSPICE filesource on the vnoise input. The first ENOB runs checked that the source's first token named vnoise, which the filesource line (avnoise %v([vnoise]) ...) does not, and the bench stopped. It now accepts the node in either form.
 
 Mid-scale source drifting from the unit cells
-  The mid-scale source was a PMOS from the bias line vbp, and the trim units are NMOS mirrors of vgn, so the two currents followed different temperature laws and 32 I_cell - I_mid grew with temperature. A development deck of operating points at code 32 (extracted core of c87499c, ss, 3.0 V) read VREFP - VREF_IN as +0.134 mV at -40 C and +2.354 mV at 125 C. The mid-scale current is now taken from 32 unit mirrors in one device of the unit's 3 um by 15 um fingers, with the units' on switch and cascode, and returned into VFB by a cascoded 1:1 PMOS mirror. On the schematic the drift at code 32 fell to 0.054 mV at typical and 0.011 mV at ss (drift deck), and the error before trim at 27 C from +1.24 to -0.01 mV (system, typical). The trim step still grows by about 16% from -40 C to 125 C, which background tracking is to take up. The new branch draws 32 uA more from AVDD, 0.11 mW at typical (system, 7.30 against 7.19 mW).
+  The mid-scale source was a PMOS from the bias line vbp, and the trim units are NMOS mirrors of vgn, so the two currents followed different temperature laws and 32 I_cell - I_mid grew with temperature. A development deck of operating points at code 32 (extracted core of c87499c, ss, 3.0 V) read VREFP - VREF_IN as +0.134 mV at -40 C and +2.354 mV at 125 C. The mid-scale current is now taken from 32 unit mirrors in one device of the unit's 3 um by 15 um fingers, with the units' on switch and cascode (the switch was dropped later, see "Mid-scale units' switch in the supply ramp"), and returned into VFB by a cascoded 1:1 PMOS mirror. On the schematic the drift at code 32 fell to 0.054 mV at typical and 0.011 mV at ss (drift deck), and the error before trim at 27 C from +1.24 to -0.01 mV (system, typical). The trim step still grows by about 16% from -40 C to 125 C, which background tracking is to take up. The new branch draws 32 uA more from AVDD, 0.11 mW at typical (system, 7.30 against 7.19 mW).
 
 Held code read at the far end of the range
   The frozen-code figures reuse the trim searches that CI already runs. dcsearch with --held reads the searched code again at each end of the temperature range that its corner did not run at, so the 16 mismatch seeds at slow_cold give the error at 125 C after a search at -40 C, and those at fast_hot the error at -40 C after a search at 125 C, for one operating point a seed. A separate search at -40 C for 16 seeds at typical would have added about 16 CPU-minutes a CI run. The -10 mV case at the OTA input runs as its own bench, offset10, at slow_cold and slow_hot.
 
 Voltage across the lv devices
-  The system testbench reads ngspice's expanded listing of the circuit, saves every net of the core's lv devices and measures each terminal pair over the whole run. Read as an instantaneous peak, the figure was 1.39 V at fast_hot, set by the code inverters: their outputs overshoot DVDD for about 20 ps at each edge through the Miller capacitance, and trapezoidal integration rings by about 8 mV after each edge. Held for 1 ns, the pairs between DVDD-domain nets still read 1.3226 V, because the ringing outlasts a nanosecond, and held for 10 ns they read 1.32008 V, 0.08 mV above DVDD through the switches' coupling into the inverters' outputs. Those nets sit at DVDD by design, which the specification allows up to 1.32 V. lv_stress_v is therefore the largest voltage held for 10 ns across a pair that reaches a node no supply or gate drives (the switches' off sides and sources, where vcn less a threshold can appear), lv_logic_v reports the DVDD-domain pairs and lv_peak_v the instantaneous peak. On the schematic at fast_hot they read 1.143, 1.3201 and 1.392 V.
+  The system testbench reads ngspice's expanded listing of the circuit, saves every net of the core's lv devices and measures each terminal pair over the whole run. Read as an instantaneous peak, the figure was 1.39 V at fast_hot on the schematic, set by the code inverters: their outputs overshoot DVDD for about 20 ps at each edge through the Miller capacitance, and trapezoidal integration rings by about 8 mV after each edge. Held for 1 ns, the pairs between DVDD-domain nets still read 1.3226 V, because the ringing outlasts a nanosecond, and held for 10 ns they read 1.32008 V, 0.08 mV above DVDD through the switches' coupling into the inverters' outputs. Those nets sit at DVDD by design, which the specification allows up to 1.32 V. lv_stress_v is therefore the largest voltage held for 10 ns across a pair that reaches a node no supply or gate drives (the switches' off sides and sources, where vcn less a threshold can appear), lv_logic_v reports the DVDD-domain pairs and lv_peak_v the instantaneous peak. On the schematic at fast_hot they read 1.143, 1.3201 and 1.392 V.
+
+Mid-scale units' switch in the supply ramp
+  The mid-scale units first carried the trim unit's lv switch, held on by DVDD, so that their mirrors saw the trim units' drain voltage. With the core extracted, the switch's source reached 1.59 V against AVSS at 1 us into the supply ramp at typical, and lv_stress_v read 1.62 V (1.72 V at fast_hot), because the mirrors stay off until vgn has charged while the cascodes already pass charge from the PMOS diode into the node and its bus (system testbench, extracted core of 722c419 merged into main). The schematic, without the buses' capacitance, had reached 1.12 V. The switch moved the mirrors' drain by only 6 mV (0.4146 against 0.4087 V at typical, -40 C, on the schematic), so it was dropped, and the units' mirror now feeds its cascode directly, with hv devices only. lv_stress_v at typical fell to 1.128 V, the trim switches' on side against their gate line.
 
 Operating points of the whole circuit
-  Each level of the trim search is an operating point of the whole circuit, and at typical it needs ngspice's dynamic gmin stepping (about 1,400 iterations, 6 s), while at slow_cold the same deck with node sets converges directly in 44 iterations. Node sets on the comparator's hold latch, AZ held high, the comparator and the level shifters left out, a larger iteration limit, source stepping and a transient operating point were tried, and none converged directly at typical. KLU halves the time of each iteration, but with KLU the first operating point of the search failed at 2 of 100 mismatch seeds at typical (seed 55: singular matrix at a noise node of a bench mux, then every gmin, source and transient method failed), while the default solver found it in the same deck. The search decks therefore keep the default solver, and KLU stays only in decks without a mismatch run (kick, system, drift, trim and the model's block runs and kick).
+  Each level of the trim search is an operating point of the whole circuit, and at typical it needs ngspice's dynamic gmin stepping (about 1,400 iterations, 6 s), while at slow_cold the same deck with node sets converges directly in 44 iterations. Node sets on the comparator's hold latch, AZ held high, the comparator and the level shifters left out, a larger iteration limit, source stepping and a transient operating point were tried, and none converged directly at typical. KLU halves the time of each iteration, but with KLU the first operating point of the search failed at 2 of 100 mismatch seeds at typical (seed 55: singular matrix at a noise node of a bench mux, then every gmin, source and transient method failed), while the default solver found it in the same deck. The search decks therefore keep the default solver, and KLU stays only in decks without a mismatch run (kick, system, trim and the model's block runs and kick). The drift deck had KLU too, and in the CI run of 45b6b39 its operating point at 125 C, code 48, failed at fast_hot (singular matrix at trim5, then no convergence), so the row drift_code32 had no value there and the sign-off failed. Without KLU the same deck converges at every operating point (fast_hot: drift_code32_mv 0.125 mV, schematic, signoff sim drift), and it costs about 20 s a corner either way.
+
+First operating point of the search
+  In `make mismatch` at typical, seed 35 (error before trim -10.45 mV) failed the first operating point of the search transient at reltol=1e-4: dynamic and true gmin stepping and source stepping failed, and ngspice fell back to its transient operating point, which benches/search.py refuses. It has to: the transient operating point runs mira_cal's Icarus simulation through d_cosim, which runs once, so a search that was let through read no LATCH pulse at all. The same deck at ngspice's default reltol of 1e-3 found the operating point by dynamic gmin stepping, and the deck at 1e-4 with node sets of every node from that solution converged too, at the same VREFP to 0.01 uV. benches/search.py now does this when the search's first operating point fails: a 1 ns run at reltol=1e-3 gives the node sets, and the search runs again from them at 1e-4. The level at code 32, found by its own operating point, must still agree with the search's start within 1 uV. The seed then gave -0.443 mV.
 
 CPU of the testbenches
   A clean-clone CI run of the closed specification took 189 CPU-minutes. The largest cuts, each measured at typical with its figures compared against the run before:
@@ -208,8 +218,8 @@ CPU of the testbenches
        - 115 and 27 s
        - decisions equal, delays within 0.01 ns
      * - dcsearch, a mismatch seed
-       - KLU, and no settled levels of the trial codes, which only settle_at_latch needs and which is judged without mismatch
-       - about 97 and 70 s
+       - no settled levels of the trial codes, which only settle_at_latch needs and which is judged without mismatch
+       - up to five operating points fewer a seed; a seed now takes about 92 s at typical (search 65 s, four levels 27 s, seed 1) and 122 s at slow_cold (mean of 100 seeds, search 94 s, three levels 28 s, nine to ten jobs on the eight cores), from `make mismatch`
        - the search, its code-32 check and the DC error unchanged
      * - model
        - transistor kick over the whole pattern at 0.5 ns, KLU, two repeated operating points dropped, model burst at 2 ns

@@ -132,7 +132,7 @@ The landing that met every row of the specification with the core drawn and extr
    * - T1
      - With the code frozen, the trimmed level moved with temperature: ss, trimmed at -40 C and read at 125 C gave +1.79 mV, and +3.72 mV with -10 mV at the OTA input. The mid-scale PMOS (25.6u/2u from vbp) and the NMOS unit cells drifted apart, 32 I_cell - I_mid from +0.15 to +2.35 uA, and the error before trim moved from -0.17 mV at slow_cold to +1.71 mV at slow_hot.
      - high
-     - The mid-scale current is 32 unit mirrors (one 32-finger device of the unit's 3 um by 15 um fingers, with the units' switch and cascode) mirrored once by a cascoded 1:1 PMOS mirror into VFB, so code 32 drops nothing across the trim resistor at any temperature. The step still grows by about 16% over the range, which is left to background tracking.
+     - The mid-scale current is 32 unit mirrors (32 copies of the unit's mirror and cascode, drawn as unit cells in the trim array) mirrored once by a cascoded 1:1 PMOS mirror into VFB, so code 32 drops nothing across the trim resistor at any temperature. The step still grows by about 16% over the range, which is left to background tracking.
      - drift at every corner (row drift_code32, at most 0.5 mV); dcsearch reads the searched code again at the other end of the range (frozen_error rows, 16 seeds at slow_cold and fast_hot); offset10 with -10 mV at the OTA input at slow_cold and slow_hot.
    * - T2
      - model_agreement compared the model and the transistors 7.7 ns after the MSB switch, where the follower barely acts: halving gm moved the figure 4% and a model with almost no follower 8.5%.

@@ -267,6 +267,22 @@ def test_level_without_node_sets_is_not_run_again():
     assert bench.calls == [("level_40", False)]
 
 
+def test_start_sets_come_from_the_default_reltol_run():
+    bench = ScriptedBench([SOLUTION])
+    sets = bench.start_sets("search").splitlines()
+    assert bench.calls == [("search_start", False)]
+    assert ".nodeset v(vrefp)=1.00154" in sets
+    assert ".nodeset v(xmira.xcore.xtc5_0.a)=0.423761" in sets
+    # the code lines and their complements are left free
+    assert not any("trim5" in line or "trimb4" in line for line in sets)
+
+
+def test_start_sets_need_an_initial_solution():
+    bench = ScriptedBench(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"])
+    with pytest.raises(BenchError):
+        bench.start_sets("search")
+
+
 def test_clock_source():
     lines = clock_source(300e-9).splitlines()
     assert lines[0] == "0 0s"
