@@ -4,8 +4,9 @@ MIRA trim search as one transient under mira_cal, then the settled level of each
 .include benches/search.inc
 
 * gear with reltol=1e-4 because looser settings stopped with "timestep too small" in
-* latch decisions of some mismatch seeds; KLU, though faster, failed the first operating
-* point of some seeds on a singular matrix, so the default solver stays
+* latch decisions of some mismatch seeds; benches/search.py adds KLU to each run and runs
+* again with the default solver where KLU fails, as it did at the first operating point
+* of some seeds on a singular matrix
 .option rshunt=1e12 method=gear reltol=1e-4
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira

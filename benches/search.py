@@ -41,6 +41,11 @@ MAX_STEPS = (50e-9, 10e-9, 20e-9)
 # every run reads the same netlist with the same seed and so the same mismatch draw,
 # which the level at the nominal code must confirm against the search run's start
 SAME_LEVEL = 1e-6
+# KLU takes about a tenth less time in the search transient and a fifth less in an
+# operating point, but it failed the first operating point of 2 of 100 mismatch seeds
+# at typical where the default solver found it, so a run that fails with KLU runs
+# again with the default solver
+KLU = ".option klu\n"
 
 # a level outside this window is a failed operating point
 LEVEL_WINDOW = (0.9, 1.1)
@@ -56,10 +61,16 @@ ENDS = {"cold": -40.0, "hot": 125.0}
 BITS = [f"v(trim{bit})" for bit in range(6)]
 TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)"]
 
+# ngspice's transient operating point cannot serve any run here, because it runs
+# mira_cal's simulation, which runs once, so a failed operating point stops the run
+# at once instead of falling back to it
+NO_TRANSIENT_OP = "optran 1 1 1 0 1u 0"
+
 SEARCH_CONTROL = """
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, so it is set back to ngspice's default
 set xtrtol=7
+{no_transient_op}
 {prelude}save {traces}
 tran 1n {stop} 0 {step}
 wrdata {name}.txt {traces}
@@ -72,6 +83,7 @@ wrdata {name}.txt {traces}
 START_CONTROL = """
 .control
 set xtrtol=7
+{no_transient_op}
 {prelude}option reltol=1e-3
 tran 1n 1n
 .endc
@@ -80,6 +92,7 @@ tran 1n 1n
 
 LEVEL_CONTROL = """
 .control
+{no_transient_op}
 {prelude}alter vcode dc = {code}
 op
 echo "level {code} $curplot"
@@ -175,16 +188,17 @@ class Bench:
         if solution is not None:
             sets = "".join(f".nodeset v({name})={value:.6g}\n"
                            for name, value in node_sets(solution, code, NOMINAL).items())
-        control = LEVEL_CONTROL.format(prelude=self.prelude, code=code)
+        control = LEVEL_CONTROL.format(prelude=self.prelude, code=code, no_transient_op=NO_TRANSIENT_OP)
         try:
-            text = self.run(f"{name}_{code}", sets, control)
+            text = self.run(f"{name}_{code}", KLU + sets, control)
         except BenchError:
-            if not sets:
-                raise
             # the node sets are a guess from another code's cells, and a guess that
             # starts the iteration far from the solution can stall every method of
-            # the operating point, so the point is found again from ngspice's own start
-            print(f"{name} at code {code} failed from the node sets, see {name}_{code}.log; run again without them")
+            # the operating point, so the point is found again from ngspice's own
+            # start, with the default solver, which found points where KLU failed
+            again = "without the node sets and " if sets else ""
+            print(f"{name} at code {code} failed with KLU{' from the node sets' if sets else ''}, "
+                  f"see {name}_{code}.log; run again {again}with the default solver")
             text = self.run(f"{name}_{code}_free", "", control)
         found = parse_levels(text)
         if list(found) != [code]:
@@ -202,7 +216,7 @@ class Bench:
 
     def start_sets(self, name):
         """Node sets for the search's first operating point, from a run at ngspice's default reltol."""
-        log = self.run(f"{name}_start", "", START_CONTROL.format(prelude=self.prelude))
+        log = self.run(f"{name}_start", "", START_CONTROL.format(prelude=self.prelude, no_transient_op=NO_TRANSIENT_OP))
         try:
             solution = initial_solution(log)
         except ValueError as error:
@@ -212,19 +226,26 @@ class Bench:
 
     def search(self, name="search"):
         traces = " ".join(TRACES)
+        klu = True
         sets = ""
         attempt = 0
         while True:
             step = MAX_STEPS[attempt]
             try:
-                log = self.run(name, sets, SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
-                                                                 stop=f"{STOP:g}", step=f"{step:g}"))
+                log = self.run(name, (KLU if klu else "") + sets,
+                               SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
+                                                     stop=f"{STOP:g}", step=f"{step:g}",
+                                                     no_transient_op=NO_TRANSIENT_OP))
                 break
             except BenchError:
                 text = (self.folder / f"{name}.log").read_text(errors="replace").lower()
-                # gmin and source stepping failed at reltol=1e-4, and the transient operating
-                # point cannot serve, because it runs mira_cal's simulation, which runs once
-                if "transient op started" in text and not sets:
+                first = "initial transient solution" not in text
+                if first and klu:
+                    print(f"search: the first operating point failed with KLU, see {name}.log; "
+                          "run again with the default solver")
+                    klu = False
+                    continue
+                if first and not sets:
                     print("search: the first operating point failed, run again from node sets "
                           f"found at ngspice's default reltol, see {name}_start.log")
                     sets = self.start_sets(name)
@@ -263,13 +284,18 @@ def main():
     offsets.add_argument("--offset", type=float, metavar="VOLTS", help="set voffset to this value")
     parser.add_argument("--held", action="store_true",
                         help="read the searched code at the ends of the temperature range the search did not run at")
+    parser.add_argument("--no-trials", action="store_true",
+                        help="leave out the settled levels of the trial codes, and so settle_at_latch")
     arguments = parser.parse_args()
 
     try:
         bench = Bench(arguments.deck)
         # a mismatch sample is judged on its DC error alone, so the settled levels of the
-        # trial codes, which only settle_at_latch needs, are left out there
+        # trial codes, which only settle_at_latch needs, are left out there, and so is the
+        # level at code 32, which checks the search's first operating point against an
+        # operating point of its own, a check the runs without mismatch keep
         sampled = "_mismatch" in Path(bench.header).read_text()
+        settling = not sampled and not arguments.no_trials
         if arguments.balance is not None:
             bench.balance(arguments.balance)
         elif arguments.offset is not None:
@@ -279,12 +305,15 @@ def main():
         latches, codes, at_latch, final, start, solution = bench.search()
         searched = cpu_seconds() - balanced
 
-        trials = [NOMINAL] if sampled else list(dict.fromkeys(int(code) for code in codes))
+        if settling:
+            trials = list(dict.fromkeys(int(code) for code in codes))
+        else:
+            trials = [] if sampled else [NOMINAL]
         levels = {code: bench.level(code, solution) for code in trials + [final + HALF]}
-        if abs(levels[NOMINAL][0] - start[0]) > SAME_LEVEL:
+        if NOMINAL in levels and abs(levels[NOMINAL][0] - start[0]) > SAME_LEVEL:
             raise BenchError(f"level at code {NOMINAL} is {levels[NOMINAL][0]:.7f} V in its own run "
                              f"and {start[0]:.7f} V in the search run")
-        if not sampled:
+        if settling:
             settled = np.array([levels[int(code)][0] for code in codes])
             worst, _ = settle_at_latch(at_latch, settled)
         final_vrefp, final_vref_in = levels[final + HALF]
@@ -305,16 +334,19 @@ def main():
     if arguments.balance is not None:
         print(f"code {arguments.balance} settles {BALANCE_MARGIN * 1e3:g} mV above VREF_IN, {balanced:.1f} s")
     for step in range(STEPS):
-        against = "" if sampled else f" against {settled[step] * 1e3:.4f} mV settled"
+        against = f" against {settled[step] * 1e3:.4f} mV settled" if settling else ""
         print(f"step {step + 1}: code {codes[step]}, LATCH at {latches[step] * 1e6:.4f} us, "
               f"VREFP {at_latch[step] * 1e3:.4f} mV{against}")
     print(f"ngspice CPU time: search {searched:.1f} s, {len(levels) + len(held)} levels {leveled:.1f} s")
     if sampled:
-        print("mismatch sample: the trial codes' settled levels are left out, settle_at_latch is judged without mismatch")
+        print("mismatch sample: the trial codes' settled levels and the check of the level at code 32 are "
+              "left out, settle_at_latch is judged without mismatch")
+    elif not settling:
+        print("the trial codes' settled levels are left out (--no-trials)")
     print(f"error_before_trim_mv = {(start[0] - start[1]) * 1e3:.4f}")
     print(f"final_code = {final}")
     print(f"dc_error_mv = {(final_vrefp - final_vref_in) * 1e3:.4f}")
-    if not sampled:
+    if settling:
         print(f"settle_at_latch_mv = {worst * 1e3:.4f}")
     for end, (vrefp, vref_in) in held.items():
         print(f"held_error_{end}_mv = {(vrefp - vref_in) * 1e3:.4f}")

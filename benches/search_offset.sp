@@ -3,8 +3,9 @@ MIRA trim search with an offset in series with the OTA input
 .include benches/search.inc
 
 * gear with reltol=1e-4 because looser settings stopped with "timestep too small" in
-* latch decisions of some mismatch seeds; KLU, though faster, failed the first operating
-* point of some seeds on a singular matrix, so the default solver stays
+* latch decisions of some mismatch seeds; benches/search.py adds KLU to each run and runs
+* again with the default solver where KLU fails, as it did at the first operating point
+* of some seeds on a singular matrix
 .option rshunt=1e12 method=gear reltol=1e-4
 
 * offset at the OTA input, set by --balance in benches/search.py or --offset in benches/drift.py

@@ -20,7 +20,7 @@ from measure.search import (
     trial_steps,
 )
 from runs import check_log
-from search import Bench, BenchError, clock_source, node_sets
+from search import KLU, Bench, BenchError, clock_source, node_sets
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2
@@ -234,9 +234,11 @@ class ScriptedBench(Bench):
         self.temperature = None
         self.outcomes = list(outcomes)
         self.calls = []
+        self.extras = []
 
     def run(self, name, extra, control):
         self.calls.append((name, bool(extra)))
+        self.extras.append(extra)
         outcome = self.outcomes.pop(0)
         if isinstance(outcome, Exception):
             raise outcome
@@ -260,11 +262,16 @@ def test_level_fails_when_the_free_run_fails():
     assert len(bench.calls) == 2
 
 
-def test_level_without_node_sets_is_not_run_again():
+def test_level_without_node_sets_runs_again_with_the_default_solver():
     bench = ScriptedBench([BenchError("ngspice exited with 1"), LEVEL_40])
-    with pytest.raises(BenchError):
-        bench.level(40)
-    assert bench.calls == [("level_40", False)]
+    assert bench.level(40) == pytest.approx((1.0073094828, 0.9999999036))
+    assert bench.extras[0] == KLU and bench.extras[1] == ""
+
+
+def test_level_runs_with_klu_and_node_sets_first():
+    bench = ScriptedBench([LEVEL_40])
+    bench.level(40, initial_solution(SOLUTION))
+    assert bench.extras[0].startswith(KLU) and ".nodeset v(vrefp)=1.00154" in bench.extras[0]
 
 
 def test_start_sets_come_from_the_default_reltol_run():
