@@ -108,7 +108,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the transistors were taken with the core as its extracted layout and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 608d9bb, which runs `signoff run` whole. The circuits have not changed since that run.
+Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 643130e with an empty HOME, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ Figures from the transistors were taken with the core as its extracted layout an
      - Limit
      - Testbench
    * - VREFP at the end of every bit window, 12 conversions at 10 MS/s, against the quiet level
-     - 0.246 mV
-     - 0.317 mV (slow_hot)
+     - 0.245 mV
+     - 0.316 mV (slow_hot)
      - 0.8 mV
      - kick
    * - Same, whole circuit from the supply ramp after calibration
@@ -129,30 +129,35 @@ Figures from the transistors were taken with the core as its extracted layout an
      - 0.8 mV
      - system
    * - DC error after calibration, CDAC idle
-     - +0.085 mV
-     - +0.464 mV (fast_hot)
+     - -0.463 mV
+     - +0.494 mV (slow_hot)
      - ±1.5 mV
      - system
    * - DC error after the trim search, 16 mismatch seeds a corner
-     - -0.488 to +0.408 mV
-     - -0.561 to +0.636 mV (fast_hot)
+     - -0.463 to +0.346 mV
+     - -0.575 to +0.537 mV (fast_hot)
      - ±1.5 mV
      - dcsearch
-   * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI
-     - mean -0.018 mV, sigma 0.285 mV, worst -0.554 mV
-     - worst -0.481 mV at slow_cold (mean -0.029 mV, sigma 0.270 mV)
+   * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI on 45b6b39
+     - mean -0.059 mV, sigma 0.287 mV, worst -0.596 mV (99 seeds; seed 35 alone -0.443 mV)
+     - worst -0.501 mV at slow_cold (mean -0.028 mV, sigma 0.271 mV)
      - ±1.5 mV
      - dcsearch
-   * - DC error before trim, 100 mismatch seeds, `make mismatch` outside CI
-     - sigma 3.73 mV, worst +9.80 mV
-     - sigma 3.10 mV, worst -7.72 mV at slow_cold
+   * - DC error before trim, 100 mismatch seeds, `make mismatch` outside CI on 45b6b39
+     - sigma 3.44 mV, worst +9.65 mV (99 seeds; seed 35 alone -10.45 mV)
+     - sigma 3.02 mV, worst -8.76 mV at slow_cold
      - reported
      - dcsearch
    * - DC error before trim, at code 32
-     - +1.24 mV
-     - +2.50 mV (fast_hot)
+     - -0.028 mV
+     - -0.167 mV (slow_hot)
      - reported
      - system
+   * - DC error before trim, at code 32, with the core's wire resistance extracted, `make wiring` outside CI on e2adb0e
+     - +0.018 mV
+     - -0.052 mV (slow_hot); no figure at fast_hot, where the operating point did not converge
+     - reported
+     - wiring
    * - Mean shift of VREFP under the 10 MS/s load
      - -0.144 mV
      - -0.194 mV (slow_hot)
@@ -169,8 +174,8 @@ Figures from the transistors were taken with the core as its extracted layout an
      - 1 mV
      - system
    * - AVDD power with the CDAC converting at 10 MS/s
-     - 7.19 mW
-     - 7.97 mW (fast_hot)
+     - 7.30 mW
+     - 8.10 mW (fast_hot)
      - 8 mW at typical
      - system
    * - Phase margin of the replica loop
@@ -179,8 +184,8 @@ Figures from the transistors were taken with the core as its extracted layout an
      - 60 deg
      - loop
    * - VREFP noise from 1 kHz to 1 GHz, estimated from .noise
-     - 0.035 mV rms
-     - 0.041 mV rms (slow_hot)
+     - 0.034 mV rms
+     - 0.040 mV rms (slow_hot)
      - 0.3 mV
      - noise
    * - Trim reach from code 32, down and up
@@ -189,8 +194,8 @@ Figures from the transistors were taken with the core as its extracted layout an
      - 20 mV
      - trim
    * - Charge of the worst conversion (codes 510 to 513)
-     - 0.654 pC
-     - 0.713 pC (slow_hot)
+     - 0.653 pC
+     - 0.711 pC (slow_hot)
      - reported
      - kick
    * - Excursion of VREF_IN at the auto-zero edges, through 10 kohm
@@ -203,23 +208,91 @@ Figures from the transistors were taken with the core as its extracted layout an
      - 93.7 uV (fast_hot)
      - reported
      - comp_noise
+   * - Largest voltage across any terminal pair of the core's lv devices that reaches a node no supply or gate drives, held for 10 ns, over the supply ramp, calibration and conversions
+     - 1.128 V
+     - 1.188 V (slow_hot)
+     - 1.32 V
+     - system
+   * - Same between DVDD-domain nets, held for 10 ns, and the instantaneous peak of any pair
+     - 1.200 and 1.384 V
+     - 1.320 and 1.485 V (fast_hot, DVDD 1.32 V)
+     - reported
+     - system
 
 ngspice has no periodic noise analysis, so both noise figures are estimates from .noise of the circuit held in one phase.
 
 .. image:: mira_loop.png
 
-The replica loop's gain by Tian's method at the OTA's feedback input, the figure behind the phase-margin row (loop testbench, typical corner, extracted core, `make plots`).
+The replica loop's gain by Tian's method at the OTA's feedback input, the figure behind the phase-margin row (loop testbench, typical corner, extracted core, `make plots` on 643130e).
 
 .. image:: mira_noise.png
 
-The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots`).
+The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots` on 643130e).
 
 Trim DAC
 --------
 
 .. image:: mira_trim.png
 
-VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots`). At typical the steps run from 0.92 to 0.98 mV and shrink slowly towards the top codes, so the curve is monotonic and the search with the half-LSB cell leaves at most half a step, 0.49 mV, before the comparator's own error. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
+VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots` on 643130e). At typical the steps run from 0.93 to 0.98 mV and shrink slowly towards the top codes, so the curve is monotonic and the search with the half-LSB cell leaves at most half a step, 0.49 mV, before the comparator's own error. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
+
+DC level over temperature
+-------------------------
+
+The mid-scale current that centres the trim DAC on code 32 is taken from 32 copies of the trim unit's mirror and returned into VFB by a 1:1 PMOS mirror, so 32 unit currents less the mid-scale current stay near zero at every temperature, and a trimmed code keeps its level while the die heats or cools. What still moves is the trim step, which grows by about 16% from -40 C to 125 C, so a code far from 32 moves by that share of its distance from 32. The figures below come from the drift and dcsearch testbenches of the CI run of 643130e (core extracted) and from `make mismatch` on 45b6b39.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_cold and slow_hot
+     - fast_hot
+     - Limit
+   * - Change of VREFP - VREF_IN at code 32 from -40 C to 125 C, no mismatch (drift)
+     - +0.048 mV
+     - -0.0002 mV
+     - +0.125 mV
+     - ±0.5 mV
+   * - Trim step at -40 C and at 125 C (drift)
+     - 0.885 and 1.028 mV
+     - 0.933 and 1.084 mV
+     - 0.834 and 0.970 mV
+     - reported
+   * - Growth of the trim step from -40 C to 125 C (drift)
+     - 16.2%
+     - 16.1%
+     - 16.3%
+     - reported
+
+The searched code held and read at the other end of the range, with the CDAC idle (dcsearch, one operating point a seed after the search):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - DC error at the far end
+     - Testbench
+   * - Searched at 27 C (typical), read at -40 C and at 125 C, 16 seeds
+     - -0.607 to +0.568 mV and -0.243 to +0.755 mV
+     - dcsearch
+   * - Searched at -40 C (slow_cold), read at 125 C, 16 seeds
+     - -0.715 to +0.892 mV
+     - dcsearch
+   * - Searched at 125 C (fast_hot), read at -40 C, 16 seeds
+     - -1.216 to +0.345 mV
+     - dcsearch
+   * - Searched at -40 C (slow_cold), read at 125 C, 100 seeds, `make mismatch` outside CI
+     - mean +0.013 mV, sigma 0.630 mV, worst +1.900 mV; 2 seeds beyond 1.5 mV
+     - dcsearch
+   * - Searched at 27 C (typical), 99 seeds, `make mismatch` outside CI, read at -40 C and at 125 C
+     - sigma 0.372 and 0.450 mV, worst -0.922 and -1.215 mV
+     - dcsearch
+   * - -10 mV at the OTA input, searched at -40 C (slow_cold) and read at 125 C, and searched at 125 C (slow_hot) and read at -40 C, no mismatch
+     - +1.363 and -1.172 mV
+     - offset10
+
+The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 16% growth of the step adds about 1.3 mV. Background tracking in mira_cal, still to be built, is to hold the level after READY; until then a converter that needs ±1.5 mV over the whole range must trim again after a large change of temperature.
 
 Calibration
 -----------
@@ -246,7 +319,7 @@ mira_cal runs on CLK at 10 MHz. RST_N is asserted asynchronously and released th
 
 .. image:: mira_calibration.png
 
-The plot shows VREFP against VREF_IN through the supply ramp, the hold and the six steps, then 20 conversions after READY (system testbench, typical corner, extracted core, `make plots`).
+The plot shows VREFP against VREF_IN through the supply ramp, the hold and the six steps, then 20 conversions after READY (system testbench, typical corner, extracted core, `make plots` on 643130e).
 
 Kick recovery
 -------------
@@ -255,7 +328,7 @@ Every bit window draws the charge of the CDAC groups that switch in it, 0.65 pC 
 
 .. image:: mira_kick.png
 
-The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window at slow_hot, the corner with the largest deviation (kick testbench, extracted core, `make plots`).
+The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window at slow_hot, the corner with the largest deviation (kick testbench, extracted core, `make plots` on 643130e).
 
 Verilog-A model
 ---------------
@@ -281,7 +354,7 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
 
-The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from `signoff sim signoff/mira.toml model --corner CORNER`, with the core extracted.
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of the CI run of 643130e, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -310,51 +383,63 @@ The model testbench takes every parameter from block runs of the transistors at 
      - 2.113
      - 2.048
      - 2.000
-     - 2.180
+     - 2.179
    * - rdecap (ohm)
      - 0.103
      - 0.103
      - 0.103
      - 0.103
    * - offset at code 32 (mV)
-     - 1.536
-     - 0.134
-     - 2.354
-     - 2.928
+     - 0.038
+     - -0.029
+     - -0.029
+     - 0.203
    * - lsb (mV)
-     - 0.950
+     - 0.951
      - 0.939
-     - 1.091
-     - 0.976
+     - 1.093
+     - 0.979
    * - VREFP noise, transistors and model's .noise (mV rms)
-     - 0.0346
-     - 0.0319
-     - 0.0408
-     - 0.0379
+     - 0.0337
+     - 0.0308
+     - 0.0398
+     - 0.0370
    * - MSB settling error, transistors and model (mV)
-     - 0.1224 and 0.1225
-     - 0.1334 and 0.1338
-     - 0.1416 and 0.1417
-     - 0.1128 and 0.1125
+     - 0.1224 and 0.1224
+     - 0.1335 and 0.1338
+     - 0.1414 and 0.1415
+     - 0.1127 and 0.1123
    * - msb_error_pct (limit 25% at typical)
-     - 0.057
-     - 0.286
-     - 0.059
-     - 0.302
+     - 0.045
+     - 0.243
+     - 0.039
+     - 0.395
+   * - Signed bit-window deviation over the kick pattern, transistors and model (mV)
+     - -0.2457 and -0.2479
+     - -0.2523 and -0.2541
+     - -0.3164 and -0.3190
+     - -0.2512 and -0.2551
+   * - pattern_error_pct (limit 25% at every corner)
+     - 0.87
+     - 0.73
+     - 0.84
+     - 1.55
    * - Bit-window deviation of the model, 200 conversions (limit 0.8 mV)
      - 0.247
      - 0.253
-     - 0.318
+     - 0.317
      - 0.252
+
+In the test of the measurement (tests/test_measure.py, test_pattern_agreement_needs_the_follower), a follower with half the gm and a decap with no follower at all both fail the 25% limit of pattern_error_pct, the second by over 100%; the comparison at the end of the MSB window alone had moved by 4% for half the gm.
 
 .. image:: mira_model.png
 
-The left plot shows VREFP through the first conversion on the transistors and on the model driven by the same CDAC current, with the end of the MSB window dotted. The right plot shows the output impedance with the loop closed and the model's (model testbench, typical corner, `make plots`).
+The left plot shows VREFP through the first conversion on the transistors and on the model driven by the same CDAC current, with the end of the MSB window dotted. The right plot shows the output impedance with the loop closed and the model's (model testbench, typical corner, `make plots` on 643130e).
 
 ENOB on the model
 -----------------
 
-The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.89 bits (SINAD 61.29 dB, SFDR 78.0 dB, `signoff sim signoff/mira.toml enob --corner typical`), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
+The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.90 bits (SINAD 61.38 dB, SFDR 77.1 dB, enob testbench in the CI run of 643130e), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
 
 .. image:: mira_spectrum.png
 
@@ -376,14 +461,14 @@ mira_cal is synthesisable SystemVerilog. Its testbenches run without a corner.
      - 0 failures in 128 checks
      - reset (Icarus)
    * - Stock OpenROAD flow (ihp-sg13g2), 10 MHz, slow and fast Liberty with a 5% derate
-     - 0 routing violations, setup slack 79.24 ns (slow), hold slack 0.109 ns (fast)
+     - 0 routing violations, 0 max slew, 0 max capacitance and 0 max fanout violations at either corner, setup slack 79.24 ns (slow), hold slack 0.109 ns (fast)
      - flow
 
-The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells). Both corners are timed on the flow's one extracted parasitics file. The figures come from `signoff sim signoff/mira.toml logic`, `reset` and `flow`.
+The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells). Both corners are timed on the flow's one extracted parasitics file. The figures come from the logic, reset and flow testbenches of the CI run of 643130e.
 
 Layout
 ------
 
-mira_core, the followers, sinks and trim DAC, is drawn in Magic as a common-centroid array of 33,347 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml). The other blocks are simulated as schematics.
+mira_core, the followers, sinks, trim DAC and mid-scale source, is drawn in Magic as a common-centroid array of 42,175 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml, CI run of 643130e). The replica is sensed at the point of its spine where each main unit meets the VREFP bus, a TopMetal1 bar ties the sinks' AVSS strap at both ends and beside every unit, and dummy rows end the trim array above and below. The other blocks are simulated as schematics.
 
 .. image:: mira_core_layout.png

@@ -180,6 +180,9 @@ ENOB bench noise source
 Mid-scale source drifting from the unit cells
   The mid-scale source was a PMOS from the bias line vbp, and the trim units are NMOS mirrors of vgn, so the two currents followed different temperature laws and 32 I_cell - I_mid grew with temperature. A development deck of operating points at code 32 (extracted core of c87499c, ss, 3.0 V) read VREFP - VREF_IN as +0.134 mV at -40 C and +2.354 mV at 125 C. The mid-scale current is now taken from 32 unit mirrors in one device of the unit's 3 um by 15 um fingers, with the units' on switch and cascode (the switch was dropped later, see "Mid-scale units' switch in the supply ramp"), and returned into VFB by a cascoded 1:1 PMOS mirror. On the schematic the drift at code 32 fell to 0.054 mV at typical and 0.011 mV at ss (drift deck), and the error before trim at 27 C from +1.24 to -0.01 mV (system, typical). The trim step still grows by about 16% from -40 C to 125 C, which background tracking is to take up. The new branch draws 32 uA more from AVDD, 0.11 mW at typical (system, 7.30 against 7.19 mW).
 
+Core wiring and the error before trim
+  CI simulates a capacitance-only extraction, in which the wiring's IR drops do not appear, so the wiring's share of the error before trim is measured with signoff's own extraction of wire resistance and capacitance (doc/wiring.toml, benches/wiring.sp, `make wiring`, outside CI; about 13,400 resistors and 6,200 capacitors in mira_core). The deck takes the operating point at code 32 with the CDAC idle. Before the wiring repairs (layout of bbf138d, in a worktree of that commit) it read +0.419 mV at typical, +0.364 mV at slow_cold, +0.382 mV at slow_hot and +0.595 mV at fast_hot. With the replica sensed at the same point of its spine as the main units, the sinks' AVSS strap tied to a TopMetal1 bar at both ends and beside every unit, the mid-scale PMOS moved east and dummy rows above and below the array (layout of e2adb0e), it read +0.018 mV at typical, -0.049 mV at slow_cold and -0.052 mV at slow_hot. At fast_hot the operating point of the new layout with resistance did not converge: gmin and source stepping failed, and with the transient operating point allowed it had not finished after 50 minutes and was stopped, so that corner has no after figure. VFB sat within 0.05 mV of VREF_IN in every run that converged except the old layout at fast_hot (+0.24 mV), so most of the change is in the wiring between VFB, the replica and the main output.
+
 Held code read at the far end of the range
   The frozen-code figures reuse the trim searches that CI already runs. dcsearch with --held reads the searched code again at each end of the temperature range that its corner did not run at, so the 16 mismatch seeds at slow_cold give the error at 125 C after a search at -40 C, and those at fast_hot the error at -40 C after a search at 125 C, for one operating point a seed. A separate search at -40 C for 16 seeds at typical would have added about 16 CPU-minutes a CI run. The -10 mV case at the OTA input runs as its own bench, offset10, at slow_cold and slow_hot.
 
@@ -227,3 +230,106 @@ CPU of the testbenches
        - pattern_error_pct 0.30% at 0.1 ns and 0.87% at 0.5 ns, the other figures within 0.02 points
 
   Gear integration in place of trapezoidal in system gave the same figures in 346 s. Six copies of the drift deck run together, with two other jobs on the machine, took 13.2 to 14.5 s of CPU each against 13.3 s for one run alone, so most of the CPU of a CI run is the work itself and not the load.
+
+  With the drift, offset10 and held-code runs added, `time bash .ci/run` on a clean clone of 70f47e7 with an empty HOME took 32.4 minutes and 178 CPU-minutes (user 176.6, system 1.3), SIGNOFF PASS on both configurations. The mismatch seeds of dcsearch took 86 to 89 s of search and 25 to 35 s of levels each, and the nominal typical run 299 s, 150 s of it in a level whose node sets failed and which then ran through every method of the operating point, the transient one included, before it was found without them. The noise deck took 298 s at slow_cold against 16 s at typical, in the gmin stepping of two operating points without rshunt. The cuts that followed, each checked at one corner against the figures of that run:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Check
+     * - KLU in the search transient and in every level of benches/search.py, with the default solver where KLU fails
+       - dcsearch at typical: the same six decisions, LATCH levels, DC error, settle_at_latch and held errors, search 55.7 s and 9 levels 38.9 s against 85.5 and 213.5 s; seed 35 at typical, which had failed, ran with KLU in 63 s of search
+     * - the transient operating point turned off in the search and its levels, so a failed operating point fails at once and its fallback starts sooner
+       - the same run
+     * - no level at code 32 in a mismatch seed; the runs without mismatch still check it against the search's first operating point within 1 uV
+       - seed 35 at typical: the same DC error and held errors
+     * - no trial-code levels in offset10 (--no-trials), which has no settle_at_latch row
+       - offset10 at slow_cold: the same DC error and held error, 80 s against 147 s
+     * - rshunt=1e12 and an operating-point check in the noise deck, and its operating point no longer taken twice without one
+       - noise at slow_cold: 0.0307781 mV in 20 s against 0.0307782 mV in 298 s
+
+  Then `time bash .ci/run` on a clean clone of 643130e with an empty HOME took 21.1 minutes and 119.2 CPU-minutes (user 118.1, system 1.0), SIGNOFF PASS on both configurations. The values of the two runs were not compared row by row, because the first run's folder was replaced by the second; the checks at one corner above are what was compared. Part of the fall is load: the same runs took longer on a machine whose eight cores were all busy, for example kick at typical 46 s alone and 75 s in the first run against 39 s in the second.
+
+  The time of each testbench at each corner in that run, from the first and last file times of each run folder under build/signoff/mira/spec (each ngspice run single-threaded, eight jobs on the eight cores, so the wall time of a run stands for its CPU time):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Testbench
+       - typical
+       - slow_cold
+       - slow_hot
+       - fast_hot
+     * - dcsearch, without mismatch
+       - 112 s
+       - 131 s
+       - 115 s
+       - 117 s
+     * - dcsearch, 16 mismatch seeds
+       - 1,165 s (73 s a seed)
+       - 1,097 s (69 s a seed)
+       -
+       - 1,222 s (76 s a seed)
+     * - search48
+       -
+       - 125 s
+       - 113 s
+       -
+     * - offset10
+       -
+       - 79 s
+       - 76 s
+       -
+     * - system
+       - 186 s
+       - 206 s
+       - 201 s
+       - 198 s
+     * - model
+       - 104 s
+       - 125 s
+       - 112 s
+       - 109 s
+     * - kick
+       - 39 s
+       - 40 s
+       - 42 s
+       - 39 s
+     * - trim
+       - 21 s
+       - 21 s
+       - 18 s
+       - 20 s
+     * - drift
+       - 16 s
+       - 19 s
+       - 20 s
+       - 19 s
+     * - loop
+       - 10 s
+       - 14 s
+       - 11 s
+       - 14 s
+     * - noise
+       - 7 s
+       - 9 s
+       - 8 s
+       - 9 s
+     * - comp, four supply crossings
+       - 24 s
+       - 24 s
+       - 25 s
+       - 26 s
+     * - comp_noise
+       - under 1 s
+       - under 1 s
+       - under 1 s
+       - 1 s
+     * - enob, logic, flow, reset (no corner)
+       - 58, 16, 65 and under 1 s
+       -
+       -
+       -
+
+  The spec phase of signoff/mira.toml took 826 s, its planted faults 222 s (kick at four corners, model at four corners and logic), and signoff/core.toml 199 s of spec, 20 s of DRC, LVS and extraction and 8 s for its planted fault.

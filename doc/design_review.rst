@@ -143,7 +143,7 @@ The landing that met every row of the specification with the core drawn and extr
      - The own extraction wrote the eight main units as one instance with m=128, so the kit drew their dl and dw mismatch once: the follower pair's sigma was 3.67 mV against 2.72 mV as eight instances (240 seeds, follower pair alone).
      - medium
      - layout/extnetlist.py splits a merged device into as many instances as the schematic has with the same terminals and size.
-     - tests/test_extnetlist.py, dcsearch over 16 seeds, `make mismatch` at typical and slow_cold.
+     - tests/test_extnetlist.py, dcsearch over 16 seeds, `make mismatch` at typical and slow_cold on 45b6b39 (doc/design_notes.rst, "Mismatch over 100 seeds"); the design note on the extracted run time is corrected.
    * - T4
      - The flow row read setup and hold slack and routing violations, but not the slew, capacitance and fanout violations that the timing script prints.
      - low
@@ -158,7 +158,7 @@ The landing that met every row of the specification with the core drawn and extr
      - The drawn core's wiring added about +0.25 mV of systematic offset: the replica was sensed 8.2 um further down its Metal4 spine than the main output is taken (+0.36 mV), the AVSS strap under the sinks was fed from one end, the mid-scale PMOS's NWell sat 2.55 um from the replica's sink, and the trim array had no dummy rows above and below it.
      - low
      - Replica and main sensed at the same point, the strap fed from both ends, the PMOS moved away, dummy rows added.
-     - error before trim at every corner before and after (doc/design_notes.rst), DRC and LVS in signoff/core.toml.
+     - `make wiring` (doc/wiring.toml, wire resistance extracted, outside CI): +0.419, +0.364, +0.382 and +0.595 mV before, +0.018, -0.049 and -0.052 mV after at typical, slow_cold and slow_hot; the after run at fast_hot did not converge (doc/design_notes.rst, "Core wiring and the error before trim"). DRC and LVS in signoff/core.toml.
    * - T7
      - The comparator and its bias branch (69 uA, 0.23 mW) stay on after READY.
      - low
