@@ -147,6 +147,11 @@ def node_sets(solution, code, nominal):
     return sets
 
 
+def nodeset_lines(sets):
+    """.nodeset lines of node voltages."""
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sets.items())
+
+
 class Bench:
     def __init__(self, deck):
         self.folder = Path(environment("SIGNOFF_DIR"))
@@ -186,8 +191,7 @@ class Bench:
         """Settled VREFP and VREF_IN at one code, by an operating point."""
         sets = ""
         if solution is not None:
-            sets = "".join(f".nodeset v({name})={value:.6g}\n"
-                           for name, value in node_sets(solution, code, NOMINAL).items())
+            sets = nodeset_lines(node_sets(solution, code, NOMINAL))
         control = LEVEL_CONTROL.format(prelude=self.prelude, code=code, no_transient_op=NO_TRANSIENT_OP)
         try:
             text = self.run(f"{name}_{code}", KLU + sets, control)
@@ -221,8 +225,7 @@ class Bench:
             solution = initial_solution(log)
         except ValueError as error:
             raise BenchError(f"{name}_start.log: {error}") from None
-        return "".join(f".nodeset v({node})={value:.6g}\n"
-                       for node, value in node_sets(solution, NOMINAL, NOMINAL).items())
+        return nodeset_lines(node_sets(solution, NOMINAL, NOMINAL))
 
     def search(self, name="search"):
         traces = " ".join(TRACES)
