@@ -246,7 +246,7 @@ CPU of the testbenches
        - seed 35 at typical: the same DC error and held errors
      * - no trial-code levels in offset10 (--no-trials), which has no settle_at_latch row
        - offset10 at slow_cold: the same DC error and held error, 80 s against 147 s
-     * - rshunt=1e12 and an operating-point check in the noise deck, and its operating point no longer taken twice without one
+     * - rshunt=1e12 and an operating-point check in the noise deck; the deck still takes its operating point twice, once for the check and once inside the noise analysis, both within the 20 s of the run with rshunt
        - noise at slow_cold: 0.0307781 mV in 20 s against 0.0307782 mV in 298 s
 
   Then `time bash .ci/run` on a clean clone of 643130e with an empty HOME took 21.1 minutes and 119.2 CPU-minutes (user 118.1, system 1.0), SIGNOFF PASS on both configurations. The values of the two runs were not compared row by row, because the first run's folder was replaced by the second; the checks at one corner above are what was compared. Part of the fall is load: the same runs took longer on a machine whose eight cores were all busy, for example kick at typical 46 s alone and 75 s in the first run against 39 s in the second.
