@@ -5,10 +5,10 @@ MIRA replica loop gain by Tian's method at the OTA's feedback input
 
 * replica loop with its probe between vfb and the OTA's inverting input
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
-xota avdd 0 vbp vcp vbn vcn vref_in probe g mira_ota
+xota avdd 0 vrefn vbp vcp vbn vcn vref_in probe g mira_ota
 xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
-xdecap vrefp vrefn 0 mira_decap
-xcomp avdd 0 icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
+xdecap vrefp vrefn 0 avdd mira_decap
+xcomp avdd 0 vrefn icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
 xlsaz dvdd avdd 0 az azh azhb mira_lsup
 xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup
 xlsdn avdd dvdd 0 cout coutb comp mira_lsdn

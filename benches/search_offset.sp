@@ -12,10 +12,10 @@ MIRA trim search with an offset in series with the OTA input
 voffset ota_inp vref_in dc 0
 
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
-xota avdd 0 vbp vcp vbn vcn ota_inp vfb g mira_ota
+xota avdd 0 vrefn vbp vcp vbn vcn ota_inp vfb g mira_ota
 xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
-xdecap vrefp vrefn 0 mira_decap
+xdecap vrefp vrefn 0 avdd mira_decap
 xlsaz dvdd avdd 0 az azh azhb mira_lsup
 xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup
-xcomp avdd 0 icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
+xcomp avdd 0 vrefn icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
 xlsdn avdd dvdd 0 cout coutb comp mira_lsdn

@@ -1,7 +1,7 @@
 MIRA reference buffer
 =====================
 
-MIRA drives the reference of a 10-bit, 10 MS/s SAR ADC on IHP SG13G2. It holds VREFP at the level of VREF_IN (1.0 V) against the charge that the CDAC draws in every bit window, trims its own DC error at power-up and raises READY when VREFP is ready for conversion. The output stage is an open-loop source follower whose gate is set by a replica loop, so VREFP recovers from a kick through the follower's gm + gmb and 2 nF of decoupling, not through a feedback amplifier.
+MIRA drives the reference of a 10-bit, 10 MS/s SAR ADC on IHP SG13G2. It holds VREFP at the level of VREF_IN (1.0 V) against the charge that the CDAC draws in every bit window, trims its own DC error at power-up and raises READY when VREFP is ready for conversion. The output stage is an open-loop source follower whose gate is set by a replica loop, so VREFP recovers from a kick through the follower's gm and 2 nF of decoupling, not through a feedback amplifier.
 
 Unless a figure says otherwise, typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C, and the worst case is taken over the corners of the table below. Each figure names the testbench that produced it and whether it comes from the transistors with the extracted core, from the schematic or from the Verilog-A model.
 
@@ -67,7 +67,7 @@ Pins
    * - AVDD, AVSS
      - supply
      - 3.0 to 3.6 V
-     - every hv block
+     - every hv block; AVSS is the substrate and may bounce against VREFN
    * - DVDD
      - supply
      - 1.08 to 1.32 V
@@ -87,7 +87,7 @@ Pins
    * - VREFN
      - ground
      - 0 V
-     - decap and CDAC return
+     - quiet ground: return of the CDAC, the decap, the loop compensation and the reference filters
    * - TRIM[5:0], TRIM_HALF, AZ, LATCH
      - input
      - DVDD
@@ -229,6 +229,49 @@ The replica loop's gain by Tian's method at the OTA's feedback input, the figure
 
 The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots` on 643130e).
 
+Supply and ground rejection
+---------------------------
+
+AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, `signoff sim signoff/mira.toml psr` at each corner on the layout of this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Typical
+     - Worst corner
+     - Limit
+   * - AVSS to VREFP, worst from 1 kHz to 100 MHz
+     - -40.2 dB at 2.8 MHz
+     - -39.1 dB at 2.2 MHz (fast_hot)
+     - -30 dB
+   * - AVDD to VREFP, worst from 1 kHz to 100 MHz
+     - -31.7 dB at 3.2 MHz
+     - -31.2 dB at 2.5 MHz (slow_hot); -31.1 dB at the worst of four mismatch seeds there
+     - -30 dB
+   * - AVSS to VREFP at 10 kHz, 1 MHz, 10 MHz, 100 MHz and 1 GHz
+     - -82.5, -44.0, -46.1, -62.2 and -59.9 dB
+     -
+     - reported
+   * - AVDD to VREFP at the same frequencies
+     - -74.3, -36.6, -36.9, -56.3 and -74.0 dB
+     -
+     - reported
+   * - AVSS to VREF_IN, worst from 1 kHz to 100 MHz
+     - -40.5 dB
+     - -38.6 dB (fast_hot)
+     - reported
+   * - AVDD to VREF_IN, worst from 1 kHz to 100 MHz
+     - -45.0 dB
+     - -44.8 dB (slow_cold)
+     - reported
+
+The gain from AVDD peaks near the loop's crossing, where the followers' drain overlap moves G and neither the loop nor the decap holds VREFP yet. Below about 100 kHz the loop removes every path, and above about 10 MHz the decap does.
+
+.. image:: mira_rejection.png
+
+The gain from AVSS and AVDD to VREFP, and from AVSS to VREF_IN, at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `make plots`).
+
 Trim DAC
 --------
 
@@ -333,7 +376,7 @@ The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value a
 Verilog-A model
 ---------------
 
-ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles it with OpenVAF. The replica loop sets the level VREF_IN + offset + lsb (code - 32 + TRIM_HALF/2) through a first-order lag of tau_loop, and a share of every VREFP step (coupling) reaches the follower's gate through its capacitance until the loop removes it. The follower returns charge with its gm + gmb, and the decap is cdecap in series with rdecap. Its noise is a white and a flicker current at VREFP for .noise, and a seeded voltage at the vnoise input for transient runs, because the model's own noise sources are silent in a transient. The model is continuous in time and uses no event functions.
+ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles it with OpenVAF. The replica loop sets the level VREF_IN + offset + lsb (code - 32 + TRIM_HALF/2) through a first-order lag of tau_loop, and a share of every VREFP step (coupling) reaches the follower's gate through its capacitance until the loop removes it. The follower returns charge with its gm, and the decap is cdecap in series with rdecap. Its noise is a white and a flicker current at VREFP for .noise, and a seeded voltage at the vnoise input for transient runs, because the model's own noise sources are silent in a transient. The model is continuous in time and uses no event functions.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +512,6 @@ The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells).
 Layout
 ------
 
-mira_core, the followers, sinks, trim DAC and mid-scale source, is drawn in Magic as a common-centroid array of 42,175 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml, CI run of 643130e). The replica is sensed at the point of its spine where each main unit meets the VREFP bus, a TopMetal1 bar ties the sinks' AVSS strap at both ends and beside every unit, and dummy rows end the trim array above and below. The other blocks are simulated as schematics.
+mira_core, the followers, sinks, trim DAC and mid-scale source, is drawn in Magic as a common-centroid array of 42,965 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml). The follower row stands in one deep n-well on AVDD, with an isolated p-well island for every unit tied to that unit's source and n-well strips between them, so every unit has the same surroundings. The replica is sensed at the point of its spine where each main unit meets the VREFP bus, a TopMetal1 bar ties the sinks' AVSS strap at both ends and beside every unit, and dummy rows end the trim array above and below. The other blocks are simulated as schematics.
 
 .. image:: mira_core_layout.png

@@ -333,3 +333,15 @@ CPU of the testbenches
        -
 
   The spec phase of signoff/mira.toml took 826 s, its planted faults 222 s (kick at four corners, model at four corners and logic), and signoff/core.toml 199 s of spec, 20 s of DRC, LVS and extraction and 8 s for its planted fault.
+
+Ground and supply paths to VREFP and VREF_IN
+  AVSS is not the converter's quiet ground, VREFN is, so the psr testbench puts an AC source between the bench ground and AVSS, keeps VREFN, the bandgap and the AVDD regulator on the bench ground, lets the digital side ride on AVSS, and reads VREFP and VREF_IN against VREFN with the loop closed. On the core of 802f594 (extracted, typical, `signoff sim signoff/mira.toml psr`) the gain from AVSS to VREFP was -48.7 dB at 10 kHz, -9.6 dB at 1 MHz and -5.6 dB at its worst near 2.8 MHz, and to VREF_IN -4.5 dB. From AVDD it was -30.5 dB at its worst near 3.2 MHz. Four paths from AVSS were cut, each at its cause. The figures of the trials are from the schematic at typical with the same deck.
+
+  * The compensation capacitor on G returned to AVSS, so above the loop's crossing G, and VREFP with it, followed AVSS. Its channel now returns to VREFN (mira_ota has a VREFN pin).
+  * The comparator's 2 pF reference filter returned to AVSS and moved VREF_IN through its 20 kohm. It now returns to VREFN.
+  * The followers' bodies sat on the substrate, so the body effect put AVSS onto VREFP wherever the loop had no gain. Every follower unit, the replica and the dummies now stand in isolated p-wells of one deep n-well on AVDD, each tied to its own source (VREFP or SR). Magic extracts each unit's bulk as its p-well's net, and the kit's DRC deck and LVS pass. The follower's output conductance is now gm alone, 17 to 20% below gm + gmb, so the kick deviation at slow_hot grew from 0.316 mV (CI run of 643130e) to 0.371 mV (`signoff sim` kick at slow_hot, extracted core of the new layout).
+  * The decap's quadrants sat on the substrate, whose capacitance to the channel coupled AVSS onto VREFP at high frequency. With the other three cuts in and the decap on the substrate, the gain was -31.0 dB at 10 MHz, -31.5 dB at 100 MHz and -32.8 dB at 1 GHz. Each quadrant's p-well is now on VREFN in a deep n-well on AVDD (isolbox in the decap's netlist), and the gain at 100 MHz is -62.6 dB.
+
+  With those four cuts the gain from AVSS was -39.1 dB, but VREF_IN still followed AVSS at -18.3 dB, rising to 100 MHz. Driving the OTA's input from an ideal buffer took it to -33.1 dB, so the input pair's overlap capacitance to its folding nodes, which ride on AVSS, was moving the bandgap's 10 kohm node. A 20 kohm and 2 pF filter in front of the OTA, like the comparator's, left VREF_IN at -28.9 dB and made VREFP worse (-37.2 dB), because the filtered node moved in its place and the resistor's body sits on the substrate. A 5 pF MIM capacitor from the OTA's input to VREFN holds the node itself: -41.0 dB to VREF_IN and -40.5 dB to VREFP.
+
+  From AVDD the gain sat near -31 dB at every corner (-30.6 to -31.3 dB on the schematic with the four cuts, -31.2 to -31.9 dB on the extracted core with the input capacitor too), and with the followers' drains on a separate ideal supply it fell to -60.4 dB, so the path left is the followers' drain overlap onto G (about 1 pF into some 15 pF) and their output conductance, above the loop's crossing and below the decap's pole. A cascode between AVDD and the followers' drains, biased from AVSS, would cut it; it is not built, and psr_avdd_db meets -30 dB by 1.2 dB at slow_hot on the extracted core (1.1 dB at the worst of four mismatch seeds). The wells' own junctions (p-well to deep n-well, deep n-well to substrate) are not in Magic's extraction. Added to the schematic as isolbox elements of the units' size (eight of 16 um by 23 um on VREFP, one on SR), they moved every gain by less than 0.15 dB.

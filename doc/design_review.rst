@@ -168,7 +168,7 @@ The landing that met every row of the specification with the core drawn and extr
      - Ground noise reaches VREFP: from AVSS with the loop closed and VREFN as the quiet ground, -48.7 dB at 10 kHz, -9.6 dB at 1 MHz and -5.3 to -5.7 dB near 3 MHz at every corner. The compensation capacitor on G and the comparator's 2 pF reference filter return to AVSS, the followers' bodies sit at AVSS, and the decap's gate-to-bulk capacitance couples the substrate onto VREFP above about 30 MHz. From AVDD the worst gain up to 1 GHz was -29.9 to -30.5 dB.
      - high
      - Every path from AVSS and AVDD to VREFP and VREF_IN cut at its cause, at most -30 dB from 1 kHz to 100 MHz.
-     - not built yet (listed in signoff/pending); the rejection testbench comes with the repair.
+     - Fixed. The compensation capacitor and the comparator's filter return to VREFN, the followers stand in isolated p-wells tied to their sources, the decap's quadrants in p-wells on VREFN in a deep n-well, and a 5 pF capacitor to VREFN holds the OTA's input, whose pair had moved VREF_IN. psr testbench at every corner (rows psr_avss_db and psr_avdd_db, at most -30 dB, with four mismatch seeds at slow_hot) and the planted fault tests/faults/comp_cap_on_avss.patch; the path left from AVDD, the followers' drain overlap onto G, is in doc/design_notes.rst ("Ground and supply paths to VREFP and VREF_IN").
    * - TA1
      - Tracking that starts after the power-up search works off up to half a coarse LSB (+0.55 mV at slow_hot) during the first burst, and two steps on top of the 0.32 mV deviation gave 0.86 to 0.92 mV against the quiet level.
      - high

@@ -210,8 +210,28 @@ def trim_curve(runs, out, corner):
     finish(figure, out / "mira_trim.png")
 
 
+def rejection(runs, out, corners):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.4), sharey=True)
+    for corner, style in zip(corners.split(","), ("-", "--")):
+        folder = run_folder(runs, "psr", corner)
+        freq, values = read_wrdata(folder / "psr_curves.txt")
+        left.semilogx(freq, values[:, 0], style, lw=1.0, label=f"AVSS, {corner}")
+        left.semilogx(freq, values[:, 2], style, lw=1.0, color="tab:green", label=f"AVSS to VREF_IN, {corner}")
+        right.semilogx(freq, values[:, 1], style, lw=1.0, color="tab:red", label=f"AVDD, {corner}")
+    for axis, title in ((left, "from AVSS"), (right, "from AVDD")):
+        axis.axhline(-30, color="gray", lw=0.6)
+        axis.axvline(100e6, color="gray", lw=0.6, ls=":")
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_title(title)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    left.set_ylabel("gain (dB), read against VREFN")
+    figure.suptitle("supply and ground rejection, replica loop closed, extracted core", fontsize=10)
+    finish(figure, out / "mira_rejection.png")
+
+
 PLOTS = {"system": calibration, "kick": kick, "model": model, "enob": spectrum,
-         "loop": loop, "noise": noise, "trimcurve": trim_curve}
+         "loop": loop, "noise": noise, "trimcurve": trim_curve, "psr": rejection}
 
 
 def main():

@@ -1,4 +1,4 @@
-.subckt mira_comp avdd avss ib vrefp vref az azb latch latchb out outb
+.subckt mira_comp avdd avss vrefn ib vrefp vref az azb latch latchb out outb
 
 * bias
 xnb ib ib avss avss sg13_hv_nmos w=2u l=2u ng=1 $ long diode, sinks the 10 ua input
@@ -26,7 +26,7 @@ xdbn azbl az avss avss sg13_hv_nmos w=0.5u l=2u ng=1 $ long for a few ns of dela
 * time constant is near 60 ns, and the dummies below leave little net charge to
 * settle in the 200 ns before latch.
 xrf vref vref_filtered avss rppd w=1u l=76u b=0 $ about 20 kohm
-xcf vref_filtered avss cap_cmim w=36u l=36u $ about 2 pf
+xcf vref_filtered vrefn cap_cmim w=36u l=36u $ about 2 pf, on vrefn so that avss does not move vref_in through xrf
 
 * input selection
 xsp1 inp azl vref_filtered avss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ twice the minimum width, so its dummy can be half

@@ -1,14 +1,16 @@
 .subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
 
 * main follower, 8 units of 200 uA
-xfm1 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16 ; 320u at 0.45u gives gm/id near 20 at 27 C, gm + gmb above 25 mS at slow_hot
-xfm2 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm3 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm4 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm5 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm6 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm7 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
-xfm8 avdd g vrefp avss sg13_hv_nmos w=320u l=0.45u ng=16
+* every follower's p-well is isolated in a deep n-well on avdd and tied to its source,
+* so the body effect carries no avss bounce onto vrefp
+xfm1 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16 ; 320u at 0.45u gives gm/id near 20 at 27 C, and 24 mS for the eight at slow_hot
+xfm2 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm3 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm4 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm5 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm6 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm7 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
+xfm8 avdd g vrefp vrefp sg13_hv_nmos w=320u l=0.45u ng=16
 
 * main sinks
 xsmc1 vrefp vcn smn1 avss sg13_hv_nmos w=40u l=1u ng=4
@@ -29,7 +31,7 @@ xsmc8 vrefp vcn smn8 avss sg13_hv_nmos w=40u l=1u ng=4
 xsmm8 smn8 vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
 
 * replica follower and its sink, one unit
-xfr avdd g sr avss sg13_hv_nmos w=320u l=0.45u ng=16
+xfr avdd g sr sr sg13_hv_nmos w=320u l=0.45u ng=16
 xsrc sr vcn srn avss sg13_hv_nmos w=40u l=1u ng=4
 xsrm srn vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
 

@@ -19,7 +19,7 @@ module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim
     parameter real vlogic = 1.2 from (0:inf);    // logic high of the trim inputs, V
 
     // main follower and replica loop
-    parameter real gm = 30e-3 from (0:inf);      // gm + gmb of the main follower, S
+    parameter real gm = 30e-3 from (0:inf);      // gm of the main follower, its body on its source, S
     parameter real tau_loop = 40e-9 from (0:inf); // replica loop's closed-loop time constant, s
     parameter real coupling = 0.0 from [0:1);    // share of a VREFP step that reaches G before the loop acts
 

@@ -112,8 +112,8 @@ proc stripe_vias {x nf l parity y1 y2} {
 set fingered {guard 1 conn_gates 1 viasrc 90 viadrn 90 viagate 100}
 set bare {guard 0 viasrc 0 viadrn 0 viagate 0}
 set follower [device sg13_hv_nmos w $follower_w l $follower_l nf $follower_nf {*}$fingered]
-# the cascode's ring lies on the follower's and the mirror's, which carry the contacts
-set sink_cascode [device sg13_hv_nmos w $sink_cascode_w l $sink_cascode_l nf $sink_cascode_nf {*}$fingered gtc 0 gbc 0]
+# the cascode's ring lies on the mirror's, which carries the contacts
+set sink_cascode [device sg13_hv_nmos w $sink_cascode_w l $sink_cascode_l nf $sink_cascode_nf {*}$fingered gbc 0]
 set sink_mirror [device sg13_hv_nmos w $sink_mirror_w l $sink_mirror_l nf $sink_mirror_nf {*}$fingered]
 # the pair's mirror fingers carry the ring contacts that its cascodes' rings lie on
 set pair_mirror [device sg13_hv_pmos w $pair_w l $pair_l nf $pair_nf {*}$fingered]
@@ -128,7 +128,9 @@ set trim_switch [device sg13_lv_nmos w $switch_w l $switch_l {*}$bare]
 set inverter_n [device sg13_lv_nmos w $inverter_nw l $inverter_l {*}$bare]
 set inverter_p [device sg13_lv_pmos w $inverter_pw l $inverter_l {*}$bare]
 
-# a generated guard ring's centre line lies 0.46 um inside the cell's box (0.77 um on hv pmos)
+# a generated guard ring's centre line lies 0.46 um inside the cell's box (0.77 um on hv pmos),
+# the outer edge of its active 0.31 um inside on hv nmos
+set ring_out 0.31
 lassign [halfsize $follower] follower_hx follower_hy
 lassign [halfsize $sink_cascode] cascode_hx cascode_hy
 lassign [halfsize $sink_mirror] mirror_hx mirror_hy
@@ -140,12 +142,22 @@ lassign [halfsize $rtrim] rtrim_hx rtrim_hy
 load mira_core
 units microns
 
-# main array: followers on top, then cascodes and mirrors, rings shared down each column
+# main array: followers on top, then cascodes and mirrors, the sinks' rings shared down each column
 set pitch [expr {2 * $mirror_hx + 1.0}]
 set yf 0.0
-set yc [expr {$yf - ($follower_hy - 0.46) - ($cascode_hy - 0.46)}]
+
+# follower row in one deep n-well: each unit on a p-well island 0.65 um past its ring, n-well
+# between the islands and 0.65 um around them out to the deep n-well's edge, the cascodes' rings
+# 0.65 um below that
+set margin 0.65
+set island_hx [expr {$follower_hx - $ring_out + $margin}]
+set island_hy [expr {$follower_hy - $ring_out + $margin}]
+set deep_hx [expr {5 * $pitch + $island_hx + $margin}]
+set deep_hy [expr {$island_hy + $margin}]
+set yc [expr {$yf - $deep_hy - $margin - ($cascode_hy - $ring_out)}]
 set ym [expr {$yc - ($cascode_hy - 0.46) - ($mirror_hy - 0.46)}]
 set ring_m [expr {$mirror_hx - 0.46}]
+set ring_f [expr {$follower_hx - 0.46}]
 
 # stripe reach of the generator's 90% vias, gate strip centres, gate strip half widths
 foreach {name w l nf} [list f $follower_w $follower_l $follower_nf c $sink_cascode_w $sink_cascode_l $sink_cascode_nf \
@@ -161,9 +173,9 @@ set x_avdd [expr {$x_avss + 2.0}]
 set x_vcn [expr {$x_avss + 4.0}]
 set x_vgn [expr {$x_avss + 6.0}]
 
-# supply straps and gate buses across the rows
+# supply straps and gate buses across the rows, the avdd strap over both dummies for the n-well's taps
 set right [expr {4 * $pitch}]
-rect m3 [expr {$x_avdd - 0.3}] [expr {$yf + 0.5}] [expr {$right + $xf + 0.2}] [expr {$yf + $sf - 0.2}]
+rect m3 [expr {$x_avdd - 0.3}] [expr {$yf + 0.5}] [expr {5 * $pitch + $xf + 0.2}] [expr {$yf + $sf - 0.2}]
 rect m3 [expr {-$right - $xf}] [expr {$yf + $gf - 0.25}] [expr {$right + $xf}] [expr {$yf + $gf + 0.25}]
 rect m3 [expr {$x_vcn - 0.3}] [expr {$yc + $gc - 0.25}] [expr {$right + $xc + 0.3}] [expr {$yc + $gc + 0.25}]
 rect m3 [expr {$x_vgn - 0.3}] [expr {$ym - $gm - 0.25}] [expr {$right + $xm + 0.3}] [expr {$ym - $gm + 0.25}]
@@ -193,6 +205,24 @@ rect m5 [expr {-$right - 1.0}] [expr {$yf - 8.0}] [expr {-$notch}] [expr {$yf - 
 rect m5 $notch [expr {$yf - 8.0}] [expr {$right + 1.0}] [expr {$yf - 2.5}]
 rect m5 [expr {-$notch}] [expr {$yf - 3.95}] $notch [expr {$yf - 2.5}]
 
+# deep n-well and n-well but for the islands, on avdd by a tap down each strip between two units
+rect dnwell [expr {-$deep_hx}] [expr {$yf - $deep_hy}] $deep_hx [expr {$yf + $deep_hy}]
+rect nwell [expr {-$deep_hx}] [expr {$yf - $deep_hy}] $deep_hx [expr {$yf + $deep_hy}]
+set tap_hy [expr {$follower_hy - $ring_out}]
+for {set i -5} {$i <= 5} {incr i} {
+    set x [expr {$i * $pitch}]
+    box values [grid [expr {$x - $island_hx}]]um [grid [expr {$yf - $island_hy}]]um [grid [expr {$x + $island_hx}]]um [grid [expr {$yf + $island_hy}]]um
+    erase nwell
+    if {$i == 5} continue
+    set xs [expr {$x + $pitch / 2.0}]
+    rect hvnsc [expr {$xs - 0.08}] [expr {$yf - $tap_hy}] [expr {$xs + 0.08}] [expr {$yf + $tap_hy}]
+    rect hvnsd [expr {$xs - 0.15}] [expr {$yf - $tap_hy - 0.07}] [expr {$xs + 0.15}] [expr {$yf + $tap_hy + 0.07}]
+    rect m1 [expr {$xs - 0.15}] [expr {$yf - $tap_hy - 0.05}] [expr {$xs + 0.15}] [expr {$yf + $tap_hy + 0.05}]
+    rect m2 [expr {$xs - 0.2}] [expr {$yf + 0.5}] [expr {$xs + 0.2}] [expr {$yf + $sf - 0.2}]
+    rect via1 [expr {$xs - 0.1}] [expr {$yf + 0.7}] [expr {$xs + 0.1}] [expr {$yf + $sf - 0.4}]
+    rect via2 [expr {$xs - 0.1}] [expr {$yf + 0.7}] [expr {$xs + 0.1}] [expr {$yf + $sf - 0.4}]
+}
+
 for {set i -5} {$i <= 5} {incr i} {
     set x [expr {$i * $pitch}]
     place $follower $x $yf
@@ -208,9 +238,20 @@ for {set i -5} {$i <= 5} {incr i} {
         rect via2 [expr {$xr - 0.1}] [expr {$ym - 3.4}] [expr {$xr + 0.1}] [expr {$ym - 1.6}]
     }
 
-    # dummies: every terminal on one metal2 plate, tied to the ring and the avss strap
+    # follower's ring to its source on the output's metal3, a dummy's to its plate
+    foreach side {-1 1} {
+        set xr [expr {$x + $side * ($ring_f + 0.12)}]
+        rect m1 [expr {$xr - 0.2}] [expr {$yf - $sf + 0.2}] [expr {$xr + 0.2}] [expr {$yf - 0.5}]
+        rect m2 [expr {$xr - 0.2}] [expr {$yf - $sf + 0.2}] [expr {$xr + 0.2}] [expr {$yf - 0.5}]
+        rect via1 [expr {$xr - 0.1}] [expr {$yf - $sf + 0.4}] [expr {$xr + 0.1}] [expr {$yf - 0.7}]
+        if {abs($i) < 5} {
+            rect via2 [expr {$xr - 0.1}] [expr {$yf - $sf + 0.4}] [expr {$xr + 0.1}] [expr {$yf - 0.7}]
+        }
+    }
+
+    # dummies: every terminal on one metal2 plate, tied to the rings and the avss strap
     if {abs($i) == 5} {
-        rect m2 [expr {$x - $follower_hx + 0.55}] [expr {$yc + $gc + 0.3}] [expr {$x + $follower_hx - 0.55}] [expr {$yf + $gf + 0.3}]
+        rect m2 [expr {$x - $ring_f - 0.32}] [expr {$yc + $gc + 0.3}] [expr {$x + $ring_f + 0.32}] [expr {$yf + $gf + 0.3}]
         rect m2 [expr {$x - $cascode_hx + 0.55}] [expr {$ym + $gm + 0.3}] [expr {$x + $cascode_hx - 0.55}] [expr {$yc + $gc + 0.3}]
         rect m2 [expr {$x - $ring_m - 0.32}] [expr {$ym - $gm - 0.3}] [expr {$x + $ring_m + 0.32}] [expr {$ym + $gm + 0.3}]
         rect via2 [expr {$x - 5.0}] [expr {$ym - 2.6}] [expr {$x + 5.0}] [expr {$ym - 2.4}]
@@ -219,7 +260,7 @@ for {set i -5} {$i <= 5} {incr i} {
 
     # follower: even stripes avdd, odd stripes the output
     stripe_vias $x $follower_nf $follower_l 0 [expr {$yf + 0.7}] [expr {$yf + $sf - 0.4}]
-    rect m3 [expr {$x - $xf - 0.2}] [expr {$yf - $sf + 0.2}] [expr {$x + $xf + 0.2}] [expr {$yf - 0.5}]
+    rect m3 [expr {$x - $ring_f - 0.32}] [expr {$yf - $sf + 0.2}] [expr {$x + $ring_f + 0.32}] [expr {$yf - 0.5}]
     stripe_vias $x $follower_nf $follower_l 1 [expr {$yf - $sf + 0.4}] [expr {$yf - 0.7}]
     rect via2 [expr {$x - $xf + 0.3}] [expr {$yf + $gf - 0.1}] [expr {$x + $xf - 0.3}] [expr {$yf + $gf + 0.1}]
 

@@ -14,7 +14,7 @@ MIRA is a replica-driving reference buffer for the 10-bit, 10 MS/s SAR ADC of a 
  mira_cal --> AZ, LATCH --> level up --> comparator     mira_cal --> TRIM[5:0], TRIM_HALF, READY
 ```
 
-An OTA forces the replica follower's feedback node VFB to VREF_IN through the gate line G. The main follower shares G and is eight times wider at the same current, so VREFP follows open loop, and 2 nF of hv MOS capacitance absorbs the kicks. The 6-bit trim DAC sinks its current at VFB through a 650 ohm trim resistor, and a mid-scale source of 32 LSB feeds the same node, so the trim step is linear (about 0.9 mV) and centred on code 32. The mid-scale current is taken from 32 copies of the unit cell and mirrored once into VFB, so code 32 stays centred at every temperature and a trimmed code holds its level while the die heats or cools. Each trim cell steers its current between VFB and AVDD, so its mirror stays on and a code change disturbs no bias line. mira_cal searches the code with the auto-zeroed comparator and then turns on the half-LSB cell. The comparator reaches VREF_IN through an RC filter with charge-balanced switches, so auto-zero barely moves the reference.
+An OTA forces the replica follower's feedback node VFB to VREF_IN through the gate line G. The main follower shares G and is eight times wider at the same current, so VREFP follows open loop, and 2 nF of hv MOS capacitance absorbs the kicks. The 6-bit trim DAC sinks its current at VFB through a 650 ohm trim resistor, and a mid-scale source of 32 LSB feeds the same node, so the trim step is linear (about 0.9 mV) and centred on code 32. The mid-scale current is taken from 32 copies of the unit cell and mirrored once into VFB, so code 32 stays centred at every temperature and a trimmed code holds its level while the die heats or cools. Each trim cell steers its current between VFB and AVDD, so its mirror stays on and a code change disturbs no bias line. mira_cal searches the code with the auto-zeroed comparator and then turns on the half-LSB cell. The comparator reaches VREF_IN through an RC filter with charge-balanced switches, so auto-zero barely moves the reference. AVSS may bounce against the converter's quiet ground VREFN, so the decap, the compensation capacitor on G and the reference filters return to VREFN, and the followers and the decap stand in isolated p-wells, which keeps the gain from AVSS or AVDD to VREFP below -30 dB up to 100 MHz.
 
 ## Results
 
@@ -73,10 +73,11 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 | tests/faults/decap_straps.patch | straps of two decap quadrants land on VREFN | model_decap (model) |
 | tests/faults/latch_on_az_edge.patch | LATCH on the edge on which AZ falls | logic_bench (logic) |
 | tests/faults/vrefp_bus_short.patch | VREFP bus of the drawn core misses one main follower unit | LVS (signoff/core.toml) |
+| tests/faults/comp_cap_on_avss.patch | loop compensation capacitor returned to AVSS instead of VREFN | psr_avss_db (psr) |
 
 ## Layout
 
-mira_core is drawn by layout/mira_core.tcl from the kit's device generators in Magic as one common-centroid array of 42,175 um2 (signoff/core.toml, mira_core.area_um2). The nine follower units stand in one row with the replica in the middle (M M M M R M M M M) and a dummy at each end, and their cascoded sinks repeat that order below them. Every unit meets the VREFP bus at the same point of its spine, and the replica is sensed at that point on a line of its own. A TopMetal1 bar over the sinks ties their AVSS strap at both ends and beside every unit. The 63 trim units and the half-LSB cell form an 8 by 8 array on the same axis, with the binary groups interleaved by column about its centre. The 32 units of the mid-scale source fill two rows of eight above and two below the trim rows, a dummy row ends the array at the top and at the bottom, and dummies end every row. The mid-scale PMOS mirror sits east of the array, away from every sink, with its diode and output interleaved. The trim resistor sits under the replica, between the follower row and the array, and the seven code inverters below the array. The core passes the kit's DRC deck with no error and matches its schematic in LVS. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (368 devices, 4,542 fF of wiring).
+mira_core is drawn by layout/mira_core.tcl from the kit's device generators in Magic as one common-centroid array of 42,965 um2 (signoff/core.toml, mira_core.area_um2). The nine follower units stand in one row with the replica in the middle (M M M M R M M M M) and a dummy at each end, and their cascoded sinks repeat that order below them. The row sits in one deep n-well on AVDD, and every unit stands on its own isolated p-well tied to its source, so no follower's body sees the substrate. Every unit meets the VREFP bus at the same point of its spine, and the replica is sensed at that point on a line of its own. A TopMetal1 bar over the sinks ties their AVSS strap at both ends and beside every unit. The 63 trim units and the half-LSB cell form an 8 by 8 array on the same axis, with the binary groups interleaved by column about its centre. The 32 units of the mid-scale source fill two rows of eight above and two below the trim rows, a dummy row ends the array at the top and at the bottom, and dummies end every row. The mid-scale PMOS mirror sits east of the array, away from every sink, with its diode and output interleaved. The trim resistor sits under the replica, between the follower row and the array, and the seven code inverters below the array. The core passes the kit's DRC deck with no error and matches its schematic in LVS. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (368 devices, 4,545 fF of wiring).
 
 ![mira_core layout](doc/mira_core_layout.png)
 
