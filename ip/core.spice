@@ -1,4 +1,6 @@
 .subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9 fine_seg10
++ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6
 
 * main follower, 8 units of 200 uA
 * every follower's p-well is isolated in a deep n-well on avdd and tied to its source,
@@ -38,16 +40,16 @@ xsrm srn vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
 * trim resistor, 650 ohm for a linear 0.65 mV of the lsb
 xrtrim sr vfb avss rppd w=2u l=4.9u b=0
 
-* mid-scale source, 32 unit cells mirrored once into vfb, so code 32 drops nothing
-* across rtrim at any temperature
+* mid-scale source, 35 unit cells mirrored once into vfb: 32 for trim code 32 and 3 for
+* the fine dac at its centre code 48, so the centre drops nothing across rtrim at any temperature
 * no lv switch in the units: an on switch would shift the mirrors' vds by only 6 mV, and
 * its nodes floated to 1.6 V in the supply ramp while vgn still held the mirrors off
-xmr mrs vgn avss avss sg13_hv_nmos w=96u l=15u ng=32 ; 32 unit mirrors as fingers of the unit's width
-xmc mrd vcn mrs avss sg13_hv_nmos w=32u l=5u ng=32 ; the units' cascode
-xmd1 mdm mrd avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2 ; 1:1 pmos mirror at the bias pmos density, low-voltage cascode diode
-xmd2 mrd vcp mdm avdd sg13_hv_pmos w=25.6u l=1u ng=2
-xmid1 midm mrd avdd avdd sg13_hv_pmos w=25.6u l=2u ng=2
-xmid2 vfb vcp midm avdd sg13_hv_pmos w=25.6u l=1u ng=2
+xmr mrs vgn avss avss sg13_hv_nmos w=105u l=15u ng=35 ; 35 unit mirrors as fingers of the unit's width
+xmc mrd vcn mrs avss sg13_hv_nmos w=35u l=5u ng=35 ; the units' cascode
+xmd1 mdm mrd avdd avdd sg13_hv_pmos w=28u l=2u ng=2 ; 1:1 pmos mirror at the bias pmos density, low-voltage cascode diode
+xmd2 mrd vcp mdm avdd sg13_hv_pmos w=28u l=1u ng=2
+xmid1 midm mrd avdd avdd sg13_hv_pmos w=28u l=2u ng=2
+xmid2 vfb vcp midm avdd sg13_hv_pmos w=28u l=1u ng=2
 
 * binary trim dac, one steered cell an lsb
 * a cell steers its current to avdd when off, so its mirror never dumps charge on vgn
@@ -116,6 +118,34 @@ xtc5_30 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
 xtc5_31 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
 xth vfb avdd vcn vgn trim_half trimb_half avss mira_trim_half
 
+* fine trim dac, 96 codes of 1/16 lsb: 12 segments of half a unit and a divider of 8 branches
+* segment s is full below the code's upper part, feeds the divider at it and is off above it,
+* and the divider passes one eighth of that segment's current for each count of the lower part
+* a step adds or removes one branch, or hands the divided segment to vfb along with its last
+* branch, so the dac is monotonic whatever the mismatch
+xcfo vfb vcn fine_full avss sg13_hv_nmos w=6u l=5u ng=1 ; shared output cascode, 5.5 uA at most, the trim cascode's density
+xcfd avdd vcn fine_dump avss sg13_hv_nmos w=6u l=5u ng=1 ; shared dump cascode, same size
+xfs0 fine_full fine_divide fine_dump vgn dvdd avss fine_seg0 fine_segb0 avss mira_fine_segment
+xfs1 fine_full fine_divide fine_dump vgn fine_seg0 fine_segb0 fine_seg1 fine_segb1 avss mira_fine_segment
+xfs2 fine_full fine_divide fine_dump vgn fine_seg1 fine_segb1 fine_seg2 fine_segb2 avss mira_fine_segment
+xfs3 fine_full fine_divide fine_dump vgn fine_seg2 fine_segb2 fine_seg3 fine_segb3 avss mira_fine_segment
+xfs4 fine_full fine_divide fine_dump vgn fine_seg3 fine_segb3 fine_seg4 fine_segb4 avss mira_fine_segment
+xfs5 fine_full fine_divide fine_dump vgn fine_seg4 fine_segb4 fine_seg5 fine_segb5 avss mira_fine_segment
+xfs6 fine_full fine_divide fine_dump vgn fine_seg5 fine_segb5 fine_seg6 fine_segb6 avss mira_fine_segment
+xfs7 fine_full fine_divide fine_dump vgn fine_seg6 fine_segb6 fine_seg7 fine_segb7 avss mira_fine_segment
+xfs8 fine_full fine_divide fine_dump vgn fine_seg7 fine_segb7 fine_seg8 fine_segb8 avss mira_fine_segment
+xfs9 fine_full fine_divide fine_dump vgn fine_seg8 fine_segb8 fine_seg9 fine_segb9 avss mira_fine_segment
+xfs10 fine_full fine_divide fine_dump vgn fine_seg9 fine_segb9 fine_seg10 fine_segb10 avss mira_fine_segment
+xfs11 fine_full fine_divide fine_dump vgn fine_seg10 fine_segb10 avss dvdd avss mira_fine_segment
+xfd0 vfb avdd vcn fine_divide fine_div0 fine_divb0 avss mira_fine_branch
+xfd1 vfb avdd vcn fine_divide fine_div1 fine_divb1 avss mira_fine_branch
+xfd2 vfb avdd vcn fine_divide fine_div2 fine_divb2 avss mira_fine_branch
+xfd3 vfb avdd vcn fine_divide fine_div3 fine_divb3 avss mira_fine_branch
+xfd4 vfb avdd vcn fine_divide fine_div4 fine_divb4 avss mira_fine_branch
+xfd5 vfb avdd vcn fine_divide fine_div5 fine_divb5 avss mira_fine_branch
+xfd6 vfb avdd vcn fine_divide fine_div6 fine_divb6 avss mira_fine_branch
+xfd7 vfb avdd vcn fine_divide avss dvdd avss mira_fine_branch
+
 * code complements on dvdd
 xinn0 trimb0 trim0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp0 trimb0 trim0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -131,6 +161,42 @@ xinn5 trimb5 trim5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp5 trimb5 trim5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_half trimb_half trim_half avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_half trimb_half trim_half dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg0 fine_segb0 fine_seg0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg0 fine_segb0 fine_seg0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg1 fine_segb1 fine_seg1 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg1 fine_segb1 fine_seg1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg2 fine_segb2 fine_seg2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg2 fine_segb2 fine_seg2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg3 fine_segb3 fine_seg3 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg3 fine_segb3 fine_seg3 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg4 fine_segb4 fine_seg4 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg4 fine_segb4 fine_seg4 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg5 fine_segb5 fine_seg5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg5 fine_segb5 fine_seg5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg6 fine_segb6 fine_seg6 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg6 fine_segb6 fine_seg6 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg7 fine_segb7 fine_seg7 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg7 fine_segb7 fine_seg7 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg8 fine_segb8 fine_seg8 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg8 fine_segb8 fine_seg8 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg9 fine_segb9 fine_seg9 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg9 fine_segb9 fine_seg9 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_seg10 fine_segb10 fine_seg10 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_seg10 fine_segb10 fine_seg10 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div0 fine_divb0 fine_div0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div0 fine_divb0 fine_div0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div1 fine_divb1 fine_div1 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div1 fine_divb1 fine_div1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div2 fine_divb2 fine_div2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div2 fine_divb2 fine_div2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div3 fine_divb3 fine_div3 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div3 fine_divb3 fine_div3 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div4 fine_divb4 fine_div4 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div4 fine_divb4 fine_div4 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div5 fine_divb5 fine_div5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div5 fine_divb5 fine_div5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div6 fine_divb6 fine_div6 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div6 fine_divb6 fine_div6 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends mira_core
 
 .subckt mira_trim_cell out dump vcn vgn en enb avss
@@ -148,3 +214,18 @@ xsb b enb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xca out vcn a avss sg13_hv_nmos w=1u l=5u ng=1
 xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1
 .ends mira_trim_half
+
+.subckt mira_fine_segment full divide dump vgn used usedb on onb avss
+xm m vgn avss avss sg13_hv_nmos w=1.5u l=15u ng=1 ; half a unit, the half cell's mirror
+xsu u used m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; used at or below the divided segment
+xso dump usedb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsf full on u avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; full below it
+xsd divide onb u avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends mira_fine_segment
+
+.subckt mira_fine_branch out dump vcn divide en enb avss
+xsa a en divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb b enb divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xca out vcn a avss sg13_hv_nmos w=2u l=10u ng=1 ; 20 um2 for about 5% sigma of the eighth in weak inversion
+xcb dump vcn b avss sg13_hv_nmos w=2u l=10u ng=1
+.ends mira_fine_branch

@@ -6,16 +6,24 @@
 // Continuous time only, since OpenVAF builds cross, timer, transition,
 // idtmod and absdelay wrongly.
 
-module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half, vnoise);
+module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half,
+        fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10,
+        fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6, vnoise);
     inout vrefp, vrefn;
     input vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half, vnoise;
+    input fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10;
+    input fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6;
     electrical vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half, vnoise;
+    electrical fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10;
+    electrical fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6;
     electrical command, sense, plate;
 
     // residual offset and trim
     parameter real offset = 0.0;                 // VREFP - VREF_IN at the nominal code, V
     parameter real lsb = 1.0e-3 from (0:inf);    // VREFP step a trim code, V
     parameter integer nominal_code = 32;
+    parameter real fine_lsb = 62.5e-6 from (0:inf); // VREFP step a fine code, V
+    parameter integer fine_centre = 48;
     parameter real vlogic = 1.2 from (0:inf);    // logic high of the trim inputs, V
 
     // main follower and replica loop
@@ -31,7 +39,7 @@ module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim
     parameter real noise_white = 0.0 from [0:inf);   // A^2/Hz
     parameter real noise_flicker = 0.0 from [0:inf); // A^2 at 1 Hz
 
-    real code, half, level, gate;
+    real code, half, fine, level, gate;
 
     analog begin
         code = 0.5 * (1 + tanh((V(trim0) - vlogic / 2) / 0.05))
@@ -41,7 +49,19 @@ module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim
              + 8.0 * (1 + tanh((V(trim4) - vlogic / 2) / 0.05))
              + 16.0 * (1 + tanh((V(trim5) - vlogic / 2) / 0.05));
         half = 0.5 * (1 + tanh((V(trim_half) - vlogic / 2) / 0.05));
-        level = V(vref_in) + offset + lsb * (code - nominal_code + 0.5 * half);
+
+        // fine code: eight counts a full segment, one a divider branch
+        fine = 4.0 * ((1 + tanh((V(fine_seg0) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg1) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_seg2) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg3) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_seg4) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg5) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_seg6) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg7) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_seg8) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg9) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_seg10) - vlogic / 2) / 0.05)))
+             + 0.5 * ((1 + tanh((V(fine_div0) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div1) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div2) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div3) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div4) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div5) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div6) - vlogic / 2) / 0.05)));
+        level = V(vref_in) + offset + lsb * (code - nominal_code + 0.5 * half) + fine_lsb * (fine - fine_centre);
 
         // loop: G follows the level with tau_loop, and a step of VREFP
         // reaches G through the follower's gate capacitance until the
