@@ -14,3 +14,4 @@ xb3 trim3 c3 dvdd 0 sg13g2_buf_1
 xb4 trim4 c4 dvdd 0 sg13g2_buf_1
 xb5 trim5 c5 dvdd 0 sg13g2_buf_1
 xbh trim_half ch dvdd 0 sg13g2_buf_1
+.include benches/fine.inc

@@ -39,7 +39,7 @@ xblatch latchd latchpin dvdd 0 sg13g2_buf_1
 * comparator path
 xlsaz dvdd avddc 0 azd az azb mira_lsup
 xlslatch dvdd avddc 0 latchd latch latchb mira_lsup
-xcomp avddc 0 0 ib vrefp vref az azb latch latchb out outb mira_comp
+xcomp avddc 0 0 ib vrefp vref az azb latch latchb avddc 0 out outb mira_comp
 xlsdn avddc dvdd 0 out outb comp mira_lsdn
 xload compq comp dvdd 0 sg13g2_buf_1
 

@@ -31,7 +31,7 @@ xblatch latchd 0 dvdd 0 sg13g2_buf_1
 * comparator path
 xlsaz dvdd avdd 0 azd az azb mira_lsup
 xlslatch dvdd avdd 0 latchd latch latchb mira_lsup
-xcomp avdd 0 0 ib vrefp vref az azb latch latchb out outb mira_comp
+xcomp avdd 0 0 ib vrefp vref az azb latch latchb avdd 0 out outb mira_comp
 xlsdn avdd dvdd 0 out outb comp mira_lsdn
 xload compq comp dvdd 0 sg13g2_buf_1
 

@@ -4,7 +4,9 @@ MIRA core trim step and main-to-replica offset, g driven from a bench source
 .include benches/code.inc
 
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
-xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4
++ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6 fine_div7 fine_div8 fine_div9 fine_div10 fine_div11 fine_div12 fine_div13 fine_div14 mira_core
 
 * the comparator's input diode on the bias block's spare branch
 xicomp icomp icomp 0 0 sg13_hv_nmos w=2u l=2u ng=1

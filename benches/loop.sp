@@ -6,9 +6,11 @@ MIRA replica loop gain by Tian's method at the OTA's feedback input
 * replica loop with its probe between vfb and the OTA's inverting input
 xbias avdd 0 ibias vbp vcp vbn vcn vgn icomp mira_bias
 xota avdd 0 vrefn vbp vcp vbn vcn vref_in probe g mira_ota
-xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half mira_core
+xcore avdd 0 dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4
++ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6 fine_div7 fine_div8 fine_div9 fine_div10 fine_div11 fine_div12 fine_div13 fine_div14 mira_core
 xdecap vrefp vrefn 0 avdd mira_decap
-xcomp avdd 0 vrefn icomp vrefp vref_in azh azhb latchh latchhb cout coutb mira_comp
+xcomp avdd 0 vrefn icomp vrefp vref_in azh azhb latchh latchhb avdd 0 cout coutb mira_comp
 xlsaz dvdd avdd 0 az azh azhb mira_lsup
 xlslatch dvdd avdd 0 latch latchh latchhb mira_lsup
 xlsdn avdd dvdd 0 cout coutb comp mira_lsdn

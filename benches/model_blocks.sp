@@ -2,11 +2,15 @@ MIRA block runs for the VREFP model: output impedance, replica loop, noise and t
 .include ip/mira.spice
 .include benches/fixture.inc
 .include benches/idle.inc
+.include benches/fine.inc
 * KLU takes the operating points and ac runs in less time than the default solver;
 * the noise run, which KLU does not support, switches back to it below
 .option rshunt=1e12 klu
 
-xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half az latch comp mira
+xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4
++ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6 fine_div7 fine_div8 fine_div9 fine_div10 fine_div11 fine_div12 fine_div13 fine_div14
++ comp_on az latch comp mira
 
 * test current into vrefp, off in the operating points
 iinj vrefn vrefp dc 0 ac 0

@@ -1,8 +1,14 @@
-.subckt mira_comp avdd avss vrefn ib vrefp vref az azb latch latchb out outb
+.subckt mira_comp avdd avss vrefn ib vrefp vref az azb latch latchb en enb out outb
+
+* power-down, en low: the bias input opens and both diodes go to their rails, so no
+* branch draws current and the bias block's output floats to avdd
+xen ib en ibi avss sg13_hv_nmos w=2u l=0.45u ng=1 $ series switch, 0.7 v of source under a 3.3 v gate
+xenn ibi enb avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xenp pb en avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * bias
-xnb ib ib avss avss sg13_hv_nmos w=2u l=2u ng=1 $ long diode, sinks the 10 ua input
-xnm pb ib avss avss sg13_hv_nmos w=2u l=2u ng=1 $ 1:1 copy into the pmos diode
+xnb ibi ibi avss avss sg13_hv_nmos w=2u l=2u ng=1 $ long diode, sinks the 10 ua input
+xnm pb ibi avss avss sg13_hv_nmos w=2u l=2u ng=1 $ 1:1 copy into the pmos diode
 xpb pb pb avdd avdd sg13_hv_pmos w=4u l=2u ng=1 $ long pmos diode at 10 ua
 
 * reset level of the stage 2 and latch inputs

@@ -1,6 +1,6 @@
 .subckt mira_core avdd avss dvdd g vfb vrefp vgn vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 trim_half
-+ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9 fine_seg10
-+ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4
++ fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6 fine_div7 fine_div8 fine_div9 fine_div10 fine_div11 fine_div12 fine_div13 fine_div14
 
 * main follower, 8 units of 200 uA
 * every follower's p-well is isolated in a deep n-well on avdd and tied to its source,
@@ -41,7 +41,7 @@ xsrm srn vgn avss avss sg13_hv_nmos w=80u l=2u ng=8
 xrtrim sr vfb avss rppd w=2u l=4.9u b=0
 
 * mid-scale source, 35 unit cells mirrored once into vfb: 32 for trim code 32 and 3 for
-* the fine dac at its centre code 48, so the centre drops nothing across rtrim at any temperature
+* the fine dac's three full segments at its centre code 48, so the centre drops nothing across rtrim at any temperature
 * no lv switch in the units: an on switch would shift the mirrors' vds by only 6 mV, and
 * its nodes floated to 1.6 V in the supply ramp while vgn still held the mirrors off
 xmr mrs vgn avss avss sg13_hv_nmos w=105u l=15u ng=35 ; 35 unit mirrors as fingers of the unit's width
@@ -118,25 +118,19 @@ xtc5_30 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
 xtc5_31 vfb avdd vcn vgn trim5 trimb5 avss mira_trim_cell
 xth vfb avdd vcn vgn trim_half trimb_half avss mira_trim_half
 
-* fine trim dac, 96 codes of 1/16 lsb: 12 segments of half a unit and a divider of 8 branches
+* fine trim dac, 96 codes of 1/16 lsb: 6 unit segments and a divider of 16 branches
 * segment s is full below the code's upper part, feeds the divider at it and is off above it,
-* and the divider passes one eighth of that segment's current for each count of the lower part
+* and the divider passes a sixteenth of that segment's current for each count of the lower part
 * a step adds or removes one branch, or hands the divided segment to vfb along with its last
 * branch, so the dac is monotonic whatever the mismatch
-xcfo vfb vcn fine_full avss sg13_hv_nmos w=6u l=5u ng=1 ; shared output cascode, 5.5 uA at most, the trim cascode's density
-xcfd avdd vcn fine_dump avss sg13_hv_nmos w=6u l=5u ng=1 ; shared dump cascode, same size
+xcfo vfb vcn fine_full avss sg13_hv_nmos w=5u l=5u ng=1 ; shared output cascode, 5 uA at most, the trim cascode's density
+xcfd avdd vcn fine_dump avss sg13_hv_nmos w=6u l=5u ng=1 ; shared dump cascode, 6 uA at most
 xfs0 fine_full fine_divide fine_dump vgn dvdd avss fine_seg0 fine_segb0 avss mira_fine_segment
 xfs1 fine_full fine_divide fine_dump vgn fine_seg0 fine_segb0 fine_seg1 fine_segb1 avss mira_fine_segment
 xfs2 fine_full fine_divide fine_dump vgn fine_seg1 fine_segb1 fine_seg2 fine_segb2 avss mira_fine_segment
 xfs3 fine_full fine_divide fine_dump vgn fine_seg2 fine_segb2 fine_seg3 fine_segb3 avss mira_fine_segment
 xfs4 fine_full fine_divide fine_dump vgn fine_seg3 fine_segb3 fine_seg4 fine_segb4 avss mira_fine_segment
-xfs5 fine_full fine_divide fine_dump vgn fine_seg4 fine_segb4 fine_seg5 fine_segb5 avss mira_fine_segment
-xfs6 fine_full fine_divide fine_dump vgn fine_seg5 fine_segb5 fine_seg6 fine_segb6 avss mira_fine_segment
-xfs7 fine_full fine_divide fine_dump vgn fine_seg6 fine_segb6 fine_seg7 fine_segb7 avss mira_fine_segment
-xfs8 fine_full fine_divide fine_dump vgn fine_seg7 fine_segb7 fine_seg8 fine_segb8 avss mira_fine_segment
-xfs9 fine_full fine_divide fine_dump vgn fine_seg8 fine_segb8 fine_seg9 fine_segb9 avss mira_fine_segment
-xfs10 fine_full fine_divide fine_dump vgn fine_seg9 fine_segb9 fine_seg10 fine_segb10 avss mira_fine_segment
-xfs11 fine_full fine_divide fine_dump vgn fine_seg10 fine_segb10 avss dvdd avss mira_fine_segment
+xfs5 fine_full fine_divide fine_dump vgn fine_seg4 fine_segb4 avss dvdd avss mira_fine_segment
 xfd0 vfb avdd vcn fine_divide fine_div0 fine_divb0 avss mira_fine_branch
 xfd1 vfb avdd vcn fine_divide fine_div1 fine_divb1 avss mira_fine_branch
 xfd2 vfb avdd vcn fine_divide fine_div2 fine_divb2 avss mira_fine_branch
@@ -144,7 +138,15 @@ xfd3 vfb avdd vcn fine_divide fine_div3 fine_divb3 avss mira_fine_branch
 xfd4 vfb avdd vcn fine_divide fine_div4 fine_divb4 avss mira_fine_branch
 xfd5 vfb avdd vcn fine_divide fine_div5 fine_divb5 avss mira_fine_branch
 xfd6 vfb avdd vcn fine_divide fine_div6 fine_divb6 avss mira_fine_branch
-xfd7 vfb avdd vcn fine_divide avss dvdd avss mira_fine_branch
+xfd7 vfb avdd vcn fine_divide fine_div7 fine_divb7 avss mira_fine_branch
+xfd8 vfb avdd vcn fine_divide fine_div8 fine_divb8 avss mira_fine_branch
+xfd9 vfb avdd vcn fine_divide fine_div9 fine_divb9 avss mira_fine_branch
+xfd10 vfb avdd vcn fine_divide fine_div10 fine_divb10 avss mira_fine_branch
+xfd11 vfb avdd vcn fine_divide fine_div11 fine_divb11 avss mira_fine_branch
+xfd12 vfb avdd vcn fine_divide fine_div12 fine_divb12 avss mira_fine_branch
+xfd13 vfb avdd vcn fine_divide fine_div13 fine_divb13 avss mira_fine_branch
+xfd14 vfb avdd vcn fine_divide fine_div14 fine_divb14 avss mira_fine_branch
+xfd15 vfb avdd vcn fine_divide avss dvdd avss mira_fine_branch
 
 * code complements on dvdd
 xinn0 trimb0 trim0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -171,18 +173,6 @@ xinn_seg3 fine_segb3 fine_seg3 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_seg3 fine_segb3 fine_seg3 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_seg4 fine_segb4 fine_seg4 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_seg4 fine_segb4 fine_seg4 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg5 fine_segb5 fine_seg5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg5 fine_segb5 fine_seg5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg6 fine_segb6 fine_seg6 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg6 fine_segb6 fine_seg6 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg7 fine_segb7 fine_seg7 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg7 fine_segb7 fine_seg7 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg8 fine_segb8 fine_seg8 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg8 fine_segb8 fine_seg8 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg9 fine_segb9 fine_seg9 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg9 fine_segb9 fine_seg9 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn_seg10 fine_segb10 fine_seg10 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinp_seg10 fine_segb10 fine_seg10 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_div0 fine_divb0 fine_div0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_div0 fine_divb0 fine_div0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_div1 fine_divb1 fine_div1 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -197,6 +187,22 @@ xinn_div5 fine_divb5 fine_div5 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_div5 fine_divb5 fine_div5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinn_div6 fine_divb6 fine_div6 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinp_div6 fine_divb6 fine_div6 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div7 fine_divb7 fine_div7 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div7 fine_divb7 fine_div7 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div8 fine_divb8 fine_div8 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div8 fine_divb8 fine_div8 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div9 fine_divb9 fine_div9 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div9 fine_divb9 fine_div9 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div10 fine_divb10 fine_div10 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div10 fine_divb10 fine_div10 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div11 fine_divb11 fine_div11 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div11 fine_divb11 fine_div11 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div12 fine_divb12 fine_div12 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div12 fine_divb12 fine_div12 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div13 fine_divb13 fine_div13 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div13 fine_divb13 fine_div13 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn_div14 fine_divb14 fine_div14 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinp_div14 fine_divb14 fine_div14 dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends mira_core
 
 .subckt mira_trim_cell out dump vcn vgn en enb avss
@@ -216,7 +222,7 @@ xcb dump vcn b avss sg13_hv_nmos w=1u l=5u ng=1
 .ends mira_trim_half
 
 .subckt mira_fine_segment full divide dump vgn used usedb on onb avss
-xm m vgn avss avss sg13_hv_nmos w=1.5u l=15u ng=1 ; half a unit, the half cell's mirror
+xm m vgn avss avss sg13_hv_nmos w=3u l=15u ng=1 ; the trim unit's mirror, so three segments match the mid-scale's three units
 xsu u used m avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; used at or below the divided segment
 xso dump usedb m avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsf full on u avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; full below it
@@ -226,6 +232,6 @@ xsd divide onb u avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt mira_fine_branch out dump vcn divide en enb avss
 xsa a en divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb b enb divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xca out vcn a avss sg13_hv_nmos w=2u l=10u ng=1 ; 20 um2 for about 5% sigma of the eighth in weak inversion
+xca out vcn a avss sg13_hv_nmos w=2u l=10u ng=1 ; 20 um2 for about 5% sigma of the sixteenth in weak inversion
 xcb dump vcn b avss sg13_hv_nmos w=2u l=10u ng=1
 .ends mira_fine_branch

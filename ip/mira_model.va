@@ -7,15 +7,15 @@
 // idtmod and absdelay wrongly.
 
 module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half,
-        fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10,
-        fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6, vnoise);
+        fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4,
+        fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6, fine_div7, fine_div8, fine_div9, fine_div10, fine_div11, fine_div12, fine_div13, fine_div14, vnoise);
     inout vrefp, vrefn;
     input vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half, vnoise;
-    input fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10;
-    input fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6;
+    input fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4;
+    input fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6, fine_div7, fine_div8, fine_div9, fine_div10, fine_div11, fine_div12, fine_div13, fine_div14;
     electrical vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim5, trim_half, vnoise;
-    electrical fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4, fine_seg5, fine_seg6, fine_seg7, fine_seg8, fine_seg9, fine_seg10;
-    electrical fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6;
+    electrical fine_seg0, fine_seg1, fine_seg2, fine_seg3, fine_seg4;
+    electrical fine_div0, fine_div1, fine_div2, fine_div3, fine_div4, fine_div5, fine_div6, fine_div7, fine_div8, fine_div9, fine_div10, fine_div11, fine_div12, fine_div13, fine_div14;
     electrical command, sense, plate;
 
     // residual offset and trim
@@ -50,17 +50,18 @@ module mira_model(vrefp, vrefn, vref_in, trim0, trim1, trim2, trim3, trim4, trim
              + 16.0 * (1 + tanh((V(trim5) - vlogic / 2) / 0.05));
         half = 0.5 * (1 + tanh((V(trim_half) - vlogic / 2) / 0.05));
 
-        // fine code: eight counts a full segment, one a divider branch
-        fine = 4.0 * ((1 + tanh((V(fine_seg0) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg1) - vlogic / 2) / 0.05))
+        // fine code: sixteen counts a full segment, one a divider branch
+        fine = 8.0 * ((1 + tanh((V(fine_seg0) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg1) - vlogic / 2) / 0.05))
              + (1 + tanh((V(fine_seg2) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg3) - vlogic / 2) / 0.05))
-             + (1 + tanh((V(fine_seg4) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg5) - vlogic / 2) / 0.05))
-             + (1 + tanh((V(fine_seg6) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg7) - vlogic / 2) / 0.05))
-             + (1 + tanh((V(fine_seg8) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_seg9) - vlogic / 2) / 0.05))
-             + (1 + tanh((V(fine_seg10) - vlogic / 2) / 0.05)))
+             + (1 + tanh((V(fine_seg4) - vlogic / 2) / 0.05)))
              + 0.5 * ((1 + tanh((V(fine_div0) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div1) - vlogic / 2) / 0.05))
              + (1 + tanh((V(fine_div2) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div3) - vlogic / 2) / 0.05))
              + (1 + tanh((V(fine_div4) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div5) - vlogic / 2) / 0.05))
-             + (1 + tanh((V(fine_div6) - vlogic / 2) / 0.05)));
+             + (1 + tanh((V(fine_div6) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div7) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div8) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div9) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div10) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div11) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div12) - vlogic / 2) / 0.05)) + (1 + tanh((V(fine_div13) - vlogic / 2) / 0.05))
+             + (1 + tanh((V(fine_div14) - vlogic / 2) / 0.05)));
         level = V(vref_in) + offset + lsb * (code - nominal_code + 0.5 * half) + fine_lsb * (fine - fine_centre);
 
         // loop: G follows the level with tau_loop, and a step of VREFP
