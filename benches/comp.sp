@@ -39,7 +39,11 @@ xblatch latchd latchpin dvdd 0 sg13g2_buf_1
 * comparator path
 xlsaz dvdd avddc 0 azd az azb mira_lsup
 xlslatch dvdd avddc 0 latchd latch latchb mira_lsup
-xcomp avddc 0 0 ib vrefp vref az azb latch latchb avddc 0 out outb mira_comp
+* comparator enable on avdd, as from its level shifter; it powers the comparator down
+* after the last decision, holding its output
+ven compon 0 pwl(0 {vdd} 3100n {vdd} 3100.1n 0)
+venb componb 0 pwl(0 0 3100n 0 3100.1n {vdd})
+xcomp avddc 0 0 ib vrefp vref az azb latch latchb compon componb out outb mira_comp
 xlsdn avddc dvdd 0 out outb comp mira_lsdn
 xload compq comp dvdd 0 sg13g2_buf_1
 
@@ -75,7 +79,7 @@ set half = "$&half"
 alterparam offset_first=0.3m
 alterparam offset_second=-0.3m
 reset
-tran 0.2n 3010n 0 2n
+tran 0.2n 3600n 0 2n
 let half = $half
 meas tran b_first_1300 find v(comp) at=1300n
 meas tran b_first_1400 find v(comp) at=1400n
@@ -83,6 +87,8 @@ meas tran b_second_1300 find v(comp) at=2900n
 meas tran b_second_1400 find v(comp) at=3000n
 meas tran b_delay trig v(latchd) val=$&half rise=2 targ v(comp) val=$&half td=2790n fall=1
 meas tran b_iavdd avg i(vmeter) from=1700n to=2150n
+meas tran b_off_iavdd avg i(vmeter) from=3400n to=3600n
+meas tran b_off_comp find v(comp) at=3600n
 let b_ok = (b_first_1300 gt half) and (b_first_1400 gt half) and (b_second_1300 lt half) and (b_second_1400 lt half)
 
 let comp_ok = $a_ok and b_ok
@@ -92,6 +98,12 @@ let comp_iavdd_ua = 0.5e6*($a_iavdd + b_iavdd)
 print comp_ok
 print comp_delay_ns
 print comp_iavdd_ua
+* powered down 300 ns after the enable falls, and the last decision still held
+let comp_off_iavdd_ua = 1e6*b_off_iavdd
+let comp_off_held = b_off_comp lt half
+print comp_off_iavdd_ua
+print comp_off_held
+
 .endc
 
 .end

@@ -31,10 +31,11 @@ TOP_GAIN = 0.994
 IDLE_LENGTH = 500e-9
 KICK_START = 0.6e-6
 KICK_CODES = (510, 511, 512, 513) * 2 + (0, 1023, 341, 682)
-SYSTEM_START = 18e-6
+SYSTEM_START = 20e-6
 SYSTEM_CODES = (510, 511, 512, 513) * 3 + (0, 1023, 341, 682, 128, 896, 256, 768)
 
-PATTERNS = {"kick": KICK_CODES, "system": SYSTEM_CODES}
+TRACK_CODES = (510, 511, 512, 513) * 5
+PATTERNS = {"kick": KICK_CODES, "system": SYSTEM_CODES, "track": TRACK_CODES}
 
 # source resistances, rppd near 1 kohm and 0.5 kohm
 GROUP_RESISTOR = "w=0.5u l=1.8u"

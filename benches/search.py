@@ -15,10 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.search import (
+    FINE_CENTRE,
+    FINE_STEPS,
     HALF,
     STEPS,
     analysis_temperatures,
     codes_at,
+    fine_codes_at,
     initial_solution,
     parse_levels,
     pulse_count,
@@ -32,8 +35,9 @@ NOMINAL = 32
 CLOCK_PERIOD = 100e-9
 FIRST_EDGE = 50e-9
 
-# the last decision clears its bit at 13.05 us and TRIM_HALF rises at 13.15 us
-STOP = 13.2e-6
+# the last coarse decision clears its bit at 13.05 us, TRIM_HALF rises at 13.15 us with
+# the first of the fine steps, and the last fine decision clears its bit at 17.05 us
+STOP = 17.2e-6
 # a search that stops with "timestep too small" in a latch decision is run again
 # at the next maximum step, because the stall depends on where the steps fall
 MAX_STEPS = (50e-9, 10e-9, 20e-9)
@@ -54,12 +58,18 @@ LEVEL_WINDOW = (0.9, 1.1)
 # settles a quarter LSB above VREF_IN
 BALANCE_MARGIN = 0.25e-3
 
+# the fine search tries offsets from FINE_LOW, from FINE_FIRST down
+FINE_LOW = 32
+FINE_FIRST = 16
+
 # --held reads the searched code again at each end of the temperature range that the
 # search did not run at
 ENDS = {"cold": -40.0, "hot": 125.0}
 
 BITS = [f"v(trim{bit})" for bit in range(6)]
-TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)"]
+SEGMENTS = [f"v(fine_seg{line})" for line in range(5)]
+DIVIDERS = [f"v(fine_div{line})" for line in range(15)]
+TRACES = ["v(vrefp)", "v(vref_in)", "v(latch)", "v(az)", *BITS, "v(trim_half)", "v(ready)", *SEGMENTS, *DIVIDERS]
 
 # ngspice's transient operating point cannot serve any run here, because it runs
 # mira_cal's simulation, which runs once, so a failed operating point stops the run
@@ -94,8 +104,9 @@ LEVEL_CONTROL = """
 .control
 {no_transient_op}
 {prelude}alter vcode dc = {code}
+alter vfine dc = {fine}
 op
-echo "level {code} $curplot"
+echo "level {code} {fine} $curplot"
 print v(vrefp) v(vref_in)
 .endc
 .end
@@ -103,8 +114,9 @@ print v(vrefp) v(vref_in)
 
 # node sets for the operating points, from the search run's own operating point
 # the bench's code lines and the logic are left free, and each trim cell takes the
-# voltages of a cell in the same state at the nominal code
-SKIPPED = re.compile(r"#|^xcal\.|^xmux|(^|\.)(trim|trimb|cal|bench)\w*$")
+# voltages of a cell in the same state at the nominal code; the fine dac's lines and
+# cells are left free, since their states follow the fine code
+SKIPPED = re.compile(r"#|^xcal\.|^xmux|(^|\.)(trim|trimb|cal|bench|fine)\w*$|\.xf[sd]\d+\.")
 CELL = re.compile(r"\.xtc(\d)_\d+\.(\w+)$")
 HALF_CELL = re.compile(r"\.xth\.(\w+)$")
 
@@ -187,29 +199,30 @@ class Bench:
             lines += f"alter voffset dc = {self.offset:.7g}\n"
         return lines
 
-    def level(self, code, solution=None, name="level"):
-        """Settled VREFP and VREF_IN at one code, by an operating point."""
+    def level(self, code, solution=None, name="level", fine=FINE_CENTRE):
+        """Settled VREFP and VREF_IN at one code and fine code, by an operating point."""
         sets = ""
         if solution is not None:
             sets = nodeset_lines(node_sets(solution, code, NOMINAL))
-        control = LEVEL_CONTROL.format(prelude=self.prelude, code=code, no_transient_op=NO_TRANSIENT_OP)
+        control = LEVEL_CONTROL.format(prelude=self.prelude, code=code, fine=fine, no_transient_op=NO_TRANSIENT_OP)
+        label = f"{name}_{code}" if fine == FINE_CENTRE else f"{name}_{code}_{fine}"
         try:
-            text = self.run(f"{name}_{code}", KLU + sets, control)
+            text = self.run(label, KLU + sets, control)
         except BenchError:
             # the node sets are a guess from another code's cells, and a guess that
             # starts the iteration far from the solution can stall every method of
             # the operating point, so the point is found again from ngspice's own
             # start, with the default solver, which found points where KLU failed
             again = "without the node sets and " if sets else ""
-            print(f"{name} at code {code} failed with KLU{' from the node sets' if sets else ''}, "
-                  f"see {name}_{code}.log; run again {again}with the default solver")
-            text = self.run(f"{name}_{code}_free", "", control)
+            print(f"{name} at code {code} and fine code {fine} failed with KLU"
+                  f"{' from the node sets' if sets else ''}, see {label}.log; run again {again}with the default solver")
+            text = self.run(f"{label}_free", "", control)
         found = parse_levels(text)
-        if list(found) != [code]:
-            raise BenchError(f"{name}_{code}.log printed levels at codes {list(found)}")
-        _, vrefp, vref_in = found[code]
+        if list(found) != [(code, fine)]:
+            raise BenchError(f"{label}.log printed levels at codes {list(found)}")
+        _, vrefp, vref_in = found[(code, fine)]
         if not LEVEL_WINDOW[0] < vrefp < LEVEL_WINDOW[1]:
-            raise BenchError(f"level {vrefp:.6f} V at code {code} is a failed operating point")
+            raise BenchError(f"level {vrefp:.6f} V at code {code} and fine code {fine} is a failed operating point")
         return vrefp, vref_in
 
     def balance(self, code):
@@ -264,18 +277,37 @@ class Bench:
         trace = dict(zip(TRACES, values.T))
         bits = [trace[bit] for bit in BITS]
 
+        segments = [trace[line] for line in SEGMENTS]
+        dividers = [trace[line] for line in DIVIDERS]
+
         latches, codes, at_latch = trial_steps(time, trace["v(vrefp)"], trace["v(latch)"], bits,
-                                               self.threshold)
-        for step, code in enumerate(codes):
+                                               self.threshold, STEPS + FINE_STEPS)
+        fines = fine_codes_at(time, segments, dividers, latches, self.threshold)
+        for step, code in enumerate(codes[:STEPS]):
             if not code & (NOMINAL >> step):
                 raise BenchError(f"step {step + 1} tried code {code} without its trial bit")
-        if pulse_count(time, trace["v(az)"], self.threshold) != STEPS:
-            raise BenchError(f"AZ did not pulse {STEPS} times")
+            if fines[step] != FINE_CENTRE:
+                raise BenchError(f"step {step + 1} ran at fine code {fines[step]}, not {FINE_CENTRE}")
+        final = int(codes_at(time, bits, time[-1], self.threshold)[0])
+        for step, fine in enumerate(fines[STEPS:]):
+            if codes[STEPS + step] != final:
+                raise BenchError(f"fine step {step + 1} ran at code {codes[STEPS + step]}, not the searched {final}")
+            if not (fine - FINE_LOW) & (FINE_FIRST >> step):
+                raise BenchError(f"fine step {step + 1} tried fine code {fine} without its trial bit")
+        if pulse_count(time, trace["v(az)"], self.threshold) != STEPS + FINE_STEPS:
+            raise BenchError(f"AZ did not pulse {STEPS + FINE_STEPS} times")
         if trace["v(trim_half)"][-1] < self.threshold:
             raise BenchError("TRIM_HALF is still low when the transient stops")
-        final = int(codes_at(time, bits, time[-1], self.threshold)[0])
+        if trace["v(ready)"][-1] < self.threshold:
+            raise BenchError("READY is still low when the transient stops")
+        final_fine = int(fine_codes_at(time, segments, dividers, time[-1], self.threshold)[0])
+        # the first fine step runs at the searched code with the half-LSB cell and the fine
+        # code at its centre, so its LATCH reads the error that the coarse search leaves
+        coarse_error = at_latch[STEPS] - np.interp(latches[STEPS], time, trace["v(vref_in)"])
+        settings = [(int(code), FINE_CENTRE) for code in codes[:STEPS]]
+        settings += [(final + HALF, int(fine)) for fine in fines[STEPS:]]
         start = (trace["v(vrefp)"][0], trace["v(vref_in)"][0])
-        return latches, codes, at_latch, final, start, initial_solution(log)
+        return latches, settings, at_latch, (final, final_fine), coarse_error, start, initial_solution(log)
 
 
 def main():
@@ -305,21 +337,24 @@ def main():
             bench.offset = arguments.offset
         balanced = cpu_seconds()
 
-        latches, codes, at_latch, final, start, solution = bench.search()
+        latches, settings, at_latch, (final, final_fine), coarse_error, start, solution = bench.search()
         searched = cpu_seconds() - balanced
 
+        nominal = (NOMINAL, FINE_CENTRE)
+        searched_setting = (final + HALF, final_fine)
         if settling:
-            trials = list(dict.fromkeys(int(code) for code in codes))
+            trials = list(dict.fromkeys(settings))
         else:
-            trials = [] if sampled else [NOMINAL]
-        levels = {code: bench.level(code, solution) for code in trials + [final + HALF]}
-        if NOMINAL in levels and abs(levels[NOMINAL][0] - start[0]) > SAME_LEVEL:
-            raise BenchError(f"level at code {NOMINAL} is {levels[NOMINAL][0]:.7f} V in its own run "
+            trials = [] if sampled else [nominal]
+        levels = {setting: bench.level(setting[0], solution, fine=setting[1])
+                  for setting in trials + [searched_setting]}
+        if nominal in levels and abs(levels[nominal][0] - start[0]) > SAME_LEVEL:
+            raise BenchError(f"level at code {NOMINAL} is {levels[nominal][0]:.7f} V in its own run "
                              f"and {start[0]:.7f} V in the search run")
         if settling:
-            settled = np.array([levels[int(code)][0] for code in codes])
+            settled = np.array([levels[setting][0] for setting in settings])
             worst, _ = settle_at_latch(at_latch, settled)
-        final_vrefp, final_vref_in = levels[final + HALF]
+        final_vrefp, final_vref_in = levels[searched_setting]
 
         held = {}
         if arguments.held:
@@ -327,7 +362,7 @@ def main():
             for end, temperature in ENDS.items():
                 if abs(temperature - own) > 1:
                     bench.temperature = temperature
-                    held[end] = bench.level(final + HALF, solution, name=f"held_{end}")
+                    held[end] = bench.level(final + HALF, solution, name=f"held_{end}", fine=final_fine)
         leveled = cpu_seconds() - searched - balanced
     except (BenchError, OSError, ValueError) as error:
         sys.exit(f"search: {error}")
@@ -336,9 +371,9 @@ def main():
         print(f"offset at the OTA input {bench.offset * 1e3:.4f} mV")
     if arguments.balance is not None:
         print(f"code {arguments.balance} settles {BALANCE_MARGIN * 1e3:g} mV above VREF_IN, {balanced:.1f} s")
-    for step in range(STEPS):
+    for step, (code, fine) in enumerate(settings):
         against = f" against {settled[step] * 1e3:.4f} mV settled" if settling else ""
-        print(f"step {step + 1}: code {codes[step]}, LATCH at {latches[step] * 1e6:.4f} us, "
+        print(f"step {step + 1}: code {code}, fine code {fine}, LATCH at {latches[step] * 1e6:.4f} us, "
               f"VREFP {at_latch[step] * 1e3:.4f} mV{against}")
     print(f"ngspice CPU time: search {searched:.1f} s, {len(levels) + len(held)} levels {leveled:.1f} s")
     if sampled:
@@ -348,6 +383,8 @@ def main():
         print("the trial codes' settled levels are left out (--no-trials)")
     print(f"error_before_trim_mv = {(start[0] - start[1]) * 1e3:.4f}")
     print(f"final_code = {final}")
+    print(f"final_fine_code = {final_fine}")
+    print(f"coarse_error_mv = {coarse_error * 1e3:.4f}")
     print(f"dc_error_mv = {(final_vrefp - final_vref_in) * 1e3:.4f}")
     if settling:
         print(f"settle_at_latch_mv = {worst * 1e3:.4f}")

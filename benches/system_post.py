@@ -30,9 +30,9 @@ LAST_CONVERSIONS = 5
 # last clock cycle of the nominal-code hold, reset released at 2 us
 BEFORE_SEARCH = 5.3e-6
 
-# AZ rises and falls once in each of the six search steps
+# AZ rises and falls once in each of the six coarse and five fine search steps
 RESET_RELEASE = 2e-6
-AZ_EDGES = 12
+AZ_EDGES = 22
 
 
 def main():

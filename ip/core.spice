@@ -232,6 +232,6 @@ xsd divide onb u avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt mira_fine_branch out dump vcn divide en enb avss
 xsa a en divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb b enb divide avss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xca out vcn a avss sg13_hv_nmos w=2u l=10u ng=1 ; 20 um2 for about 5% sigma of the sixteenth in weak inversion
-xcb dump vcn b avss sg13_hv_nmos w=2u l=10u ng=1
+xca out vcn a avss sg13_hv_nmos w=1u l=2u ng=1 ; small, because the off side floats up and its charge lands in the divider at every step
+xcb dump vcn b avss sg13_hv_nmos w=1u l=2u ng=1 ; about 15% sigma of a sixteenth, which the monotonicity does not rest on
 .ends mira_fine_branch

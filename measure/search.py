@@ -5,9 +5,12 @@ import re
 import numpy as np
 
 STEPS = 6
+FINE_STEPS = 5
 HALF = 64
+FINE_CENTRE = 48
+FINE_SEGMENT = 16
 
-LEVEL = re.compile(r"^level\s+(\d+)\s+(\S+)\s*$")
+LEVEL = re.compile(r"^level\s+(\d+)\s+(\d+)\s+(\S+)\s*$")
 VALUE = re.compile(r"^(v\(vrefp\)|v\(vref_in\))\s*=\s*(\S+)\s*$")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM")
 
@@ -37,19 +40,32 @@ def codes_at(time, bits, at, threshold):
     return codes
 
 
-def trial_steps(time, vrefp, latch, bits, threshold):
+def fine_codes_at(time, segments, dividers, at, threshold):
+    """Fine codes read from the thermometer lines at the given times: sixteen a segment line, one a divider line."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise ValueError(f"time outside the waveform ({time[0]:g} to {time[-1]:g})")
+    codes = np.zeros(at.size, dtype=int)
+    for line in segments:
+        codes += FINE_SEGMENT * (np.interp(at, time, line) > threshold).astype(int)
+    for line in dividers:
+        codes += (np.interp(at, time, line) > threshold).astype(int)
+    return codes
+
+
+def trial_steps(time, vrefp, latch, bits, threshold, steps=STEPS):
     """LATCH times, trial codes and VREFP at each LATCH of one search."""
     latches = rising_edges(time, latch, threshold)
-    if latches.size != STEPS:
-        raise ValueError(f"{latches.size} LATCH pulses, expected {STEPS}")
+    if latches.size != steps:
+        raise ValueError(f"{latches.size} LATCH pulses, expected {steps}")
     codes = codes_at(time, bits, latches, threshold)
     return latches, codes, np.interp(latches, time, vrefp)
 
 
 def parse_levels(text):
-    """Settled levels printed by the level deck, as {code: (plot, vrefp, vref_in)}.
+    """Settled levels printed by the level deck, as {(code, fine): (plot, vrefp, vref_in)}.
 
-    Each level is a line "level CODE PLOT" followed by the lines that print v(vrefp) and
+    Each level is a line "level CODE FINE PLOT" followed by the lines that print v(vrefp) and
     v(vref_in). A repeated plot name means that an operating point failed and left the
     previous one in place, so it is an error.
     """
@@ -62,7 +78,7 @@ def parse_levels(text):
         match = LEVEL.match(line)
         if match is None:
             raise ValueError(f"unparsed level line: {line!r}")
-        code, plot = int(match[1]), match[2]
+        code, plot = (int(match[1]), int(match[2])), match[3]
         values = {}
         for following in lines[index + 1:index + 3]:
             found = VALUE.match(following)

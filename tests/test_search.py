@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure.search import (
     analysis_temperatures,
     codes_at,
+    fine_codes_at,
     initial_solution,
     parse_levels,
     pulse_count,
@@ -96,6 +97,19 @@ def test_codes_bit_order():
         codes_at(time, bits, 2e-6, THRESHOLD)
 
 
+def test_fine_codes_thermometer():
+    time = np.linspace(0, 1e-6, 101)
+    high = np.full_like(time, DVDD)
+    low = np.zeros_like(time)
+    step = np.where(time >= 0.5e-6, DVDD, 0.0)
+    # three full segments and no branch, then two segments and fifteen branches
+    segments = [high, high, 1.2 - step, low, low]
+    dividers = [step] * 15
+    assert list(fine_codes_at(time, segments, dividers, [0.2e-6, 0.8e-6], THRESHOLD)) == [48, 47]
+    with pytest.raises(ValueError):
+        fine_codes_at(time, segments, dividers, 2e-6, THRESHOLD)
+
+
 def test_trial_steps_known_search():
     time, vrefp, latch, bits = search_waveforms()
     latches, codes, at_latch = trial_steps(time, vrefp, latch, bits, THRESHOLD)
@@ -135,11 +149,11 @@ def test_settle_picks_largest_either_sign():
 
 
 LEVELS = """Circuit: MIRA trim search
-level 32 op1
+level 32 48 op1
 v(vrefp) = 1.0015361744e+00
 v(vref_in) = 9.9999995082e-01
 Note: Starting dynamic gmin stepping
-level 94 op2
+level 94 41 op2
 
 v(vrefp) = 1.0000853456e+00
 v(vref_in) = 9.9999995082e-01
@@ -148,17 +162,19 @@ v(vref_in) = 9.9999995082e-01
 
 def test_parse_levels():
     levels = parse_levels(LEVELS)
-    assert levels == {32: ("op1", 1.0015361744, 0.99999995082), 94: ("op2", 1.0000853456, 0.99999995082)}
+    assert levels == {(32, 48): ("op1", 1.0015361744, 0.99999995082),
+                      (94, 41): ("op2", 1.0000853456, 0.99999995082)}
 
 
 @pytest.mark.parametrize("text", [
     # a failed operating point leaves the previous plot current
-    LEVELS.replace("level 94 op2", "level 94 op1"),
+    LEVELS.replace("level 94 41 op2", "level 94 41 op1"),
     LEVELS.replace("v(vrefp) = 1.0000853456e+00", "v(vrefp) = 1.00008x"),
     LEVELS.replace("v(vrefp) = 1.0000853456e+00", "v(vrefp) = nan"),
     LEVELS.replace("v(vrefp) = 1.0000853456e+00\n", ""),
-    LEVELS.replace("level 94 op2", "level op2"),
-    LEVELS.replace("level 94 op2", "level 32 op2"),
+    LEVELS.replace("level 94 41 op2", "level op2"),
+    LEVELS.replace("level 94 41 op2", "level 94 op2"),
+    LEVELS.replace("level 94 41 op2", "level 32 48 op2"),
 ])
 def test_parse_levels_garbled(text):
     with pytest.raises(ValueError):
@@ -245,7 +261,7 @@ class ScriptedBench(Bench):
         return outcome
 
 
-LEVEL_40 = "level 40 op1\nv(vrefp) = 1.0073094828e+00\nv(vref_in) = 9.9999990360e-01\n"
+LEVEL_40 = "level 40 48 op1\nv(vrefp) = 1.0073094828e+00\nv(vref_in) = 9.9999990360e-01\n"
 
 
 def test_level_runs_again_without_node_sets():
