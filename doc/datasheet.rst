@@ -88,10 +88,10 @@ Pins
      - ground
      - 0 V
      - quiet ground: return of the CDAC, the decap, the loop compensation and the reference filters
-   * - TRIM[5:0], TRIM_HALF, AZ, LATCH
+   * - TRIM[5:0], TRIM_HALF, FINE_SEG[4:0], FINE_DIV[14:0], AZ, LATCH, COMP_ON
      - input
      - DVDD
-     - from mira_cal
+     - from mira_cal; FINE_SEG and FINE_DIV are thermometer lines of the fine code, and COMP_ON high turns the comparator on
    * - COMP
      - output
      - DVDD
@@ -100,10 +100,18 @@ Pins
      - input
      - DVDD
      - mira_cal
+   * - TRACK
+     - input
+     - DVDD
+     - tracking on after READY
    * - READY
      - output
      - DVDD
      - high once the trim is done
+   * - TRACK_LIMIT
+     - output
+     - DVDD
+     - high while READY is high and the fine code sits at 0 or 95
 
 Electrical characteristics
 --------------------------
@@ -340,25 +348,54 @@ The held code stays within ±1.5 mV at most seeds, but not at all: the seeds wit
 Calibration
 -----------
 
-mira_cal runs on CLK at 10 MHz. RST_N is asserted asynchronously and released through two flip-flops. The code is held at its nominal value of 32, with the half-LSB cell off, for 32 cycles while the supply, bias and loop settle. A successive-approximation search then takes six steps of 16 cycles each, from the MSB down. A step sets its trial bit in cycle 0, asserts AZ in cycles 6 to 9 and fires LATCH in cycle 12, and cycle 15 clears the trial bit when COMP is high. The search ends at the largest code whose VREFP lies below VREF_IN, and TRIM_HALF then adds half an LSB, which centres the residual on zero. READY rises 16 cycles later, 146 cycles after reset is released.
+mira_cal runs on CLK at 10 MHz, and its cycles are counted from the first rising CLK edge after RST_N is released. RST_N is asserted asynchronously and released through two flip-flops. The coarse code is held at its nominal value of 32 and the fine code at its centre of 48, with the half-LSB cell off, for 32 cycles while the supply, bias and loop settle. COMP_ON rises in cycle 2 and keeps the comparator on through the search. A successive-approximation search then takes six coarse steps of 16 cycles each, from the MSB down. A coarse step sets its trial bit in cycle 0, asserts AZ in cycles 6 to 9 and fires LATCH in cycle 12, and cycle 15 clears the trial bit when COMP is high. The coarse search ends at the largest code whose VREFP lies below VREF_IN.
+
+TRIM_HALF then adds half an LSB, and a fine search of five steps of 8 cycles sets the fine code, whose step is a sixteenth of the coarse step. Its trials cover codes 32 to 63, and the first is the centre code 48, which leaves VREFP where the coarse search put it. A fine step sets its trial bit and asserts AZ in cycles 0 and 1, fires LATCH in cycle 4 and clears the trial bit in cycle 7 when COMP is high. READY rises after the last fine decision, 170 cycles after reset is released, with VREFP less than one fine step below VREF_IN.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cycle of a step
+   * - Cycles
+     - Phase
+   * - 0 to 33
+     - hold at coarse code 32 and fine code 48
+   * - 34 to 129
+     - coarse search
+   * - 130 to 169
+     - TRIM_HALF on, fine search
+   * - 170 on
+     - READY, tracking while TRACK is high
+
+Each decision follows its LATCH by three cycles, because COMP passes two flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of a coarse step or of tracking
+     - Cycle of a fine step
      - Event
    * - 0
+     - 0
      - trial bit set
    * - 6 to 9
+     - 0, 1
      - AZ high, comparator stores its offsets
    * - 10, 11
+     - 2, 3
      - preamp settles on VREFP against VREF_IN
    * - 12
+     - 4
      - LATCH
    * - 14
+     - 6
      - COMP through two flip-flops
    * - 15
-     - trial bit cleared if COMP is high
+     - 7
+     - trial bit cleared if COMP is high, or in tracking the decision counted
+
+After READY the fine code tracks VREFP while TRACK is high. TRACK passes two flip-flops, and tracking repeats the coarse step's rhythm of 16 cycles, with no trial bit, from cycle 0 at READY or two cycles after TRACK rises. A decision with COMP high counts down and one with COMP low counts up. When the count reaches four either way, the fine code moves one step the same way and the count is cleared, so the fine code moves at most once in 64 cycles. With a steady VREFP it alternates between the two codes on either side of VREF_IN, four decisions on each. The coarse code and TRIM_HALF never move after the search. The fine code stops at 0 and at 95, and only a new search brings it back from there.
+
+With TRACK low after READY, the fine code is held, AZ and LATCH stay low, the count and the rhythm are cleared and COMP_ON is low, which turns the comparator off. A decision whose LATCH has fired is dropped when TRACK falls before it is taken. The comparator has six cycles to wake before AZ when TRACK rises again. TRACK is ignored during the search, and a reset during tracking drops READY and starts the search again.
 
 .. image:: mira_calibration.png
 

@@ -345,3 +345,12 @@ Ground and supply paths to VREFP and VREF_IN
   With those four cuts the gain from AVSS was -39.1 dB, but VREF_IN still followed AVSS at -18.3 dB, rising to 100 MHz. Driving the OTA's input from an ideal buffer took it to -33.1 dB, so the input pair's overlap capacitance to its folding nodes, which ride on AVSS, was moving the bandgap's 10 kohm node. A 20 kohm and 2 pF filter in front of the OTA, like the comparator's, left VREF_IN at -28.9 dB and made VREFP worse (-37.2 dB), because the filtered node moved in its place and the resistor's body sits on the substrate. A 5 pF MIM capacitor from the OTA's input to VREFN holds the node itself: -41.0 dB to VREF_IN and -40.5 dB to VREFP.
 
   From AVDD the gain sat near -31 dB at every corner (-30.6 to -31.3 dB on the schematic with the four cuts, -31.2 to -31.9 dB on the extracted core with the input capacitor too), and with the followers' drains on a separate ideal supply it fell to -60.4 dB, so the path left is the followers' drain overlap onto G (about 1 pF into some 15 pF) and their output conductance, above the loop's crossing and below the decap's pole. A cascode between AVDD and the followers' drains, biased from AVSS, would cut it; it is not built, and psr_avdd_db meets -30 dB by 1.2 dB at slow_hot on the extracted core (1.1 dB at the worst of four mismatch seeds). The wells' own junctions (p-well to deep n-well, deep n-well to substrate) are not in Magic's extraction. Added to the schematic as isolbox elements of the units' size (eight of 16 um by 23 um on VREFP, one on SR), they moved every gain by less than 0.15 dB.
+
+Clock root fanout with tracking
+  With the fine search and tracking mira_cal grew from 27 to 60 flip-flops, and the stock clock tree split them into 16 clusters of three or four. The H-tree's branches were shorter than the 100 um buffer distance, so the root buffer drove all 16 and broke the fanout limit of 8 at both corners. A wider clustering diameter left the tree unchanged. A buffer distance of 20 um puts a buffer at every level (31 clock buffers, five in every path), and the fanout, slew, capacitance and slack rows are met.
+
+Clock edges late in the logic testbench
+  In the reset case of the logic testbench READY rose 170.01 cycles after the first edge of the second calibration. ngspice had taken a 1 ns step across that CLK edge, as it does at about one edge in 40 of the longest case, so the edge and the outputs it clocked landed up to 1.1 ns late. The edge tolerance of the checks is 2 ns.
+
+Level at READY still settling
+  Read in the cycle in which READY rises, VREFP lay 10 uV from its settled level whenever the last fine decision cleared its trial bit 150 ns earlier. The level at READY is read two cycles later, and the tracking cases move vnoise from cycle 173 on.

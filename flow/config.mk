@@ -18,9 +18,10 @@ export CORE_UTILIZATION = 35
 export CORE_MARGIN = 17.5
 export PLACE_DENSITY = 0.6
 
-# the liberty fanout limit of 8 also binds the clock tree
+# the liberty fanout limit of 8 also binds the clock tree, so a buffer stands at
+# every level of the tree rather than the root driving all sixteen clusters
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 20
 
 # port budgets follow the built tree, so timing is repaired after it
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -10,7 +10,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-set inputs [get_ports {rst_n comp}]
+set inputs [get_ports {rst_n comp track}]
 set outputs [all_outputs]
 
 # ports

@@ -9,11 +9,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from reset import SOURCES, BenchError, run, summary
 
-CHECKS = 128
+CHECKS = 268
 
 FAILED_OUTPUT = """\
-FAIL at 90005.171 ns: outputs while RST_N is low, trim 000000 half 0 az 0 latch 0 ready 0
-FAIL at 90006.171 ns: outputs just before RST_N rises, trim 000000 half 0 az 0 latch 0 ready 0
+FAIL at 90005.171 ns: outputs while RST_N is low, trim 000000 half 0 fine_seg 00111 fine_div 000000000000000 az 0 latch 0 ready 0 limit 0 comp_on 0
+FAIL at 90006.171 ns: outputs just before RST_N rises, trim 000000 half 0 fine_seg 00111 fine_div 000000000000000 az 0 latch 0 ready 0 limit 0 comp_on 0
 reset bench: 147 checks, 117 failures
 """
 
