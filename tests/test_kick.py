@@ -90,17 +90,17 @@ def write(path, time, values):
 
 
 def system_folder(folder, az_edges):
-    time = np.linspace(0.0, 20.1e-6, 20101)
+    time = np.linspace(0.0, 22.1e-6, 22101)
     write(folder / FILES["vrefp"], time, np.full_like(time, 1.0))
     write(folder / FILES["avdd_current"], time, np.full_like(time, -2e-3))
-    write(folder / FILES["ready"], time, 1.2 * (time > 16.65e-6))
+    write(folder / FILES["ready"], time, 1.2 * (time > 19.35e-6))
     az = np.zeros_like(time)
     for rise, fall in zip(az_edges[::2], az_edges[1::2]):
         az[(time >= rise) & (time < fall)] = 1.2
     write(folder / FILES["az"], time, az)
     kicks = [-0.2e-3, 0.3e-3] * (len(az_edges) // 2)
     kicks[5] = -0.45e-3
-    edge_time, vref_in = pulse_train([1.0] * len(az_edges), kicks, list(az_edges), length=20.1e-6)
+    edge_time, vref_in = pulse_train([1.0] * len(az_edges), kicks, list(az_edges), length=22.1e-6)
     write(folder / FILES["vref_in"], edge_time, vref_in)
 
 
@@ -110,8 +110,14 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=60)
 
 
+def search_edges(coarse, fine):
+    """AZ edges of the coarse steps (cycles 6 to 9 of 16) and the fine steps (cycles 0 and 1 of 8)."""
+    rises = list(6.05e-6 + 1.6e-6 * np.arange(coarse)) + list(15.45e-6 + 0.8e-6 * np.arange(fine))
+    return np.sort(np.concatenate((rises, np.array(rises) + np.array([0.4e-6] * coarse + [0.2e-6] * fine))))
+
+
 def test_system_post_prints_kick(tmp_path):
-    edges = np.sort(np.concatenate((6.05e-6 + 1.6e-6 * np.arange(6), 6.45e-6 + 1.6e-6 * np.arange(6))))
+    edges = search_edges(6, 5)
     system_folder(tmp_path, edges)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -120,7 +126,7 @@ def test_system_post_prints_kick(tmp_path):
 
 
 def test_system_post_counts_az_edges(tmp_path):
-    edges = np.sort(np.concatenate((6.05e-6 + 1.6e-6 * np.arange(5), 6.45e-6 + 1.6e-6 * np.arange(5))))
+    edges = search_edges(6, 4)
     system_folder(tmp_path, edges)
     result = run_post(tmp_path)
     assert result.returncode != 0 and "AZ edges" in result.stderr
