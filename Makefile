@@ -131,7 +131,7 @@ mismatch: rtl
 # each datasheet curve as BENCH:CORNER, corners separated by commas; the burst of
 # conversions is shown at the corner where the kick testbench's bit-window deviation
 # is largest, the rejection at typical and at the corner of its lowest figure
-PLOT_RUNS := system:typical kick:slow_hot model:typical enob:typical loop:typical noise:typical trimcurve:typical psr:typical,slow_hot
+PLOT_RUNS := system:typical kick:slow_hot model:typical enob:typical loop:typical noise:typical trimcurve:typical psr:typical,slow_hot track:typical
 PLOT_JOBS ?= 4
 
 # datasheet curves, each bench in its own folder under build/plots

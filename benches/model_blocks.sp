@@ -117,6 +117,30 @@ foreach trial 16 48
   set below$trial = "$&below"
 end
 
+* fine step at the nominal code: fine 32 and 64 each move one whole segment from 48
+alter vcode dc = 32
+let dvddlevel = @vfs0[dc]
+set dvddlevel = "$&dvddlevel"
+foreach trial 32 64
+  if $trial = 32
+    alter vfs2 dc = 0
+  else
+    alter vfs2 dc = $dvddlevel
+    alter vfs3 dc = $dvddlevel
+  end
+  setplot const
+  let settled = 0
+  op
+  let settled = abs(v(xmira.vfb) - v(vref_in)) lt 1m and abs(v(vrefp) - 1) lt 0.1
+  if settled = 0
+    echo "model_blocks: operating point failed at fine code $trial"
+    quit 1
+  end
+  let offset_uv = (v(vrefp) - v(vref_in))*1e6
+  echo "fine $trial $&offset_uv"
+end
+alter vfs3 dc = 0
+
 * search with an ideal comparator, which keeps a trial bit while vrefp is below vref_in;
 * its first two trials, code 32 and then 16 or 48, are the levels above, so only the
 * later ones take an operating point of their own

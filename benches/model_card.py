@@ -10,12 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.model import (
+    fine_step,
     fit_coupling,
     fit_first_order,
     fit_noise,
     fit_output,
     noise_series,
     output_admittance,
+    parse_fine_levels,
     parse_levels,
 )
 from measure.waveform import read_trace, read_wrdata
@@ -26,6 +28,8 @@ BLOCKS = ROOT / "benches" / "model_blocks.sp"
 NOMINAL = 32
 HALF = 64
 LOW_CODE, HIGH_CODE = 16, 48
+FINE_CENTRE = 48
+FINE_LOW, FINE_HIGH = 32, 64
 POINTS = 121
 
 
@@ -96,6 +100,21 @@ class ModelCard(str):
                 f"timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
 
 
+def fit_response(folder, impedance="impedance.txt", loop="loop.txt"):
+    """Frequencies, gm, tau_loop, coupling, cdecap, rdecap and the fit error from the impedance and loop runs."""
+    freq, (output, share) = read_complex(Path(folder) / impedance, 2)
+    loop_freq, (response,) = read_complex(Path(folder) / loop, 1)
+    if not np.array_equal(freq, loop_freq):
+        raise BenchError(f"{impedance} and {loop} differ in frequency")
+    try:
+        _, tau = fit_first_order(freq, response)
+        coupling = fit_coupling(freq, share, tau)
+        gm, cdecap, rdecap, fit_error = fit_output(freq, output, coupling, tau)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return freq, gm, tau, coupling, cdecap, rdecap, fit_error
+
+
 def model_card(folder, name="mira_vrefp"):
     """Run the block simulations in folder at the corner of the SIGNOFF_* environment and fit the card."""
     folder = Path(folder)
@@ -113,16 +132,18 @@ def model_card(folder, name="mira_vrefp"):
     lsb = (levels[HIGH_CODE][0] - levels[LOW_CODE][0]) / (HIGH_CODE - LOW_CODE)
     if not 0.3e-3 < lsb < 3e-3:
         raise BenchError(f"trim step {lsb * 1e3:.3f} mV is not a trim step")
+    try:
+        fine_lsb = fine_step(parse_fine_levels(log), FINE_LOW, FINE_HIGH)
+    except ValueError as error:
+        raise BenchError(f"model_blocks.log: {error}") from None
+    if not 0.02e-3 < fine_lsb < 0.2e-3:
+        raise BenchError(f"fine step {fine_lsb * 1e6:.1f} uV is not a fine step")
 
-    freq, (impedance, share) = read_complex(folder / "impedance.txt", 2)
-    loop_freq, (loop,) = read_complex(folder / "loop.txt", 1)
+    freq, gm, tau, coupling, cdecap, rdecap, fit_error = fit_response(folder)
     noise_freq, noise = read_trace(folder / "noise.txt")
-    if not (np.array_equal(freq, loop_freq) and np.allclose(freq, noise_freq)):
+    if not np.allclose(freq, noise_freq):
         raise BenchError("impedance, loop and noise runs differ in frequency")
     try:
-        _, tau = fit_first_order(freq, loop)
-        coupling = fit_coupling(freq, share, tau)
-        gm, cdecap, rdecap, fit_error = fit_output(freq, impedance, coupling, tau)
         model_impedance = 1 / output_admittance(freq, gm, coupling, tau, cdecap, rdecap)
         white, flicker, total = fit_noise(freq, noise, model_impedance)
     except ValueError as error:
@@ -132,6 +153,8 @@ def model_card(folder, name="mira_vrefp"):
         "offset": offset,
         "lsb": lsb,
         "nominal_code": NOMINAL,
+        "fine_lsb": fine_lsb,
+        "fine_centre": FINE_CENTRE,
         "vlogic": float(environment("SIGNOFF_DVDD")),
         "gm": gm,
         "tau_loop": tau,
@@ -144,6 +167,7 @@ def model_card(folder, name="mira_vrefp"):
     figures = {
         "model_offset_mv": offset * 1e3,
         "model_lsb_mv": lsb * 1e3,
+        "model_fine_lsb_uv": fine_lsb * 1e6,
         "model_gm_ms": gm * 1e3,
         "model_tau_loop_ns": tau * 1e9,
         "model_coupling_pct": coupling * 100,

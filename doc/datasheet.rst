@@ -523,6 +523,53 @@ The enob testbench lets the model, with its parameters from block runs at the co
 
 .. image:: mira_spectrum.png
 
+Tracking on the model
+---------------------
+
+The track testbench runs background tracking on the Verilog-A model across the whole temperature range, for a record too long for the transistors. Its cards come from block runs of the transistors at -40 C and at 125 C at the corner's process and supplies, and 10 mV is added to the offset at both ends, an error before trim of about ten coarse codes. mira_cal runs through d_cosim, and a bench comparator takes the sign of VREFP - VREF_IN when LATCH rises. The power-up search runs with the CDAC idle on the levels of one end. At 18 us, after READY, the level changes to the other end's and TRACK rises, and 3,000 conversions follow at 10 MS/s, each drawing the bench CDAC's charge for the codes of the system pattern. LATCH rises 50 ns into every conversion, near the deepest point of its droop, so tracking holds that instant at VREF_IN and the mean a conversion settles about 0.1 mV above it. The record runs once in each direction. The figures below are model figures, from `signoff sim signoff/mira.toml track --schematic` at each corner on the schematic core, because the core's layout is being redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - typical
+     - slow_hot
+     - Limit
+   * - Coarse step at -40 C and at 125 C (mV)
+     - 0.924 and 1.105
+     - 0.974 and 1.161
+     -
+   * - Fine step at -40 C and at 125 C (uV)
+     - 57.7 and 69.0
+     - 60.8 and 72.5
+     -
+   * - Coarse and fine code searched at -40 C, and VREFP's step at the handover to 125 C
+     - 21 and 42, -1.89 mV
+     - 21 and 52, -1.90 mV
+     -
+   * - Coarse and fine code searched at 125 C, and VREFP's step at the handover to -40 C
+     - 22 and 53, +1.58 mV
+     - 23 and 46, +1.59 mV
+     -
+   * - Conversions from the handover until the mean a conversion stays within ±0.5 mV, searched cold and searched hot
+     - 1,538 and 1,073
+     - 1,531 and 1,017
+     - reported
+   * - Mean of VREFP - VREF_IN over the last 100 conversions, searched cold and searched hot (mV)
+     - +0.113 and +0.070
+     - +0.129 and +0.091
+     - ±0.5 mV
+   * - Fine code at the end, and its peak-to-peak over the last 500 conversions
+     - 75 and 30, 1
+     - 84 and 24, 1
+     - at most 2
+
+The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch) the fine code ran to 0 and to 95, and the mean read -5.03 mV at typical.
+
+.. image:: mira_tracking.png
+
+The plot shows VREFP's mean a conversion and the fine code from the handover, in both directions (track testbench, typical corner, schematic core).
+
 Calibration logic
 -----------------
 

@@ -354,3 +354,12 @@ Clock edges late in the logic testbench
 
 Level at READY still settling
   Read in the cycle in which READY rises, VREFP lay 10 uV from its settled level whenever the last fine decision cleared its trial bit 150 ns earlier. The level at READY is read two cycles later, and the tracking cases move vnoise from cycle 173 on.
+
+Block runs of the tracking record
+  The tracking record needs the card at -40 C and at 125 C in one command run. Taken as the model testbench takes it, every operating point of the whole circuit needed dynamic gmin stepping, 7 to 9 s each at typical, and each ac run took its own operating point again, so the levels at codes 16, 32 and 48 and at fine codes 32 and 64 with the two ac runs would have cost about 55 s an end. Node sets of the code-32 solution with each trim cell mapped to a cell in the same state, as benches/search.py does, still left the point at code 48 to gmin stepping (10 s), and a dc sweep of the code took 8 s a point. benches/track.py now finds the operating point once in a 1 ns run, and its node voltages become node sets of a second run, whose two ac runs converge in under 1 s each. In the same run one transient steps the code lines through codes 16 and 48 and then fine codes 32 and 64, 1.2 us each, and reads the level at the end of each step. At slow_hot, 125 C, it gave lsb 1.16084 mV, fine_lsb 72.50 uV and offset 0.00252 mV, against 1.1608 mV, 72.465 uV and 0.0025189 mV from the operating points of the model testbench at the same corner (schematic). An end now takes 21 to 29 s.
+
+Charge pattern repeated in the tracking record
+  The first record stopped with "timestep too small" 6 us after the handover, at the end of the third period of the charge pattern. The pattern's PWL began with two points at time 0, and ngspice warned that its time points were non-increasing. The pattern now starts with one point at time 0, and the record runs through.
+
+Time steps of the tracking record
+  The first record drove mira_cal from an analog clock, digitised VREFP - VREF_IN at every time step for the bench comparator, and drew the CDAC's charge as 13 trapezoids a conversion, and it took 3.2 time points a nanosecond (851,761 points in 268 us). The clock is now a digital source, the comparator's difference is passed only while LATCH is high, so that the ripple of the conversions raises no event between decisions, and each conversion's charge is five 1 ns triangles: the sampling phase's, groups 1 to 3 each at its own edge, and groups 4 to 9 together at the edge of group 4, which falls after LATCH. The record now takes 0.8 points a nanosecond and 16 to 24 s of CPU a direction for 3,000 conversions. A maximum step of 5 ns or 100 ns in place of 20 ns moved every figure by less than 0.2 uV and the CPU by less than 2 s, because the pulses and the logic's edges set the steps.

@@ -22,9 +22,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import enob as enob_bench
 import model as model_bench
 import patterns
+import track as track_bench
 from measure import quiet_level, read_trace
 from measure.model import output_admittance
 from measure.spectrum import sinad
+from measure.track import read_record
 from measure.waveform import read_wrdata
 
 SIZE = (6.4, 3.2)
@@ -230,8 +232,28 @@ def rejection(runs, out, corners):
     finish(figure, out / "mira_rejection.png")
 
 
+def tracking(runs, out, corner):
+    folder = run_folder(runs, "track", corner)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for search, track in track_bench.DIRECTIONS:
+        conversion, fine, error = read_record(folder / f"track_{search}_to_{track}.txt")
+        label = f"searched at {track_bench.ENDS[search]:g} C, tracking at {track_bench.ENDS[track]:g} C"
+        upper.plot(conversion, error, lw=0.6, label=label)
+        lower.step(conversion, fine, lw=0.8, where="post", label=label)
+    band = track_bench.BAND * 1e3
+    upper.axhspan(-band, band, color="gray", alpha=0.15, lw=0)
+    upper.set_ylabel("VREFP - VREF_IN, mean\na conversion (mV)")
+    upper.legend(fontsize=7)
+    upper.grid(alpha=0.3)
+    lower.set_xlabel("conversions at 10 MS/s from the handover")
+    lower.set_ylabel("fine code")
+    lower.grid(alpha=0.3)
+    figure.suptitle(f"background tracking on the model, cards at -40 C and 125 C, {corner} corner", fontsize=10)
+    finish(figure, out / "mira_tracking.png")
+
+
 PLOTS = {"system": calibration, "kick": kick, "model": model, "enob": spectrum,
-         "loop": loop, "noise": noise, "trimcurve": trim_curve, "psr": rejection}
+         "loop": loop, "noise": noise, "trimcurve": trim_curve, "psr": rejection, "track": tracking}
 
 
 def main():

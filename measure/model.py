@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 LEVEL = re.compile(r"^level\s+(\d+)\s+(\S+)\s*$")
+FINE_LEVEL = re.compile(r"^fine\s+(\d+)\s+(\S+)\s*$")
 
 # the gate's share of vrefp is fitted up to here, above which further poles bend it
 COUPLING_BAND = 100e6
@@ -183,18 +184,35 @@ def noise_series(density, step, count, seed):
     return np.fft.irfft(np.fft.rfft(white) * shape, count)
 
 
-def parse_levels(text):
-    """Offsets of VREFP from VREF_IN printed as "level CODE MICROVOLTS", as {code: [volts, ...]}."""
+def _parse_offsets(text, pattern, kind):
     levels = {}
     for line in text.splitlines():
-        match = LEVEL.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         try:
             value = float(match[2]) * 1e-6
         except ValueError:
-            raise ValueError(f"level line not numeric: {line.strip()!r}") from None
+            raise ValueError(f"{kind} line not numeric: {line.strip()!r}") from None
         levels.setdefault(int(match[1]), []).append(value)
     if not levels:
-        raise ValueError("no level lines")
+        raise ValueError(f"no {kind} lines")
     return levels
+
+
+def parse_levels(text):
+    """Offsets of VREFP from VREF_IN printed as "level CODE MICROVOLTS", as {code: [volts, ...]}."""
+    return _parse_offsets(text, LEVEL, "level")
+
+
+def parse_fine_levels(text):
+    """Offsets at the nominal coarse code printed as "fine CODE MICROVOLTS", as {fine code: [volts, ...]}."""
+    return _parse_offsets(text, FINE_LEVEL, "fine")
+
+
+def fine_step(levels, low, high):
+    """VREFP step a fine code from the levels at two fine codes."""
+    for code in (low, high):
+        if code not in levels:
+            raise ValueError(f"no level at fine code {code}")
+    return (levels[high][-1] - levels[low][-1]) / (high - low)
