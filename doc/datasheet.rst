@@ -108,7 +108,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 643130e with an empty HOME, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
+Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 42fc99c with an empty HOME, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -119,23 +119,23 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - Limit
      - Testbench
    * - VREFP at the end of every bit window, 12 conversions at 10 MS/s, against the quiet level
-     - 0.245 mV
-     - 0.316 mV (slow_hot)
+     - 0.280 mV
+     - 0.371 mV (slow_hot)
      - 0.8 mV
      - kick
    * - Same, whole circuit from the supply ramp after calibration
-     - 0.245 mV
-     - 0.316 mV (slow_hot)
+     - 0.280 mV
+     - 0.371 mV (slow_hot)
      - 0.8 mV
      - system
    * - DC error after calibration, CDAC idle
-     - -0.463 mV
-     - +0.494 mV (slow_hot)
+     - -0.464 mV
+     - +0.561 mV (slow_hot)
      - ±1.5 mV
      - system
    * - DC error after the trim search, 16 mismatch seeds a corner
-     - -0.463 to +0.346 mV
-     - -0.575 to +0.537 mV (fast_hot)
+     - -0.563 to +0.405 mV
+     - -0.659 to +0.413 mV (fast_hot)
      - ±1.5 mV
      - dcsearch
    * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI on 45b6b39
@@ -149,8 +149,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - dcsearch
    * - DC error before trim, at code 32
-     - -0.028 mV
-     - -0.167 mV (slow_hot)
+     - -0.009 mV
+     - -0.146 mV (slow_hot)
      - reported
      - system
    * - DC error before trim, at code 32, with the core's wire resistance extracted, `make wiring` outside CI on e2adb0e
@@ -159,8 +159,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - wiring
    * - Mean shift of VREFP under the 10 MS/s load
-     - -0.144 mV
-     - -0.194 mV (slow_hot)
+     - -0.173 mV
+     - -0.240 mV (slow_hot)
      - reported
      - system
    * - READY after the start of the supply ramp
@@ -169,28 +169,28 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - 20 us
      - system
    * - VREFP at READY against its final value
-     - 0.0007 mV
-     - 0.0007 mV
+     - 0.0000 mV
+     - 0.0000 mV
      - 1 mV
      - system
    * - AVDD power with the CDAC converting at 10 MS/s
      - 7.30 mW
-     - 8.10 mW (fast_hot)
+     - 8.09 mW (fast_hot)
      - 8 mW at typical
      - system
    * - Phase margin of the replica loop
-     - 80.6 deg
-     - 79.6 deg (slow_cold)
+     - 80.1 deg
+     - 79.7 deg (slow_cold)
      - 60 deg
      - loop
    * - VREFP noise from 1 kHz to 1 GHz, estimated from .noise
-     - 0.034 mV rms
-     - 0.040 mV rms (slow_hot)
+     - 0.032 mV rms
+     - 0.038 mV rms (slow_hot)
      - 0.3 mV
      - noise
    * - Trim reach from code 32, down and up
-     - 30.9 and 29.1 mV
-     - 30.4 and 28.8 mV (slow_cold)
+     - 32.5 and 30.4 mV
+     - 31.6 and 29.8 mV (slow_cold)
      - 20 mV
      - trim
    * - Charge of the worst conversion (codes 510 to 513)
@@ -199,8 +199,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - kick
    * - Excursion of VREF_IN at the auto-zero edges, through 10 kohm
-     - 0.18 mV
-     - 0.29 mV (fast_hot)
+     - 0.038 mV
+     - 0.052 mV (fast_hot)
      - reported
      - system
    * - Comparator noise referred to its input, estimated from .noise
@@ -209,8 +209,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - comp_noise
    * - Largest voltage across any terminal pair of the core's lv devices that reaches a node no supply or gate drives, held for 10 ns, over the supply ramp, calibration and conversions
-     - 1.128 V
-     - 1.188 V (slow_hot)
+     - 1.125 V
+     - 1.187 V (slow_hot)
      - 1.32 V
      - system
    * - Same between DVDD-domain nets, held for 10 ns, and the instantaneous peak of any pair
@@ -232,7 +232,7 @@ The noise density of VREFP against VREFN with the comparator idle, the spectrum 
 Supply and ground rejection
 ---------------------------
 
-AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, `signoff sim signoff/mira.toml psr` at each corner on the layout of this revision).
+AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, CI run of commit 42fc99c).
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,8 @@ AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet
 
 The gain from AVDD peaks near the loop's crossing, where the followers' drain overlap moves G and neither the loop nor the decap holds VREFP yet. Below about 100 kHz the loop removes every path, and above about 10 MHz the decap does.
 
+The plot shows the gains at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `signoff sim doc/plots.toml psr` and doc/plots.py on 42fc99c).
+
 .. image:: mira_rejection.png
 
 The gain from AVSS and AVDD to VREFP, and from AVSS to VREF_IN, at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `make plots`).
@@ -293,19 +295,19 @@ The mid-scale current that centres the trim DAC on code 32 is taken from 32 copi
      - fast_hot
      - Limit
    * - Change of VREFP - VREF_IN at code 32 from -40 C to 125 C, no mismatch (drift)
-     - +0.048 mV
-     - -0.0002 mV
-     - +0.125 mV
+     - +0.074 mV
+     - +0.019 mV
+     - +0.162 mV
      - ±0.5 mV
    * - Trim step at -40 C and at 125 C (drift)
-     - 0.885 and 1.028 mV
-     - 0.933 and 1.084 mV
-     - 0.834 and 0.970 mV
+     - 0.918 and 1.094 mV
+     - 0.967 and 1.150 mV
+     - 0.867 and 1.036 mV
      - reported
    * - Growth of the trim step from -40 C to 125 C (drift)
-     - 16.2%
-     - 16.1%
-     - 16.3%
+     - 19.1%
+     - 18.8%
+     - 19.6%
      - reported
 
 The searched code held and read at the other end of the range, with the CDAC idle (dcsearch, one operating point a seed after the search):
@@ -317,13 +319,13 @@ The searched code held and read at the other end of the range, with the CDAC idl
      - DC error at the far end
      - Testbench
    * - Searched at 27 C (typical), read at -40 C and at 125 C, 16 seeds
-     - -0.607 to +0.568 mV and -0.243 to +0.755 mV
+     - -0.734 to +0.602 mV and -0.869 to +0.842 mV
      - dcsearch
    * - Searched at -40 C (slow_cold), read at 125 C, 16 seeds
-     - -0.715 to +0.892 mV
+     - -0.987 to +0.753 mV
      - dcsearch
    * - Searched at 125 C (fast_hot), read at -40 C, 16 seeds
-     - -1.216 to +0.345 mV
+     - -0.929 to +1.142 mV
      - dcsearch
    * - Searched at -40 C (slow_cold), read at 125 C, 100 seeds, `make mismatch` outside CI
      - mean +0.013 mV, sigma 0.630 mV, worst +1.900 mV; 2 seeds beyond 1.5 mV
@@ -332,10 +334,10 @@ The searched code held and read at the other end of the range, with the CDAC idl
      - sigma 0.372 and 0.450 mV, worst -0.922 and -1.215 mV
      - dcsearch
    * - -10 mV at the OTA input, searched at -40 C (slow_cold) and read at 125 C, and searched at 125 C (slow_hot) and read at -40 C, no mismatch
-     - +1.363 and -1.172 mV
+     - +2.090 and -1.798 mV
      - offset10
 
-The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 16% growth of the step adds about 1.3 mV. Background tracking in mira_cal, still to be built, is to hold the level after READY; until then a converter that needs ±1.5 mV over the whole range must trim again after a large change of temperature.
+The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 19% growth of the step adds about 1.6 mV. Background tracking in mira_cal, still to be built, is to hold the level after READY; until then a converter that needs ±1.5 mV over the whole range must trim again after a large change of temperature.
 
 Calibration
 -----------
@@ -397,7 +399,7 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
 
-The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of the CI run of 643130e, with the core extracted.
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of the CI run of 42fc99c, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -408,70 +410,70 @@ The model testbench takes every parameter from block runs of the transistors at 
      - slow_hot
      - fast_hot
    * - gm (mS)
-     - 38.42
-     - 42.69
-     - 31.15
-     - 32.31
+     - 32.02
+     - 36.09
+     - 25.09
+     - 25.96
    * - tau_loop (ns)
-     - 43.8
-     - 37.0
-     - 54.6
-     - 55.9
+     - 37.4
+     - 31.9
+     - 46.0
+     - 47.7
    * - coupling (%)
-     - 16.6
-     - 18.1
-     - 15.5
-     - 15.3
+     - 21.5
+     - 22.5
+     - 21.0
+     - 20.8
    * - cdecap (nF)
-     - 2.113
-     - 2.048
-     - 2.000
-     - 2.179
+     - 2.109
+     - 2.044
+     - 1.996
+     - 2.175
    * - rdecap (ohm)
      - 0.103
      - 0.103
      - 0.103
      - 0.103
    * - offset at code 32 (mV)
-     - 0.038
-     - -0.029
-     - -0.029
-     - 0.203
+     - 0.061
+     - -0.015
+     - 0.005
+     - 0.258
    * - lsb (mV)
-     - 0.951
-     - 0.939
-     - 1.093
-     - 0.979
+     - 0.996
+     - 0.974
+     - 1.161
+     - 1.048
    * - VREFP noise, transistors and model's .noise (mV rms)
-     - 0.0337
-     - 0.0308
-     - 0.0398
-     - 0.0370
+     - 0.0318
+     - 0.0285
+     - 0.0378
+     - 0.0356
    * - MSB settling error, transistors and model (mV)
-     - 0.1224 and 0.1224
-     - 0.1335 and 0.1338
-     - 0.1414 and 0.1415
-     - 0.1127 and 0.1123
+     - 0.1260 and 0.1258
+     - 0.1375 and 0.1376
+     - 0.1454 and 0.1453
+     - 0.1159 and 0.1154
    * - msb_error_pct (limit 25% at typical)
-     - 0.045
-     - 0.243
-     - 0.039
-     - 0.395
+     - 0.135
+     - 0.082
+     - 0.036
+     - 0.438
    * - Signed bit-window deviation over the kick pattern, transistors and model (mV)
-     - -0.2457 and -0.2479
-     - -0.2523 and -0.2541
-     - -0.3164 and -0.3190
-     - -0.2512 and -0.2551
+     - -0.2801 and -0.2827
+     - -0.2836 and -0.2857
+     - -0.3712 and -0.3747
+     - -0.2961 and -0.3010
    * - pattern_error_pct (limit 25% at every corner)
-     - 0.87
-     - 0.73
-     - 0.84
-     - 1.55
+     - 0.94
+     - 0.72
+     - 0.93
+     - 1.67
    * - Bit-window deviation of the model, 200 conversions (limit 0.8 mV)
-     - 0.247
-     - 0.253
-     - 0.317
-     - 0.252
+     - 0.281
+     - 0.285
+     - 0.372
+     - 0.297
 
 In the test of the measurement (tests/test_measure.py, test_pattern_agreement_needs_the_follower), a follower with half the gm and a decap with no follower at all both fail the 25% limit of pattern_error_pct, the second by over 100%; the comparison at the end of the MSB window alone had moved by 4% for half the gm.
 

@@ -345,3 +345,5 @@ Ground and supply paths to VREFP and VREF_IN
   With those four cuts the gain from AVSS was -39.1 dB, but VREF_IN still followed AVSS at -18.3 dB, rising to 100 MHz. Driving the OTA's input from an ideal buffer took it to -33.1 dB, so the input pair's overlap capacitance to its folding nodes, which ride on AVSS, was moving the bandgap's 10 kohm node. A 20 kohm and 2 pF filter in front of the OTA, like the comparator's, left VREF_IN at -28.9 dB and made VREFP worse (-37.2 dB), because the filtered node moved in its place and the resistor's body sits on the substrate. A 5 pF MIM capacitor from the OTA's input to VREFN holds the node itself: -41.0 dB to VREF_IN and -40.5 dB to VREFP.
 
   From AVDD the gain sat near -31 dB at every corner (-30.6 to -31.3 dB on the schematic with the four cuts, -31.2 to -31.9 dB on the extracted core with the input capacitor too), and with the followers' drains on a separate ideal supply it fell to -60.4 dB, so the path left is the followers' drain overlap onto G (about 1 pF into some 15 pF) and their output conductance, above the loop's crossing and below the decap's pole. A cascode between AVDD and the followers' drains, biased from AVSS, would cut it; it is not built, and psr_avdd_db meets -30 dB by 1.2 dB at slow_hot on the extracted core (1.1 dB at the worst of four mismatch seeds). The wells' own junctions (p-well to deep n-well, deep n-well to substrate) are not in Magic's extraction. Added to the schematic as isolbox elements of the units' size (eight of 16 um by 23 um on VREFP, one on SR), they moved every gain by less than 0.15 dB.
+
+  `bash .ci/run` on a clean clone of 42fc99c gave SIGNOFF PASS on both configurations in 48.6 minutes and 289.5 CPU-minutes, with other simulations on the same eight cores for most of the run. On that machine the same day, the kick testbench at typical took 105 s of CPU on 42fc99c and 82 s on 802f594, the commit before these cuts, against 39 s in the CI run of 643130e, so the machine was slower and the new circuit costs about a quarter more a transient. Runs of the kick deck with the decap's isolbox left out, with the followers' bodies on AVSS, with the decap's bulk on AVSS, and with the compensation capacitor on AVSS or the OTA's input capacitor left out each took the same time within 10%, so the cost was not traced to one change.

@@ -20,40 +20,43 @@ An OTA forces the replica follower's feedback node VFB to VREF_IN through the ga
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, calibration timing, model and curves.
 
-Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 643130e with an empty HOME, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
+Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 42fc99c with an empty HOME, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
 
 | Figure | Typical | Worst over the corners | Limit | Testbench |
 |---|---|---|---|---|
-| bit-window deviation, 12 conversions from the operating point | 0.245 mV | 0.316 mV (slow_hot) | 0.8 mV | kick |
-| bit-window deviation, whole circuit after calibration | 0.245 mV | 0.316 mV (slow_hot) | 0.8 mV | system |
-| DC error after calibration | -0.463 mV | +0.494 mV (slow_hot) | ±1.5 mV | system |
-| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.463 to +0.346 mV | -0.575 mV (fast_hot seed) | ±1.5 mV | dcsearch |
+| bit-window deviation, 12 conversions from the operating point | 0.280 mV | 0.371 mV (slow_hot) | 0.8 mV | kick |
+| bit-window deviation, whole circuit after calibration | 0.280 mV | 0.371 mV (slow_hot) | 0.8 mV | system |
+| DC error after calibration | -0.464 mV | +0.561 mV (slow_hot) | ±1.5 mV | system |
+| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.563 to +0.405 mV | -0.659 mV (fast_hot seed) | ±1.5 mV | dcsearch |
 | DC error after the search, 100 seeds at typical and slow_cold, outside CI (mean, sigma, worst) | -0.059, 0.287, -0.596 mV (99 seeds) | -0.501 mV (slow_cold, 100 seeds) | ±1.5 mV | dcsearch, `make mismatch` |
-| VREFP at LATCH against its settled level | 0.018 mV | 0.023 mV (search48, slow_hot) | 0.05 mV | dcsearch |
-| DC error, balance near code 48 | | -0.308 mV (slow_hot) | ±1.5 mV | search48 |
-| change of VREFP - VREF_IN at code 32 from -40 C to 125 C | +0.048 mV | +0.125 mV (fast_hot) | ±0.5 mV | drift |
-| trim step at -40 C and at 125 C, and its growth | 0.885 and 1.028 mV, +16.2% | 0.933 and 1.084 mV (slow), +16.3% (fast_hot) | reported | drift |
-| DC error at the far end of the range with the searched code held, 16 seeds (typical column: read at -40 C and 125 C) | -0.607 to +0.755 mV | -1.216 mV (searched at fast_hot, read at -40 C) | reported | dcsearch |
+| VREFP at LATCH against its settled level | 0.021 mV | 0.027 mV (search48, slow_cold) | 0.05 mV | dcsearch |
+| DC error, balance near code 48 | | -0.341 mV (slow_hot) | ±1.5 mV | search48 |
+| change of VREFP - VREF_IN at code 32 from -40 C to 125 C | +0.074 mV | +0.162 mV (fast_hot) | ±0.5 mV | drift |
+| trim step at -40 C and at 125 C, and its growth | 0.918 and 1.094 mV, +19.1% | 0.967 and 1.150 mV (slow), +19.6% (fast_hot) | reported | drift |
+| DC error at the far end of the range with the searched code held, 16 seeds (typical column: read at -40 C and 125 C) | -0.869 to +0.842 mV | +1.142 mV (searched at fast_hot, read at -40 C) | reported | dcsearch |
 | same, 100 seeds outside CI, searched at slow_cold and read at 125 C (mean, sigma, worst) | | +0.013, 0.630, +1.900 mV; 2 seeds beyond 1.5 mV | reported | dcsearch, `make mismatch` |
-| same with -10 mV at the OTA input | | +1.363 mV (searched at slow_cold, read at 125 C) | reported | offset10 |
-| error before trim at code 32 | -0.028 mV | -0.167 mV (slow_hot) | reported | system |
+| same with -10 mV at the OTA input | | +2.090 mV (searched at slow_cold, read at 125 C) | reported | offset10 |
+| error before trim at code 32 | -0.009 mV | -0.146 mV (slow_hot) | reported | system |
 | error before trim at code 32 with the core's wire resistance, outside CI | +0.018 mV | -0.052 mV (slow_hot; no figure at fast_hot) | reported | wiring, `make wiring` |
-| load shift at 10 MS/s | -0.144 mV | -0.194 mV (slow_hot) | reported | system |
+| load shift at 10 MS/s | -0.173 mV | -0.240 mV (slow_hot) | reported | system |
 | READY after the supply ramp | 16.65 us | 16.65 us (every corner) | 20 us | system |
 | VREFP at READY against its final value | 0.0000 mV | 0.0000 mV | 1 mV | system |
-| AVDD power with the CDAC converting | 7.30 mW | 8.10 mW (fast_hot) | 8 mW at typical | system |
-| largest voltage across an lv device of the core, held 10 ns | 1.128 V | 1.188 V (slow_hot) | 1.32 V | system |
-| VREF_IN kick at the auto-zero edges | 0.18 mV | 0.29 mV (fast_hot) | reported | system |
-| phase margin of the replica loop | 80.6 deg | 79.6 deg (slow_cold) | 60 deg | loop |
-| VREFP noise, 1 kHz to 1 GHz, from .noise | 0.034 mV rms | 0.040 mV rms (slow_hot) | 0.3 mV | noise |
+| AVDD power with the CDAC converting | 7.30 mW | 8.09 mW (fast_hot) | 8 mW at typical | system |
+| largest voltage across an lv device of the core, held 10 ns | 1.125 V | 1.187 V (slow_hot) | 1.32 V | system |
+| VREF_IN kick at the auto-zero edges | 0.038 mV | 0.052 mV (fast_hot) | reported | system |
+| phase margin of the replica loop | 80.1 deg | 79.7 deg (slow_cold) | 60 deg | loop |
+| VREFP noise, 1 kHz to 1 GHz, from .noise | 0.032 mV rms | 0.038 mV rms (slow_hot) | 0.3 mV | noise |
+| gain from AVSS to VREFP, worst from 1 kHz to 100 MHz, VREFN as the reference | -40.2 dB | -39.1 dB (fast_hot); -39.2 dB at the worst of 4 seeds at slow_hot | -30 dB | psr |
+| gain from AVDD to VREFP, worst from 1 kHz to 100 MHz | -31.7 dB | -31.2 dB (slow_hot); -31.1 dB at the worst of 4 seeds there | -30 dB | psr |
+| gain from AVSS and from AVDD to VREF_IN, worst from 1 kHz to 100 MHz | -40.5 and -45.0 dB | -38.6 dB (fast_hot) and -44.8 dB (slow_cold) | reported | psr |
 | comparator input noise, from .noise | 72.4 uV | 93.7 uV (fast_hot) | reported | comp_noise |
-| trim reach from code 32, down and up | 30.9 and 29.1 mV | 30.4 and 28.8 mV (slow_cold) | 20 mV | trim |
-| trim step of the drawn core alone | 0.95 mV | 0.94 to 1.09 mV | 0.65 to 1.3 mV | core_trim (signoff/core.toml) |
+| trim reach from code 32, down and up | 32.5 and 30.4 mV | 31.6 and 29.8 mV (slow_cold) | 20 mV | trim |
+| trim step of the drawn core alone | 1.00 mV | 0.97 to 1.16 mV | 0.65 to 1.3 mV | core_trim (signoff/core.toml) |
 | charge of the worst conversion (codes 510 to 513) | 0.653 pC | 0.711 pC (slow_hot) | reported | kick |
-| model against transistors, settling error at the end of the MSB window | 0.045% | 0.395% (fast_hot) | 25% at typical | model |
-| model against transistors, signed bit-window deviation over the kick pattern | 0.87% | 1.55% (fast_hot) | 25% | model |
-| model's bit-window deviation, 200 conversions (model) | 0.247 mV | 0.317 mV (slow_hot) | 0.8 mV | model |
-| decap fitted to the output impedance | 2.113 nF | 2.000 nF (slow_hot) | at least 1.8 nF | model |
+| model against transistors, settling error at the end of the MSB window | 0.135% | 0.438% (fast_hot) | 25% at typical | model |
+| model against transistors, signed bit-window deviation over the kick pattern | 0.94% | 1.67% (fast_hot) | 25% | model |
+| model's bit-window deviation, 200 conversions (model) | 0.281 mV | 0.372 mV (slow_hot) | 0.8 mV | model |
+| decap fitted to the output impedance | 2.109 nF | 1.996 nF (slow_hot) | at least 1.8 nF | model |
 | ENOB at a Nyquist input, 1,024 conversions (model) | 9.90 bits | | 9.5 bits, stretch | enob |
 | calibration logic around the model, 43 cases (model) | 0 failures | | 0 | logic |
 | reset test of mira_cal in Icarus, 128 checks | 0 failures | | 0 | reset |
@@ -61,7 +64,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 
 dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39 (the same circuits and layout, with the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again. The frozen code does not hold ±1.5 mV over the whole temperature range at every seed (two of 100 at slow_cold read at 125 C); background tracking, still to be built (signoff/pending), is what is to hold it. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
-`bash .ci/run` on a clean clone of 643130e with an empty HOME took 21.1 minutes and 119.2 CPU-minutes (user plus system time), SIGNOFF PASS on both configurations.
+`bash .ci/run` on a clean clone of 42fc99c with an empty HOME gave SIGNOFF PASS on both configurations and took 48.6 minutes and 289.5 CPU-minutes (user plus system time) while other simulations shared the machine, against 21.1 minutes and 119.2 CPU-minutes for 643130e on an idle one. That run does not show the limit of 30 minutes and 150 CPU-minutes met; doc/design_notes.rst gives the comparison at one testbench.
 
 ## Planted faults
 
