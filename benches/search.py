@@ -38,9 +38,12 @@ FIRST_EDGE = 50e-9
 # the last coarse decision clears its bit at 13.05 us, TRIM_HALF rises at 13.15 us with
 # the first of the fine steps, and the last fine decision clears its bit at 17.05 us
 STOP = 17.2e-6
-# a search that stops with "timestep too small" in a latch decision is run again
-# at the next maximum step, because the stall depends on where the steps fall
-MAX_STEPS = (50e-9, 10e-9, 20e-9)
+# the search transient runs first at ngspice's default reltol, which reads VREFP at every
+# LATCH within a few microvolts of the deck's reltol of 1e-4 in half the time; a search
+# that stops with "timestep too small" in a latch decision is run again at the deck's
+# reltol and then at the next maximum step, because the stall depends on where the steps fall
+RELAXED = ".option reltol=1e-3\n"
+ATTEMPTS = ((RELAXED, 50e-9), ("", 50e-9), ("", 10e-9), ("", 20e-9))
 
 # every run reads the same netlist with the same seed and so the same mismatch draw,
 # which the level at the nominal code must confirm against the search run's start
@@ -246,9 +249,9 @@ class Bench:
         sets = ""
         attempt = 0
         while True:
-            step = MAX_STEPS[attempt]
+            tolerance, step = ATTEMPTS[attempt]
             try:
-                log = self.run(name, (KLU if klu else "") + sets,
+                log = self.run(name, (KLU if klu else "") + sets + tolerance,
                                SEARCH_CONTROL.format(prelude=self.prelude, traces=traces, name=name,
                                                      stop=f"{STOP:g}", step=f"{step:g}",
                                                      no_transient_op=NO_TRANSIENT_OP))
@@ -267,9 +270,10 @@ class Bench:
                     sets = self.start_sets(name)
                     continue
                 stalled = "timestep too small" in text
-                if not stalled or attempt == len(MAX_STEPS) - 1:
+                if not stalled or attempt == len(ATTEMPTS) - 1:
                     raise
-                print(f"search stalled at a maximum step of {step * 1e9:g} ns, run again")
+                relaxed = " and the default reltol" if tolerance else ""
+                print(f"search stalled at a maximum step of {step * 1e9:g} ns{relaxed}, run again")
                 attempt += 1
         time, values = read_wrdata(self.folder / f"{name}.txt")
         if values.shape[1] != len(TRACES):

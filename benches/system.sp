@@ -6,17 +6,20 @@ MIRA whole circuit from the supply ramp through calibration, READY and 20 conver
 .include tests/cases/system_pattern.inc
 .param cdac_t0=20u ramped=1
 
-* clock and reset through kit cells on dvdd, reset released at 2 us
-vclk clk_src 0 pulse(0 {dvdd} 50n 0.1n 0.1n 49.9n 100n)
-xrclk clk_src clk_in 0 rppd w=0.5u l=1.8u b=0
-xbclk clk clk_in dvdd 0 sg13g2_buf_1
+* clock as a digital oscillator at 10 MHz, low for its first 50 ns, because an analog
+* clock edge every 50 ns holds the whole circuit to small time steps; reset through a
+* kit cell on dvdd, released at 2 us
+vclk_control clk_control 0 dc 0
+aclock clk_control clock system_clock
+.model system_clock d_osc(cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12)
 vrst rst_src 0 pwl(0 0 2u 0 2.0001u {dvdd})
 xrrst rst_src rst_in 0 rppd w=0.5u l=1.8u b=0
 xbrst rst_n rst_in dvdd 0 sg13g2_buf_1
 
 * tracking off, so the comparator powers down once READY rises
 vtrack track 0 0
-xcal dvdd 0 clk rst_n comp track trim0 trim1 trim2 trim3 trim4 trim5 trim_half
+xcal dvdd 0 clock rst_n comp track trim0 trim1 trim2 trim3 trim4 trim5 trim_half
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4
 + fine_div0 fine_div1 fine_div2 fine_div3 fine_div4 fine_div5 fine_div6 fine_div7 fine_div8 fine_div9 fine_div10 fine_div11 fine_div12 fine_div13 fine_div14
 + az latch ready track_limit comp_on mira_cal_cosim

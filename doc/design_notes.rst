@@ -365,3 +365,15 @@ Charge pattern repeated in the tracking record
 
 Time steps of the tracking record
   The first record drove mira_cal from an analog clock, digitised VREFP - VREF_IN at every time step for the bench comparator, and drew the CDAC's charge as 13 trapezoids a conversion, and it took 3.2 time points a nanosecond (851,761 points in 268 us). The clock is now a digital source, the comparator's difference is passed only while LATCH is high, so that the ripple of the conversions raises no event between decisions, and each conversion's charge is five 1 ns triangles: the sampling phase's, groups 1 to 3 each at its own edge, and groups 4 to 9 together at the edge of group 4, which falls after LATCH. The record now takes 0.8 points a nanosecond and 16 to 24 s of CPU a direction for 3,000 conversions. A maximum step of 5 ns or 100 ns in place of 20 ns moved every figure by less than 0.2 uV and the CPU by less than 2 s, because the pulses and the logic's edges set the steps.
+
+Fine DAC segments of half a unit
+  The first fine DAC had twelve segments of half a trim unit (the half-LSB cell's 1.5u/15u mirror) and a divider of eight branches. Six full segments are to cancel three of the 35 mid-scale units at the centre code 48, but half-width mirrors carry less than half a unit's current, so the centre was 0.17 mV off at typical (core_trim deck at fine 48 on the schematic) and, as a ratio of unlike devices, would drift with temperature as the mid-scale source had before T1 was fixed. The segments are now six whole trim units and the divider has sixteen branches, which put the centre at -0.008 mV and the fine step at 1/16 of the coarse step (0.0623 mV against 0.997 mV at typical, same deck).
+
+Charge of the divider's floating sources
+  With branch cascodes of 2u/10u, the step from fine code 48 to 47, which hands a segment to the divider and turns fifteen branches on, moved VREFP by 0.29 mV for about 200 ns during conversions (track_burst at typical on the schematic, 0.574 mV of deviation against 0.28 mV without a step). An off branch's cascode source floats up by about 0.3 V, and when it turns on its charge lands on the divider node, which only the 1 uA segment can pull back, so the branch currents into VFB sag until it has. Cascodes of 1u/2u hold a fifth of that charge and gave 0.357 mV. The sixteenths then split within about 15% (0.054 and 0.069 mV for the two steps of the burst), which the monotonicity does not rest on.
+
+Comparator current at power-down read from an operating point
+  The first check of the comparator's power-down read 121 uA from an operating point with the enable low, more than the 56 uA it draws when on. The operating point had found the NOR hold latch at its balanced state, both outputs at 1.57 V, which a latch never holds in a transient. The comp testbench now powers the comparator down 90 ns after its last decision and reads the current over the following 200 ns: 0.0018 uA at typical, with the decision still held.
+
+CPU of the search with the fine bits
+  The fine search added 4 us and five AZ and LATCH pairs to the search transient, and the fine DAC 130 devices to the core, so the search at typical took 222 s of CPU against 107 s before, on the schematic on the same machine, and the 16 mismatch seeds at three corners would have doubled their share of CI. The time points gather at the AZ and LATCH edges, about a hundred at each, and at the clock's analog edges; at ngspice's default reltol of 1e-3 the search takes half the points and reads VREFP at every LATCH within 3 uV of the run at the deck's 1e-4. benches/search.py now runs the search transient at 1e-3 first and falls back to 1e-4 only where that run stalls, and the operating points keep 1e-4.
