@@ -512,6 +512,6 @@ The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells).
 Layout
 ------
 
-mira_core, the followers, sinks, trim DAC and mid-scale source, is drawn in Magic as a common-centroid array of 42,965 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml). The follower row stands in one deep n-well on AVDD, with an isolated p-well island for every unit tied to that unit's source and n-well strips between them, so every unit has the same surroundings. The replica is sensed at the point of its spine where each main unit meets the VREFP bus, a TopMetal1 bar ties the sinks' AVSS strap at both ends and beside every unit, and dummy rows end the trim array above and below. The other blocks are simulated as schematics.
+mira_core, the followers, sinks, trim and fine DACs and mid-scale source, is drawn in Magic as a common-centroid array of 51,539 um2, clean in the kit's DRC deck and matched to its schematic in LVS (signoff/core.toml). The follower row stands in one deep n-well on AVDD, with an isolated p-well island for every unit tied to that unit's source and n-well strips between them, so every unit has the same surroundings. The replica is sensed at the point of its spine where each main unit meets the VREFP bus, a TopMetal1 bar ties the sinks' AVSS strap at both ends and beside every unit, and dummy rows end the trim array above and below. The other blocks are simulated as schematics.
 
 .. image:: mira_core_layout.png

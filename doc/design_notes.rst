@@ -345,3 +345,15 @@ Ground and supply paths to VREFP and VREF_IN
   With those four cuts the gain from AVSS was -39.1 dB, but VREF_IN still followed AVSS at -18.3 dB, rising to 100 MHz. Driving the OTA's input from an ideal buffer took it to -33.1 dB, so the input pair's overlap capacitance to its folding nodes, which ride on AVSS, was moving the bandgap's 10 kohm node. A 20 kohm and 2 pF filter in front of the OTA, like the comparator's, left VREF_IN at -28.9 dB and made VREFP worse (-37.2 dB), because the filtered node moved in its place and the resistor's body sits on the substrate. A 5 pF MIM capacitor from the OTA's input to VREFN holds the node itself: -41.0 dB to VREF_IN and -40.5 dB to VREFP.
 
   From AVDD the gain sat near -31 dB at every corner (-30.6 to -31.3 dB on the schematic with the four cuts, -31.2 to -31.9 dB on the extracted core with the input capacitor too), and with the followers' drains on a separate ideal supply it fell to -60.4 dB, so the path left is the followers' drain overlap onto G (about 1 pF into some 15 pF) and their output conductance, above the loop's crossing and below the decap's pole. A cascode between AVDD and the followers' drains, biased from AVSS, would cut it; it is not built, and psr_avdd_db meets -30 dB by 1.2 dB at slow_hot on the extracted core (1.1 dB at the worst of four mismatch seeds). The wells' own junctions (p-well to deep n-well, deep n-well to substrate) are not in Magic's extraction. Added to the schematic as isolbox elements of the units' size (eight of 16 um by 23 um on VREFP, one on SR), they moved every gain by less than 0.15 dB.
+
+Segment mirrors off vgn
+  The first drawing of the fine DAC's segment cell left out the via from each mirror's gate contact to the row's vgn bus, and signoff's LVS (`signoff extract signoff/core.toml`) found six sg13_hv_nmos gates missing from vgn. The segment cell now takes the trim cell's vgn contact.
+
+Metal rules in the fine DAC
+  The first DRC of the drawn fine DAC (`signoff run signoff/core.toml --only drc`) found 25 M2.d, 5 M3.b and one M2.c1 errors. The segment switches' gate stacks had metal2 pads of 0.3 by 0.3 um (0.09 um2 against 0.144 um2), and they are now 0.3 by 0.5 um. The five tracks over the segment row and the divider's vfb and avdd tracks were 0.5 um wide at a 0.7 um pitch, 0.2 um apart against 0.21 um, and they are now 0.4 um wide. The divider branch that always dumps had a via1 on its grounded gate with no metal2 over it, and that gate now reaches the tap strip on metal1.
+
+Fine-step deck run time and resolution
+  The first fine-step deck set each code with alterparam and a reset, and its 16 sweeps took 105 s at typical (`signoff sim signoff/core.toml core_trim --corner typical`). Almost all of it went into the resets, because each one reloads the extracted core: a reset and an operating point took 6 s, and a further operating point without a reset about 1 s. benches/core_trim.sp now sets the codes with alter on their sources and takes 75 s the same way, signoff's own extraction included. That deck also read each level as VREFP, and meas keeps seven digits, so a level had a resolution of 1 uV against a fine step of 60 uV (handover steps read 0.064 and 0.058 mV). The levels are now read as VREFP - VREF_IN, and the same steps read 0.06405 and 0.05868 mV.
+
+Core testbench at slow_cold with the fine DAC
+  With the fine DAC drawn, the first operating point of core_trim at slow_cold failed in dynamic and true gmin stepping and in source stepping, and ngspice's transient operating point had not finished after 19 minutes when the run was stopped (`signoff run signoff/core.toml`). The fine DAC adds many nodes that only off switches hold, like those of the switched-off trim cells in "Cold operating points". The deck now sets rshunt to 1e12 ohm, as the search and kick decks do, and its run at slow_cold took 65 s (`signoff sim signoff/core.toml core_trim --corner slow_cold`).

@@ -21,13 +21,20 @@ set switch_l 0.13
 # trim resistor, mid-scale pmos mirror, code inverters
 set rtrim_w 2
 set rtrim_l 4.9
-set pair_w 6.4
+set pair_w 7
 set pair_l 2
 set pair_nf 8
 set pair_cascode_l 1
 set inverter_nw 0.5
 set inverter_pw 1
 set inverter_l 0.13
+
+# fine dac: divider branches' cascodes, the shared output and dump cascodes
+set branch_w 2
+set branch_l 10
+set shared_out_w 5
+set shared_dump_w 6
+set shared_l 5
 
 # trim groups by column, top row first (5 to 0 are TRIM5 to TRIM0, h the half cell)
 set trim_map {
@@ -41,9 +48,13 @@ set trim_map {
     54533545
 }
 
-# rows of 8 mid-scale units above and below the trim rows, dummy rows at the ends
-set mid_rows 2
+# mid-scale rows above and below the trim rows, outer row first, and dummy rows at the ends
+set mid_counts {8 9}
 set dummy_rows 1
+
+# segment row through the array's centre, west to east: the six segments pair about the
+# centre and the mid-scale source's odd unit (m) sits on it
+set segment_order {4 2 0 m 1 3 5}
 
 set out build/layout/mira_core.gds
 
@@ -90,6 +101,16 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
+# a quarter turn, channel along y
+proc turn {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell 90 child 0 0
+}
+
+proc complement {name} {
+    string map {trim trimb fine_seg fine_segb fine_div fine_divb} $name
+}
+
 proc halfsize {cell} {
     load $cell
     select top cell
@@ -127,6 +148,11 @@ set trim_cascode [device sg13_hv_nmos w $trim_cascode_w l $trim_cascode_l {*}$ba
 set trim_switch [device sg13_lv_nmos w $switch_w l $switch_l {*}$bare]
 set inverter_n [device sg13_lv_nmos w $inverter_nw l $inverter_l {*}$bare]
 set inverter_p [device sg13_lv_pmos w $inverter_pw l $inverter_l {*}$bare]
+# the fine dac's switches have a bottom gate contact only, so their drains can leave upwards
+set open_switch [device sg13_lv_nmos w $switch_w l $switch_l topc 0 {*}$bare]
+set branch_cascode [device sg13_hv_nmos w $branch_w l $branch_l {*}$bare]
+set shared_out [device sg13_hv_nmos w $shared_out_w l $shared_l {*}$bare]
+set shared_dump [device sg13_hv_nmos w $shared_dump_w l $shared_l {*}$bare]
 
 # a generated guard ring's centre line lies 0.46 um inside the cell's box (0.77 um on hv pmos),
 # the outer edge of its active 0.31 um inside on hv nmos
@@ -138,6 +164,9 @@ lassign [halfsize $pair_mirror] pair_hx pair_hy
 set cascode_a_hx [lindex [halfsize $pair_cascode_a] 0]
 set cascode_b_hx [lindex [halfsize $pair_cascode_b] 0]
 lassign [halfsize $rtrim] rtrim_hx rtrim_hy
+
+# without its top gate contact the generator centres a switch below its channel
+set switch_shift [expr {[lindex [halfsize $trim_switch] 1] - [lindex [halfsize $open_switch] 1]}]
 
 load mira_core
 units microns
@@ -483,7 +512,7 @@ set y_mrm [expr {$mirror_top + 0.87}]
 set y_mrs [expr {$yb + 0.525}]
 set x_mrs [expr {($xa_casc + $dc + $xa_sw - $ds) / 2.0}]
 
-proc mid_cell {x0 y0} {
+proc mid_cell {x0 y0 {tracks {}}} {
     global trim_mirror trim_cascode trim_w mirror_top yb gk dc dm xa_casc xmir xgate xm_node y_mrm y_mrs x_mrs
     set top [expr {$y0 + $mirror_top}]
     set y [expr {$y0 + $yb}]
@@ -500,19 +529,32 @@ proc mid_cell {x0 y0} {
     rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
     rect m1 [expr {$ma + $dc - 0.13}] [expr {$y - 0.18}] [expr {$xn + 0.1}] [expr {$y + 0.18}]
 
-    # the mirror drain and cascode source (both buses) and mrd up to their buses
-    pad m1 $xn [expr {$y0 + $y_mrm}]
-    pad m2 $xn [expr {$y0 + $y_mrm}]
-    cut 1 $xn [expr {$y0 + $y_mrm}]
-    cut 2 $xn [expr {$y0 + $y_mrm}]
-    set xs [expr {$x0 + $x_mrs}]
-    rect m2 [expr {$xs - 0.15}] [expr {$y - 0.25}] [expr {$xs + 0.15}] [expr {$y0 + $y_mrs + 0.25}]
-    cut 1 $xs $y
-    cut 2 $xs [expr {$y0 + $y_mrs}]
-    set xo [expr {$ma - $dc}]
-    pad m2 $xo [expr {$y - 0.18}]
-    cut 1 $xo [expr {$y - 0.18}]
-    cut 2 $xo [expr {$y - 0.18}]
+    if {[llength $tracks]} {
+        # mrs and mrd up to tracks over the row
+        lassign $tracks y_source y_drain
+        set xs [expr {$x0 + $x_mrs}]
+        rect m2 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y_source + 0.25}]
+        cut 1 $xs $y
+        cut 2 $xs $y_source
+        set xo [expr {$ma - $dc}]
+        rect m2 [expr {$xo - 0.15}] [expr {$y + 0.03}] [expr {$xo + 0.15}] [expr {$y_drain + 0.25}]
+        cut 1 $xo [expr {$y + 0.18}]
+        cut 2 $xo $y_drain
+    } else {
+        # the mirror drain and cascode source (both buses) and mrd up to their buses
+        pad m1 $xn [expr {$y0 + $y_mrm}]
+        pad m2 $xn [expr {$y0 + $y_mrm}]
+        cut 1 $xn [expr {$y0 + $y_mrm}]
+        cut 2 $xn [expr {$y0 + $y_mrm}]
+        set xs [expr {$x0 + $x_mrs}]
+        rect m2 [expr {$xs - 0.15}] [expr {$y - 0.25}] [expr {$xs + 0.15}] [expr {$y0 + $y_mrs + 0.25}]
+        cut 1 $xs $y
+        cut 2 $xs [expr {$y0 + $y_mrs}]
+        set xo [expr {$ma - $dc}]
+        pad m2 $xo [expr {$y - 0.18}]
+        cut 1 $xo [expr {$y - 0.18}]
+        cut 2 $xo [expr {$y - 0.18}]
+    }
 
     # vcn and vgn as in the trim cell
     pad m1 $ma [expr {$y + $gk}] 0.5 0.3
@@ -526,19 +568,121 @@ proc mid_cell {x0 y0} {
     cut 2 $xg [expr {$top + 0.2}]
 }
 
-# array rows, top first: dummy rows, mid-scale rows, the trim rows, mid-scale rows, dummy rows
-set plan [concat [lrepeat $dummy_rows dummy] [lrepeat $mid_rows mid] $trim_map [lrepeat $mid_rows mid] [lrepeat $dummy_rows dummy]]
-set ytop [expr {$yp - $rtrim_hy - 1.5}]
-set rows [llength $plan]
+# segment row: the trim unit's mirror under four switches at the switches' pitch, so su sf sd
+# from the west, and the dump, full and divide sides up to tracks over the row, where the
+# centre unit's mrs and mrd also run
+set segment_pitch 1.3
+set segment_tracks {1.25 1.95 2.65 3.35 4.05}
+set segment_h [expr {$yb + [lindex $segment_tracks end] + 0.6}]
+
+proc segment_cell {x0 y0 gates} {
+    global trim_mirror open_switch switch_shift trim_w mirror_top yb gs ds dm xmir xgate segment_pitch segment_tracks lines
+    set top [expr {$y0 + $mirror_top}]
+    set y [expr {$y0 + $yb}]
+    set mx [expr {$x0 + $xmir}]
+    place $trim_mirror $mx [expr {$top - $trim_w / 2.0}]
+    set xs {}
+    foreach k {-1.5 -0.5 0.5 1.5} {
+        set x [expr {$mx + $k * $segment_pitch}]
+        lappend xs $x
+        place $open_switch $x [expr {$y - $switch_shift}]
+    }
+    lassign $xs so su sf sd
+
+    # mirror source to the tap strip, drain up between so and su
+    rect m1 [expr {$mx + $dm - 0.13}] [expr {$y0 + 0.17}] [expr {$mx + $dm + 0.13}] [expr {$top - $trim_w + 0.2}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top - 0.2}] [expr {$mx - $dm + 0.13}] [expr {$top + 0.75}]
+    set xn [expr {($so + $su) / 2.0}]
+    rect m1 [expr {$mx - $dm - 0.13}] [expr {$top + 0.55}] [expr {$xn + 0.1}] [expr {$top + 0.75}]
+    rect m1 [expr {$xn - 0.1}] [expr {$top + 0.55}] [expr {$xn + 0.1}] $y
+    rect m1 [expr {$so + $ds - 0.13}] [expr {$y - 0.18}] [expr {$su - $ds + 0.13}] [expr {$y + 0.18}]
+
+    # vgn as in the trim cell
+    set xg [expr {$x0 + $xgate}]
+    pad m1 $xg [expr {$top + 0.22}] 0.5 0.3
+    pad m2 $xg [expr {$top + 0.2}]
+    cut 1 $xg [expr {$top + 0.22}]
+    cut 2 $xg [expr {$top + 0.2}]
+
+    # su to sf along the row, and over sf to sd
+    rect m1 [expr {$su + $ds - 0.13}] [expr {$y - 0.18}] [expr {$sf - $ds + 0.13}] [expr {$y + 0.18}]
+    set xu [expr {$sd - $ds}]
+    rect m1 [expr {$xu - 0.13}] [expr {$y - 0.18}] [expr {$xu + 0.13}] [expr {$y + 1.05}]
+    rect m1 [expr {$mx - 0.1}] [expr {$y + 0.85}] [expr {$xu + 0.13}] [expr {$y + 1.05}]
+    rect m1 [expr {$mx - 0.1}] $y [expr {$mx + 0.1}] [expr {$y + 1.05}]
+
+    # dump, full and divide
+    foreach x [list [expr {$so - $ds}] [expr {$sf + $ds}] [expr {$sd + $ds}]] track [lrange $segment_tracks 0 2] {
+        set yt [expr {$y + $track}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.05}] [expr {$x + 0.15}] [expr {$yt + 0.25}]
+        cut 1 $x [expr {$y + 0.1}]
+        cut 2 $x $yt
+    }
+
+    # gates down to their code lines
+    set yl [expr {$y - $gs - 0.07}]
+    foreach x $xs net $gates {
+        rect m1 [expr {$x - 0.15}] [expr {$y - $gs - 0.22}] [expr {$x + 0.15}] [expr {$y - $gs + 0.08}]
+        pad m2 $x $yl
+        pad m3 $x $yl
+        cut 1 $x $yl
+        cut 2 $x $yl
+        cut 3 $x $yl
+        lappend lines [list $x $yl $net]
+    }
+}
+
+# a segment's lines: so and su take the segment below (dvdd and avss for the first),
+# sf and sd its own (avss and dvdd for the last)
+proc segment_gates {s} {
+    if {$s == 0} {
+        set below {avss dvdd}
+    } else {
+        set below [list fine_segb[expr {$s - 1}] fine_seg[expr {$s - 1}]]
+    }
+    if {$s == 5} {
+        set own {avss dvdd}
+    } else {
+        set own [list fine_seg$s fine_segb$s]
+    }
+    concat $below $own
+}
+
+# array rows, top first: dummy rows, mid-scale rows, the trim rows about the segment row,
+# mid-scale rows, dummy rows
 set columns [string length [lindex $trim_map 0]]
-set ybot [expr {$ytop - $rows * $cell_h}]
-set x_first [expr {-($columns / 2.0 + 1) * $cell_w}]
-set x_last [expr {$x_first + ($columns + 2) * $cell_w}]
-set first_trim [expr {$dummy_rows + $mid_rows}]
-set last_trim [expr {$first_trim + [llength $trim_map] - 1}]
-set y_first_trim [expr {$ytop - ($first_trim + 1) * $cell_h}]
-set y_last_trim [expr {$ytop - ($last_trim + 1) * $cell_h}]
-set y_last_bused [expr {$ytop - ($rows - $dummy_rows) * $cell_h}]
+set half_trim [expr {[llength $trim_map] / 2}]
+set plan {}
+for {set k 0} {$k < $dummy_rows} {incr k} {lappend plan [list dummy $columns]}
+foreach n $mid_counts {lappend plan [list mid $n]}
+foreach row [lrange $trim_map 0 [expr {$half_trim - 1}]] {lappend plan [list trim $row]}
+lappend plan [list segment [llength $segment_order]]
+foreach row [lrange $trim_map $half_trim end] {lappend plan [list trim $row]}
+foreach n [lreverse $mid_counts] {lappend plan [list mid $n]}
+for {set k 0} {$k < $dummy_rows} {incr k} {lappend plan [list dummy $columns]}
+
+# every row centred on the array's axis, its units between two dummies
+proc slot {count k} {
+    global cell_w
+    expr {($k - $count / 2.0 - 1) * $cell_w}
+}
+
+set ytop [expr {$yp - $rtrim_hy - 1.5}]
+set x_first [slot $columns 0]
+set x_last [expr {[slot $columns [expr {$columns + 1}]] + $cell_w}]
+set row_ys {}
+set y0 $ytop
+foreach entry $plan {
+    set y0 [expr {$y0 - ([lindex $entry 0] eq "segment" ? $segment_h : $cell_h)}]
+    lappend row_ys $y0
+}
+set ybot $y0
+set trim_rows [lsearch -all -index 0 $plan trim]
+set mid_rows [lsearch -all -index 0 $plan mid]
+set y_first_trim [lindex $row_ys [lindex $trim_rows 0]]
+set y_last_trim [lindex $row_ys [lindex $trim_rows end]]
+set y_last_bused [lindex $row_ys [lindex $mid_rows end]]
 
 # spines beside the array: dvdd on the west, the mid-scale units' links on the east
 set x_dvdd [expr {$x_vgn + 2.0}]
@@ -550,7 +694,7 @@ set x_mrd_link [expr {$x_last + 5.0}]
 set signals {}
 foreach bit {0 1 2 3 4 5 h} {
     set name [code $bit]
-    lappend signals $name [string map {trim trimb} $name]
+    lappend signals $name [complement $name]
 }
 for {set c 0} {$c < $columns} {incr c} {
     set groups {}
@@ -567,31 +711,55 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
+set x_west [expr {$x_avss + 12.0}]
+
+# divider row under the array, west to east: the dump and output cascodes, a dummy, the
+# sixteen branches and a dummy; its landings for the segment row's tracks are fixed here
+set x_inv [expr {$x_west + 3.0}]
+set coarse_inverters 7
+set segment_inverters 5
+set x_divider [expr {$x_inv + 3.0 * ($coarse_inverters + $segment_inverters - 1) + 2.5}]
+set shared_dump_hx [expr {$shared_dump_w / 2.0 + 0.37}]
+set shared_out_hx [expr {$shared_out_w / 2.0 + 0.37}]
+set branch_hx [expr {2.0 + $branch_w / 2.0 + 0.37}]
+set branch_gap 1.26
+set branch_pitch [expr {2 * $branch_hx + $branch_gap}]
+set x_shared_dump [expr {$x_divider + $shared_dump_hx}]
+set x_shared_out [expr {$x_shared_dump + $shared_dump_hx + $branch_gap + $shared_out_hx}]
+set x_branch_west [expr {$x_shared_out + $shared_out_hx + $branch_gap + $branch_hx}]
+set branches 16
+set landings [list $x_shared_dump $x_shared_out $x_branch_west]
+
+set lines {}
 set mid_ys {}
-for {set r 0} {$r < $rows} {incr r} {
-    set kind [lindex $plan $r]
-    set y0 [expr {$ytop - ($r + 1) * $cell_h}]
+set centre [lsearch $segment_order m]
+foreach entry $plan y0 $row_ys {
+    lassign $entry kind what
+    set count [expr {$kind eq "trim" ? $columns : $what}]
+    set west [slot $count 1]
+    set east [slot $count [expr {$count + 1}]]
 
     # tap strip, avss spine
-    box values [grid [expr {$x_first + 0.3}]]um [grid [expr {$y0 + 0.17}]]um [grid [expr {$x_last - 0.3}]]um [grid [expr {$y0 + 0.33}]]um
+    box values [grid [expr {[slot $count 0] + 0.3}]]um [grid [expr {$y0 + 0.17}]]um [grid [expr {$east + $cell_w - 0.3}]]um [grid [expr {$y0 + 0.33}]]um
     sg13g2::hvsubconn_draw
-    rect m1 [expr {$x_avss - 0.15}] [expr {$y0 + 0.17}] [expr {$x_first + 1.0}] [expr {$y0 + 0.33}]
+    rect m1 [expr {$x_avss - 0.15}] [expr {$y0 + 0.17}] [expr {[slot $count 0] + 1.0}] [expr {$y0 + 0.33}]
     pad m1 $x_avss [expr {$y0 + 0.25}]
     stack $x_avss [expr {$y0 + 0.25}] 1 4
 
     set tm [expr {$y0 + $mirror_top}]
     set y [expr {$y0 + $yb}]
-    set east [expr {$x_last - $cell_w}]
-    set west [expr {$x_first + $cell_w}]
+    trim_cell [slot $count 0] $y0 $trim_mirror $trim_w "" ""
+    trim_cell $east $y0 $trim_mirror $trim_w "" ""
     if {$kind eq "dummy"} {
-        for {set c -1} {$c <= $columns} {incr c} {
-            trim_cell [expr {$x_first + ($c + 1) * $cell_w}] $y0 $trim_mirror $trim_w "" ""
+        for {set k 1} {$k <= $count} {incr k} {
+            trim_cell [slot $count $k] $y0 $trim_mirror $trim_w "" ""
         }
         continue
     }
 
-    # bias buses
-    rect m3 [expr {$x_vcn - 0.3}] [expr {$tm - 1.4}] $east [expr {$tm - 0.9}]
+    # bias buses, vcn in the segment row only as far as its mid-scale unit
+    set vcn_end [expr {$kind eq "segment" ? [slot $count [expr {$centre + 1}]] + $xa_casc + 0.5 : $east}]
+    rect m3 [expr {$x_vcn - 0.3}] [expr {$tm - 1.4}] $vcn_end [expr {$tm - 0.9}]
     rect m3 [expr {$x_vgn - 0.3}] [expr {$tm - 0.05}] $east [expr {$tm + 0.45}]
     cut 3 $x_vcn [expr {$tm - 1.15}]
     cut 3 $x_vgn [expr {$tm + 0.2}]
@@ -605,14 +773,36 @@ for {set r 0} {$r < $rows} {incr r} {
             cut 3 $x $yl
         }
         lappend mid_ys $y0
-        for {set c -1} {$c <= $columns} {incr c} {
-            set x0 [expr {$x_first + ($c + 1) * $cell_w}]
-            if {$c < 0 || $c == $columns} {
-                trim_cell $x0 $y0 $trim_mirror $trim_w "" ""
+        for {set k 1} {$k <= $count} {incr k} {
+            mid_cell [slot $count $k] $y0
+        }
+        continue
+    }
+
+    if {$kind eq "segment"} {
+        set tracks {}
+        foreach track $segment_tracks {lappend tracks [expr {$y + $track}]}
+        for {set k 1} {$k <= $count} {incr k} {
+            set item [lindex $segment_order [expr {$k - 1}]]
+            if {$item eq "m"} {
+                set x_centre [slot $count $k]
+                mid_cell $x_centre $y0 [lrange $tracks 3 4]
             } else {
-                mid_cell $x0 $y0
+                segment_cell [slot $count $k] $y0 [segment_gates $item]
             }
         }
+
+        # dump, full and divide from their landings to the last segment, mrs and mrd to their links
+        set reach [expr {[slot $count $count] + $xmir + 1.5 * $segment_pitch + $ds + 0.15}]
+        foreach x $landings yt [lrange $tracks 0 2] {
+            rect m3 [expr {$x - 0.3}] [expr {$yt - 0.2}] $reach [expr {$yt + 0.2}]
+            stack $x $yt 3 5
+        }
+        foreach x [list [expr {$x_centre + $x_mrs}] [expr {$x_centre + $xa_casc - $dc}]] link [list $x_mrs_link $x_mrd_link] yt [lrange $tracks 3 4] {
+            rect m3 [expr {$x - 0.15}] [expr {$yt - 0.2}] [expr {$link + 0.3}] [expr {$yt + 0.2}]
+            cut 3 $link $yt
+        }
+        set segment_tracks_y $tracks
         continue
     }
 
@@ -624,13 +814,9 @@ for {set r 0} {$r < $rows} {incr r} {
     cut 3 0 [expr {$y - 0.25}]
     cut 4 0 [expr {$y - 0.25}]
 
-    for {set c -1} {$c <= $columns} {incr c} {
-        set x0 [expr {$x_first + ($c + 1) * $cell_w}]
-        if {$c < 0 || $c == $columns} {
-            trim_cell $x0 $y0 $trim_mirror $trim_w "" ""
-            continue
-        }
-        set bit [string index $kind $c]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x0 [slot $columns [expr {$c + 1}]]
+        set bit [string index $what $c]
         if {$bit eq "h"} {
             trim_cell $x0 $y0 $half_mirror $half_w $line_en($c,$bit) $line_enb($c,$bit)
         } else {
@@ -639,8 +825,6 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# vfb spine and its label
-rect m5 -0.2 [expr {$y_last_trim + $yb - 0.5}] 0.2 [expr {$yp - $tr + 0.25}]
 pin vfb m3 0 [expr {$yp - $tr}]
 
 # mid-scale pmos pair east of the array at the trim rows' centre, away from every sink
@@ -673,46 +857,194 @@ rect m4 [expr {$xfeed - 0.2}] [expr {$yq + 1.0}] [expr {$xfeed + 0.2}] [expr {$y
 rect via3 [expr {$xfeed - 0.1}] [expr {$yq + 1.2}] [expr {$xfeed + 0.1}] [expr {$yq + $sq - 0.4}]
 rect via3 [expr {$xfeed - 0.1}] [expr {$yf + 2.0}] [expr {$xfeed + 0.1}] [expr {$yf + 5.5}]
 
-# spines from the main array down the left side
-rect m4 [expr {$x_avdd - 0.2}] [expr {$y_last_trim + $yb + $ya - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
-rect via3 [expr {$x_avdd - 0.1}] [expr {$yf + 1.0}] [expr {$x_avdd + 0.1}] [expr {$yf + $sf - 0.5}]
-rect m4 [expr {$x_vcn - 0.2}] [expr {$y_last_bused + $mirror_top - 1.4}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
-cut 3 $x_vcn [expr {$yc + $gc}]
-rect m4 [expr {$x_vgn - 0.2}] [expr {$y_last_bused + $mirror_top - 0.05}] [expr {$x_vgn + 0.2}] [expr {$ym - $gm + 0.25}]
-cut 3 $x_vgn [expr {$ym - $gm}]
-
-# code collectors under the array
-set x_west [expr {$x_avss + 12.0}]
+# code collectors under the array: the coarse and segment lines, their complements, dvdd and avss
+set collected $signals
+for {set s 0} {$s < 5} {incr s} {lappend collected fine_seg$s fine_segb$s}
+lappend collected dvdd avss
 set j 0
-foreach name $signals {
+foreach name $collected {
     set ycol($name) [expr {$ybot - 0.8 - 0.7 * $j}]
-    rect m3 $x_west [expr {$ycol($name) - 0.15}] [expr {$x_last - $cell_w}] [expr {$ycol($name) + 0.15}]
+    set start $x_west
+    if {$name eq "dvdd"} {set start $x_dvdd}
+    if {$name eq "avss"} {set start $x_avss}
+    rect m3 [expr {$start - 0.3}] [expr {$ycol($name) - 0.15}] [expr {$x_last - $cell_w}] [expr {$ycol($name) + 0.15}]
+    if {$start != $x_west} {
+        pad m3 $start $ycol($name)
+        cut 3 $start $ycol($name)
+    }
     incr j
 }
 for {set c 0} {$c < $columns} {incr c} {
     foreach key [array names line_en $c,*] {
         set bit [lindex [split $key ,] 1]
         set name [code $bit]
-        foreach x [list $line_en($key) $line_enb($key)] sig [list $name [string map {trim trimb} $name]] {
+        foreach x [list $line_en($key) $line_enb($key)] sig [list $name [complement $name]] {
             rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$y_first_trim + $yb + $yg + 0.25}]
             cut 3 $x $ycol($sig)
         }
     }
 }
+foreach line $lines {
+    lassign $line x yl sig
+    rect m4 [expr {$x - 0.15}] [expr {$ycol($sig) - 0.25}] [expr {$x + 0.15}] [expr {$yl + 0.25}]
+    cut 3 $x $ycol($sig)
+}
 
-# code inverters on dvdd, sources to the tap strips
-set last_signal [lindex $signals end]
-set yip [expr {$ycol($last_signal) - 2.5}]
+# divider row: cascodes turned a quarter so the branches stand at 8 um, drains on the vfb and
+# avdd tracks over them, vcn across their middle, divide below them, the switches under that
+set half_branch [expr {$branch_l / 2.0 + 0.34}]
+set yd [expr {$ycol([lindex $collected end]) - 1.25 - 7.0}]
+set y_vfb_d [expr {$yd + 6.3}]
+set y_avdd_d [expr {$yd + 7.0}]
+set y_divide_d [expr {$yd - 4.0}]
+set y_switch_d [expr {$yd - $half_branch - 1.0 - ($switch_w / 2.0 + 0.18)}]
+set y_gate_d [expr {$y_switch_d - $gs - 0.07}]
+set y_tap_d [expr {$y_switch_d - 1.25}]
+set x_branch_east [expr {$x_branch_west + ($branches + 1) * $branch_pitch}]
+
+proc branch {xb en enb} {
+    global branch_cascode open_switch switch_shift branch_w half_branch yd y_vfb_d y_avdd_d y_divide_d y_switch_d y_gate_d y_tap_d gs ds
+    set xl [expr {$xb - 2.0}]
+    set xr [expr {$xb + 2.0}]
+    set sl [expr {$xb - 0.65}]
+    set sr [expr {$xb + 0.65}]
+    set y $y_switch_d
+    turn $branch_cascode $xl $yd
+    turn $branch_cascode $xr $yd
+    place $open_switch $sl [expr {$y - $switch_shift}]
+    place $open_switch $sr [expr {$y - $switch_shift}]
+    set edge [expr {$half_branch - 0.15}]
+    set reach [expr {$branch_w / 2.0 - 0.07}]
+    set gate [expr {$branch_w / 2.0 + 0.22}]
+
+    # dummy: every terminal on one metal1 plate down to the tap strip
+    if {$en eq ""} {
+        rect m1 [expr {$xl - $gate - 0.15}] [expr {$y_tap_d - 0.08}] [expr {$xr + $gate + 0.15}] [expr {$yd + $half_branch + 0.11}]
+        return
+    }
+
+    # cascode sources down to the switches' outer sides, divide between the switches
+    foreach xc [list $xl $xr] xs [list $sl $sr] side {-1 1} {
+        set xv [expr {$xc - $side * 0.7}]
+        set xo [expr {$xs + $side * $ds}]
+        rect m1 [expr {$xv - 0.13}] [expr {$y - 0.18}] [expr {$xv + 0.13}] [expr {$yd - $edge}]
+        rect m1 [expr {min($xv, $xo) - 0.13}] [expr {$y - 0.18}] [expr {max($xv, $xo) + 0.13}] [expr {$y + 0.18}]
+    }
+    rect m1 [expr {$sl + $ds - 0.13}] [expr {$y - 0.18}] [expr {$sr - $ds + 0.13}] [expr {$y + 0.3}]
+    rect m2 [expr {$xb - 0.15}] [expr {$y - 0.05}] [expr {$xb + 0.15}] [expr {$y_divide_d + 0.25}]
+    cut 1 $xb [expr {$y + 0.1}]
+    cut 2 $xb $y_divide_d
+
+    # vcn on the inner gate strips
+    foreach x [list [expr {$xl + $gate}] [expr {$xr - $gate}]] {
+        pad m1 $x $yd
+        pad m2 $x $yd
+        cut 1 $x $yd
+        cut 2 $x $yd
+    }
+
+    # drains up to avdd and vfb
+    foreach xc [list $xl $xr] yt [list $y_avdd_d $y_vfb_d] {
+        rect m1 [expr {$xc - $reach}] [expr {$yd + $edge}] [expr {$xc + $reach}] [expr {$yd + $half_branch + 0.11}]
+        rect m2 [expr {$xc - 0.15}] [expr {$yd + $edge + 0.02}] [expr {$xc + 0.15}] [expr {$yt + 0.25}]
+        cut 1 $xc [expr {$yd + $edge + 0.13}]
+        cut 2 $xc $yt
+    }
+
+    # gates on their bottom contacts, an avss gate straight down to the tap strip
+    foreach xs [list $sl $sr] net [list $enb $en] {
+        if {$net eq "avss"} {
+            rect m1 [expr {$xs - 0.15}] [expr {$y_tap_d - 0.08}] [expr {$xs + 0.15}] [expr {$y - $gs + 0.08}]
+            continue
+        }
+        rect m1 [expr {$xs - 0.15}] [expr {$y - $gs - 0.22}] [expr {$xs + 0.15}] [expr {$y - $gs + 0.08}]
+        cut 1 $xs $y_gate_d
+    }
+}
+
+# a shared cascode, source from the segment row on metal5, drain up to its track
+proc shared_cascode {cell x w yt ysource} {
+    global shared_l yd
+    turn $cell $x $yd
+    set end [expr {$shared_l / 2.0 + 0.19}]
+    set reach [expr {$w / 2.0 - 0.07}]
+    rect m1 [expr {$x - $reach}] [expr {$yd + $end - 0.08}] [expr {$x + $reach}] [expr {$yd + $end + 0.26}]
+    rect m2 [expr {$x - 0.15}] [expr {$yd + $end - 0.03}] [expr {$x + 0.15}] [expr {$yt + 0.25}]
+    cut 1 $x [expr {$yd + $end + 0.09}]
+    cut 2 $x $yt
+    set ys [expr {$yd - $end - 0.09}]
+    rect m1 [expr {$x - $reach}] [expr {$yd - $end - 0.26}] [expr {$x + $reach}] [expr {$yd - $end + 0.08}]
+    stack $x $ys 1 5
+    rect m5 [expr {$x - 0.2}] [expr {$ys - 0.25}] [expr {$x + 0.2}] [expr {$ysource + 0.25}]
+    set xg [expr {$x + $w / 2.0 + 0.22}]
+    pad m1 $xg $yd
+    pad m2 $xg $yd
+    cut 1 $xg $yd
+    cut 2 $xg $yd
+}
+
+lassign $segment_tracks_y y_dump_s y_full_s y_divide_s
+shared_cascode $shared_dump $x_shared_dump $shared_dump_w $y_avdd_d $y_dump_s
+shared_cascode $shared_out $x_shared_out $shared_out_w $y_vfb_d $y_full_s
+branch $x_branch_west "" ""
+branch $x_branch_east "" ""
+
+# branches in centre-out order, so a gradient along the row does not add up over the code
+set xb_last [expr {$x_branch_east - $branch_pitch}]
+for {set j 0} {$j < $branches} {incr j} {
+    if {$j % 2 == 0} {
+        set q [expr {$branches / 2 + $j / 2}]
+    } else {
+        set q [expr {$branches / 2 - 1 - ($j - 1) / 2}]
+    }
+    set xb($j) [expr {$x_branch_west + ($q + 1) * $branch_pitch}]
+    if {$j == $branches - 1} {
+        branch $xb($j) avss dvdd
+    } else {
+        branch $xb($j) fine_div$j fine_divb$j
+    }
+}
+
+# divider tracks: vfb from the spine, avdd and vcn from theirs, divide from its landing
+rect m3 [expr {$x_shared_out - 0.3}] [expr {$y_vfb_d - 0.2}] [expr {$xb_last + 2.3}] [expr {$y_vfb_d + 0.2}]
+stack 0 $y_vfb_d 3 5
+rect m3 [expr {$x_avdd - 0.3}] [expr {$y_avdd_d - 0.2}] [expr {$xb_last - 1.7}] [expr {$y_avdd_d + 0.2}]
+cut 3 $x_avdd $y_avdd_d
+rect m3 [expr {$x_vcn - 0.3}] [expr {$yd - 0.25}] [expr {$xb_last + 1.2}] [expr {$yd + 0.25}]
+cut 3 $x_vcn $yd
+rect m3 [expr {$x_branch_west - 0.3}] [expr {$y_divide_d - 0.25}] [expr {$xb_last + 0.3}] [expr {$y_divide_d + 0.25}]
+stack $x_branch_west $y_divide_d 3 5
+rect m5 [expr {$x_branch_west - 0.2}] [expr {$y_divide_d - 0.25}] [expr {$x_branch_west + 0.2}] [expr {$y_divide_s + 0.25}]
+
+# divider tap strip
+box values [grid [expr {$x_divider + 0.3}]]um [grid [expr {$y_tap_d - 0.08}]]um [grid [expr {$x_branch_east + $branch_hx}]]um [grid [expr {$y_tap_d + 0.08}]]um
+sg13g2::hvsubconn_draw
+rect m1 [expr {$x_avss - 0.15}] [expr {$y_tap_d - 0.08}] [expr {$x_divider + 1.0}] [expr {$y_tap_d + 0.08}]
+pad m1 $x_avss $y_tap_d
+stack $x_avss $y_tap_d 1 4
+
+# vfb spine from the resistor's foot down through the trim array to the divider
+rect m5 -0.2 [expr {$y_vfb_d - 0.25}] 0.2 [expr {$yp - $tr + 0.25}]
+
+# spines from the main array down the left side
+rect m4 [expr {$x_avdd - 0.2}] [expr {$y_avdd_d - 0.25}] [expr {$x_avdd + 0.2}] [expr {$yf + $sf - 0.3}]
+rect via3 [expr {$x_avdd - 0.1}] [expr {$yf + 1.0}] [expr {$x_avdd + 0.1}] [expr {$yf + $sf - 0.5}]
+rect m4 [expr {$x_vcn - 0.2}] [expr {$yd - 0.25}] [expr {$x_vcn + 0.2}] [expr {$yc + $gc + 0.25}]
+cut 3 $x_vcn [expr {$yc + $gc}]
+rect m4 [expr {$x_vgn - 0.2}] [expr {$y_last_bused + $mirror_top - 0.05}] [expr {$x_vgn + 0.2}] [expr {$ym - $gm + 0.25}]
+cut 3 $x_vgn [expr {$ym - $gm}]
+
+# code inverters on dvdd under the divider, sources to the tap strips: the coarse and segment
+# inverters to the west, each divider inverter under its branch
+set yip [expr {$y_tap_d - 3.0}]
 set yin [expr {$yip - 2.5}]
 set ymid [expr {($yip + $yin) / 2.0}]
 set dn [expr {$inverter_l / 2.0 + 0.19}]
 set gate_n [expr {$inverter_nw / 2.0 + 0.22}]
 set gate_p [expr {$inverter_pw / 2.0 + 0.22}]
-set x_inv [expr {$x_west + 3.0}]
-set k 0
-foreach bit {0 1 2 3 4 5 h} {
-    set name [code $bit]
-    set x [expr {$x_inv + 3.0 * $k}]
+
+proc inverter {x} {
+    global inverter_p inverter_n yip yin ymid dn gate_n gate_p
     place $inverter_p $x $yip
     place $inverter_n $x $yin
 
@@ -726,21 +1058,31 @@ foreach bit {0 1 2 3 4 5 h} {
     rect m1 [expr {$x + $dn - 0.13}] [expr {$yin - 0.1}] [expr {$x + 1.26}] [expr {$yin + 0.1}]
     rect m1 [expr {$x + 1.0}] [expr {$yin - 1.33}] [expr {$x + 1.26}] [expr {$yin + 0.1}]
 
-    # gate and its code line
+    # gate, drains
     rect m1 [expr {$x - 0.13}] [expr {$yin + $gate_n - 0.08}] [expr {$x + 0.13}] [expr {$yip - $gate_p + 0.08}]
+    set xd [expr {$x - $dn}]
+    rect m2 [expr {$xd - 0.15}] [expr {$yin - 0.25}] [expr {$xd + 0.15}] [expr {$yip + 0.25}]
+    cut 1 $xd $yin
+    cut 1 $xd $yip
+}
+
+set k 0
+set names {}
+foreach bit {0 1 2 3 4 5 h} {lappend names [code $bit]}
+for {set s 0} {$s < $segment_inverters} {incr s} {lappend names fine_seg$s}
+foreach name $names {
+    set x [expr {$x_inv + 3.0 * $k}]
+    inverter $x
+
+    # input and output lines up to their collectors
     rect m1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.75}] [expr {$ymid + 0.13}]
     pad m1 [expr {$x + 0.6}] $ymid
     stack [expr {$x + 0.6}] $ymid 1 4
     rect m4 [expr {$x + 0.45}] [expr {$ymid - 0.25}] [expr {$x + 0.75}] [expr {$ycol($name) + 0.25}]
     cut 3 [expr {$x + 0.6}] $ycol($name)
-
-    # drains and the complement line
     set xd [expr {$x - $dn}]
-    rect m2 [expr {$xd - 0.15}] [expr {$yin - 0.25}] [expr {$xd + 0.15}] [expr {$yip + 0.25}]
-    cut 1 $xd $yin
-    cut 1 $xd $yip
     stack $xd $yip 2 4
-    set comp [string map {trim trimb} $name]
+    set comp [complement $name]
     rect m4 [expr {$xd - 0.15}] [expr {$yip - 0.25}] [expr {$xd + 0.15}] [expr {$ycol($comp) + 0.25}]
     cut 3 $xd $ycol($comp)
 
@@ -748,8 +1090,29 @@ foreach bit {0 1 2 3 4 5 h} {
     incr k
 }
 
+# divider inverters: the drain straight up to the branch's enb switch, the input over to its en line
+set x_end $x_inv
+for {set j 0} {$j < $branches - 1} {incr j} {
+    set x [expr {$xb($j) - 0.65 + $dn}]
+    set x_end [expr {max($x_end, $x)}]
+    inverter $x
+    set xe [expr {$xb($j) + 0.65}]
+    set xd [expr {$x - $dn}]
+    rect m1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$xe + 0.15}] [expr {$ymid + 0.13}]
+    pad m1 $xe $ymid
+    cut 1 $xe $ymid
+    rect m2 [expr {$xe - 0.15}] [expr {$ymid - 0.25}] [expr {$xe + 0.15}] [expr {$y_gate_d + 0.15}]
+    rect m2 [expr {$xd - 0.15}] $yip [expr {$xd + 0.15}] [expr {$y_gate_d + 0.15}]
+    pin fine_div$j m2 $xe $ymid
+}
+
+# the last branch always dumps, its enb down to the dvdd rail
+set x $xb([expr {$branches - 1}])
+rect m2 [expr {$x - 0.8}] [expr {$yip + 1.2}] [expr {$x - 0.5}] [expr {$y_gate_d + 0.15}]
+pad m1 [expr {$x - 0.65}] [expr {$yip + 1.45}]
+cut 1 [expr {$x - 0.65}] [expr {$yip + 1.45}]
+
 # tap strips of the inverters: n-tap in one well on dvdd, p-tap on avss
-set x_end [expr {$x_inv + 3.0 * ($k - 1)}]
 rect nwell [expr {$x_inv - 1.2}] [expr {$yip - 0.81}] [expr {$x_end + 1.6}] [expr {$yip + 1.91}]
 box values [grid [expr {$x_inv - 0.8}]]um [grid [expr {$yip + 1.37}]]um [grid [expr {$x_end + 1.26}]]um [grid [expr {$yip + 1.53}]]um
 paint nsc
