@@ -377,3 +377,15 @@ Comparator current at power-down read from an operating point
 
 CPU of the search with the fine bits
   The fine search added 4 us and five AZ and LATCH pairs to the search transient, and the fine DAC 130 devices to the core, so the search at typical took 222 s of CPU against 107 s before, on the schematic on the same machine, and the 16 mismatch seeds at three corners would have doubled their share of CI. The time points gather at the AZ and LATCH edges, about a hundred at each, and at the clock's analog edges; at ngspice's default reltol of 1e-3 the search takes half the points and reads VREFP at every LATCH within 3 uV of the run at the deck's 1e-4. benches/search.py now runs the search transient at 1e-3 first and falls back to 1e-4 only where that run stalls, and the operating points keep 1e-4.
+
+Segment mirrors off vgn
+  The first drawing of the fine DAC's segment cell left out the via from each mirror's gate contact to the row's vgn bus, and signoff's LVS (`signoff extract signoff/core.toml`) found six sg13_hv_nmos gates missing from vgn. The segment cell now takes the trim cell's vgn contact.
+
+Metal rules in the fine DAC
+  The first DRC of the drawn fine DAC (`signoff run signoff/core.toml --only drc`) found 25 M2.d, 5 M3.b and one M2.c1 errors. The segment switches' gate stacks had metal2 pads of 0.3 by 0.3 um (0.09 um2 against 0.144 um2), and they are now 0.3 by 0.5 um. The five tracks over the segment row and the divider's vfb and avdd tracks were 0.5 um wide at a 0.7 um pitch, 0.2 um apart against 0.21 um, and they are now 0.4 um wide. The divider branch that always dumps had a via1 on its grounded gate with no metal2 over it, and that gate now reaches the tap strip on metal1.
+
+Fine-step deck run time and resolution
+  The first fine-step deck set each code with alterparam and a reset, and its 16 sweeps took 105 s at typical (`signoff sim signoff/core.toml core_trim --corner typical`). Almost all of it went into the resets, because each one reloads the extracted core: a reset and an operating point took 6 s, and a further operating point without a reset about 1 s. benches/core_trim.sp now sets the codes with alter on their sources and takes 75 s the same way, signoff's own extraction included. That deck also read each level as VREFP, and meas keeps seven digits, so a level had a resolution of 1 uV against a fine step of 60 uV (handover steps read 0.064 and 0.058 mV). The levels are now read as VREFP - VREF_IN, and the same steps read 0.06405 and 0.05868 mV.
+
+Core testbench at slow_cold with the fine DAC
+  With the fine DAC drawn, the first operating point of core_trim at slow_cold failed in dynamic and true gmin stepping and in source stepping, and ngspice's transient operating point had not finished after 19 minutes when the run was stopped (`signoff run signoff/core.toml`). The fine DAC adds many nodes that only off switches hold, like those of the switched-off trim cells in "Cold operating points". The deck now sets rshunt to 1e12 ohm, as the search and kick decks do, and its run at slow_cold took 65 s (`signoff sim signoff/core.toml core_trim --corner slow_cold`).
