@@ -30,8 +30,8 @@ set inverter_pw 1
 set inverter_l 0.13
 
 # fine dac: divider branches' cascodes, the shared output and dump cascodes
-set branch_w 2
-set branch_l 10
+set branch_w 1
+set branch_l 2
 set shared_out_w 5
 set shared_dump_w 6
 set shared_l 5
