@@ -11,7 +11,7 @@ MIRA whole circuit from the supply ramp through calibration, READY and 20 conver
 * kit cell on dvdd, released at 2 us
 vclk_control clk_control 0 dc 0
 aclock clk_control clock system_clock
-.model system_clock d_osc(cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=180
+.model system_clock d_osc(cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 vrst rst_src 0 pwl(0 0 2u 0 2.0001u {dvdd})
 xrrst rst_src rst_in 0 rppd w=0.5u l=1.8u b=0
