@@ -289,6 +289,36 @@ Trim DAC
 
 VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots` on 643130e). At typical the steps run from 0.93 to 0.98 mV and shrink slowly towards the top codes, so the curve is monotonic and the search with the half-LSB cell leaves at most half a step, 0.49 mV, before the comparator's own error. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
 
+The fine DAC tracks VREFP after READY and finishes the power-up search. Its 96 codes step a sixteenth of the coarse step and never carry into the coarse cells. Six segments, each a trim unit's mirror, go to VFB below the code's upper part (FINE_SEG), the segment at it feeds a divider of sixteen branches, of which the code's lower part (FINE_DIV) reach VFB, and the segments above it dump. A step therefore adds or removes one branch, or hands the divided segment to VFB together with its last branch, so the DAC is monotonic whatever the mismatch. Three more mid-scale units cancel the three full segments of the centre code 48, which keeps the centre on code 32's level at any temperature. A code change steers current between VFB and AVDD, as the coarse cells do, and disturbs no bias line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine DAC, drawn core alone (core_trim)
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Limit
+   * - Mean step from code 0 to 95
+     - @FS_TYP@
+     - @FS_SC@
+     - @FS_SH@
+     - @FS_FH@
+     - 0.1 mV
+   * - Largest and smallest step at the segment handovers and at 48 to 49
+     - @FM_TYP@
+     - @FM_SC@
+     - @FM_SH@
+     - @FM_FH@
+     - 0.1 mV, above 0
+   * - Reach from code 48, down and up
+     - @FR_TYP@
+     - @FR_SC@
+     - @FR_SH@
+     - @FR_FH@
+     - 2.5 mV each way
+
 DC level over temperature
 -------------------------
 
@@ -345,7 +375,7 @@ The searched code held and read at the other end of the range, with the CDAC idl
      - +2.090 and -1.798 mV
      - offset10
 
-The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 19% growth of the step adds about 1.6 mV. Background tracking in mira_cal, still to be built, is to hold the level after READY; until then a converter that needs ±1.5 mV over the whole range must trim again after a large change of temperature.
+The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 19% growth of the step adds about 1.6 mV. With TRACK high, background tracking holds the level after READY while the converter runs (Tracking on the model); with TRACK low the code stays as searched, and a converter that needs ±1.5 mV over the whole range must then trim again after a large change of temperature.
 
 Calibration
 -----------

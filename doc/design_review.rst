@@ -163,7 +163,7 @@ The landing that met every row of the specification with the core drawn and extr
      - The comparator and its bias branch (69 uA, 0.23 mW) stay on after READY.
      - low
      - The comparator is switched off when it has no decision to make, with the tracking logic that decides when that is.
-     - not built yet (listed in signoff/pending); system power.
+     - Fixed. mira_cal drives COMP_ON, high through the search and after READY only while TRACK is high, and the comparator's enable opens its bias input and takes both diodes to their rails. comp testbench at every corner (row comparator_off_current, at most 0.1 uA, with the decision held), system power at typical with TRACK low (row power), and the logic testbench's TRACK cases.
    * - T8
      - Ground noise reaches VREFP: from AVSS with the loop closed and VREFN as the quiet ground, -48.7 dB at 10 kHz, -9.6 dB at 1 MHz and -5.3 to -5.7 dB near 3 MHz at every corner. The compensation capacitor on G and the comparator's 2 pF reference filter return to AVSS, the followers' bodies sit at AVSS, and the decap's gate-to-bulk capacitance couples the substrate onto VREFP above about 30 MHz. From AVDD the worst gain up to 1 GHz was -29.9 to -30.5 dB.
      - high
@@ -173,7 +173,7 @@ The landing that met every row of the specification with the core drawn and extr
      - Tracking that starts after the power-up search works off up to half a coarse LSB (+0.55 mV at slow_hot) during the first burst, and two steps on top of the 0.32 mV deviation gave 0.86 to 0.92 mV against the quiet level.
      - high
      - The power-up search goes on through the fine bits with the CDAC idle.
-     - not built yet (listed in signoff/pending); the tracking burst on the transistors.
+     - Fixed. After the coarse search and TRIM_HALF, five fine steps of 8 cycles search fine codes 32 to 63, so READY rises less than one fine step below VREF_IN, 170 cycles after reset. dcsearch and system (rows dc_error_calibrated, dc_error_mismatch and its corner rows, ready_time), the logic testbench, and the tracking burst (track_burst, row track_deviation).
    * - TA2
      - A follower current cut to 55% leaves a deviation near 0.58 mV and a time constant of 121 ns, longer than the 100 ns conversion.
      - high
@@ -183,7 +183,7 @@ The landing that met every row of the specification with the core drawn and extr
      - A fine trim that carries into the coarse cells steps VREFP by 0.07 to 0.47 mV at the 31 to 32 carry, and finer bits there make the DAC non-monotonic.
      - medium
      - A separate fine DAC of at least ±2.5 mV that never carries while converting, with saturation flagged on TRACK_LIMIT.
-     - not built yet (listed in signoff/pending); the logic testbench at the fine code's ends, the tracking burst.
+     - Fixed. The fine DAC has 96 codes of a sixteenth of the coarse step: six trim-unit segments and a divider of sixteen branches that splits one segment, so a code step only adds or removes a branch and the DAC is monotonic whatever the mismatch. Tracking moves only the fine code, which stops at 0 and 95 with TRACK_LIMIT high. core_trim in signoff/core.toml (fine step, largest and smallest step, reach both ways), the logic testbench at both ends, track_burst across a segment handover (rows track_deviation and track_step).
    * - TA4
      - Pulling the bias lines at power-down leaves G charged, so the main follower charges VREFP with no sink, to 1.35 V at fast_hot after 200 us and still rising. Cutting IBIAS alone left 155 uA flowing.
      - high
@@ -193,4 +193,4 @@ The landing that met every row of the specification with the core drawn and extr
      - A transistor burst long enough for two counted tracking steps needs about 6.4 us of conversions, twice the kick testbench, at four corners.
      - medium
      - The transistor burst steps the fine code directly at the worst instant, the counter is checked in the logic testbench, and the long record runs on the model.
-     - not built yet (listed in signoff/pending); CI time on a clean clone.
+     - Fixed. track_burst runs 20 conversions with four direct fine steps, the logic testbench the counter, hysteresis, ends and TRACK, and the track testbench 3,000 conversions on the model at three corners; CI time on a clean clone is in the README.

@@ -8,13 +8,15 @@ MIRA is a replica-driving reference buffer for the 10-bit, 10 MS/s SAR ADC of a 
       +---->|-  OTA |      | source SR   |        | source      |            +-- 2 nF to VREFN
       |     +-------+      +------+------+        +------+------+
       +---- VFB --[ R trim ]------+                      |
-            |  trim DAC (TRIM, TRIM_HALF), mid-scale     sink x8
-            |  source: 32 unit cells mirrored once
+            |  trim DAC (TRIM, TRIM_HALF), fine DAC       sink x8
+            |  (FINE_SEG, FINE_DIV), mid-scale source:
+            |  35 unit cells mirrored once
  VREFP, VREF_IN --> comparator (auto-zero preamp, latch) --> level down --> COMP --> mira_cal
- mira_cal --> AZ, LATCH --> level up --> comparator     mira_cal --> TRIM[5:0], TRIM_HALF, READY
+ mira_cal --> AZ, LATCH, COMP_ON --> level up --> comparator
+ mira_cal --> TRIM[5:0], TRIM_HALF, FINE_SEG[4:0], FINE_DIV[14:0], READY, TRACK_LIMIT
 ```
 
-An OTA forces the replica follower's feedback node VFB to VREF_IN through the gate line G. The main follower shares G and is eight times wider at the same current, so VREFP follows open loop, and 2 nF of hv MOS capacitance absorbs the kicks. The 6-bit trim DAC sinks its current at VFB through a 650 ohm trim resistor, and a mid-scale source of 32 LSB feeds the same node, so the trim step is linear (about 0.9 mV) and centred on code 32. The mid-scale current is taken from 32 copies of the unit cell and mirrored once into VFB, so code 32 stays centred at every temperature and a trimmed code holds its level while the die heats or cools. Each trim cell steers its current between VFB and AVDD, so its mirror stays on and a code change disturbs no bias line. mira_cal searches the code with the auto-zeroed comparator and then turns on the half-LSB cell. The comparator reaches VREF_IN through an RC filter with charge-balanced switches, so auto-zero barely moves the reference. AVSS may bounce against the converter's quiet ground VREFN, so the decap, the compensation capacitor on G and the reference filters return to VREFN, and the followers and the decap stand in isolated p-wells, which keeps the gain from AVSS or AVDD to VREFP below -30 dB up to 100 MHz.
+An OTA forces the replica follower's feedback node VFB to VREF_IN through the gate line G. The main follower shares G and is eight times wider at the same current, so VREFP follows open loop, and 2 nF of hv MOS capacitance absorbs the kicks. The 6-bit trim DAC sinks its current at VFB through a 650 ohm trim resistor, and a fine DAC of 96 codes, a sixteenth of that step each, sinks at the same node. A mid-scale source of 35 LSB feeds it, so the trim step is linear (about 1 mV) and centred on code 32 with the fine code at 48. The mid-scale current is taken from 35 copies of the unit cell and mirrored once into VFB, so the centre holds at every temperature. Each trim cell steers its current between VFB and AVDD, so its mirror stays on and a code change disturbs no bias line. mira_cal searches the code with the auto-zeroed comparator, turns on the half-LSB cell and searches the fine code, so READY rises within one fine step of VREF_IN. With TRACK high it then keeps deciding in the background and moves the fine code one step for every four decisions the same way, which holds the level while the die heats or cools; with TRACK low it turns the comparator off. The comparator reaches VREF_IN through an RC filter with charge-balanced switches, so auto-zero barely moves the reference. AVSS may bounce against the converter's quiet ground VREFN, so the decap, the compensation capacitor on G and the reference filters return to VREFN, and the followers and the decap stand in isolated p-wells, which keeps the gain from AVSS or AVDD to VREFP below -30 dB up to 100 MHz.
 
 ## Results
 
@@ -62,7 +64,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | reset test of mira_cal in Icarus, 128 checks | 0 failures | | 0 | reset |
 | stock OpenROAD flow of mira_cal: routing, slew, capacitance and fanout violations, setup and hold slack with a 5% derate | 0, 0, 0, 0, 79.24 ns (slow), 0.109 ns (fast) | | 0, 0, 0, 0, 0 ns, 0 ns | flow |
 
-dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39 (the same circuits and layout, with the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again. The frozen code does not hold ±1.5 mV over the whole temperature range at every seed (two of 100 at slow_cold read at 125 C); background tracking, still to be built (signoff/pending), is what is to hold it. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
+dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39 (the same circuits and layout, with the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again. The frozen code does not hold ±1.5 mV over the whole temperature range at every seed (two of 100 at slow_cold read at 125 C); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
 `bash .ci/run` on a clean clone of 42fc99c with an empty HOME gave SIGNOFF PASS on both configurations and took 48.6 minutes and 289.5 CPU-minutes (user plus system time) while other simulations shared the machine, against 21.1 minutes and 119.2 CPU-minutes for 643130e on an idle one. That run does not show the limit of 30 minutes and 150 CPU-minutes met; doc/design_notes.rst gives the comparison at one testbench.
 
@@ -77,6 +79,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 | tests/faults/latch_on_az_edge.patch | LATCH on the edge on which AZ falls | logic_bench (logic) |
 | tests/faults/vrefp_bus_short.patch | VREFP bus of the drawn core misses one main follower unit | LVS (signoff/core.toml) |
 | tests/faults/comp_cap_on_avss.patch | loop compensation capacitor returned to AVSS instead of VREFN | psr_avss_db (psr) |
+| tests/faults/track_direction.patch | tracking counter counts the wrong way for COMP | track_error (track, model) |
 
 ## Layout
 
