@@ -445,7 +445,7 @@ The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value a
 Verilog-A model
 ---------------
 
-ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles it with OpenVAF. The replica loop sets the level VREF_IN + offset + lsb (code - 32 + TRIM_HALF/2) through a first-order lag of tau_loop, and a share of every VREFP step (coupling) reaches the follower's gate through its capacitance until the loop removes it. The follower returns charge with its gm, and the decap is cdecap in series with rdecap. Its noise is a white and a flicker current at VREFP for .noise, and a seeded voltage at the vnoise input for transient runs, because the model's own noise sources are silent in a transient. The model is continuous in time and uses no event functions.
+ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles it with OpenVAF. The replica loop sets the level VREF_IN + offset + lsb (code - 32 + TRIM_HALF/2) + fine_lsb (fine - 48) through a first-order lag of tau_loop, where fine counts sixteen for each FINE_SEG line and one for each FINE_DIV line, and a share of every VREFP step (coupling) reaches the follower's gate through its capacitance until the loop removes it. The follower returns charge with its gm, and the decap is cdecap in series with rdecap. Its noise is a white and a flicker current at VREFP for .noise, and a seeded voltage at the vnoise input for transient runs, because the model's own noise sources are silent in a transient. The model is continuous in time and uses no event functions.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +462,9 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
    * - trim0 to trim5, trim_half
      - input
      - trim code and half-LSB cell, logic levels of vlogic (1.2 V)
+   * - fine_seg0 to fine_seg4, fine_div0 to fine_div14
+     - input
+     - fine code's thermometer lines, logic levels of vlogic
    * - vnoise
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
