@@ -376,7 +376,7 @@ Comparator current at power-down read from an operating point
   The first check of the comparator's power-down read 121 uA from an operating point with the enable low, more than the 56 uA it draws when on. The operating point had found the NOR hold latch at its balanced state, both outputs at 1.57 V, which a latch never holds in a transient. The comp testbench now powers the comparator down 90 ns after its last decision and reads the current over the following 200 ns: 0.0018 uA at typical, with the decision still held.
 
 CPU of the search with the fine bits
-  The fine search added 4 us and five AZ and LATCH pairs to the search transient, and the fine DAC 130 devices to the core, so the search at typical took 222 s of CPU against 107 s before, on the schematic on the same machine, and the 16 mismatch seeds at three corners would have doubled their share of CI. The time points gather at the AZ and LATCH edges, about a hundred at each, and at the clock's analog edges; at ngspice's default reltol of 1e-3 the search takes half the points and reads VREFP at every LATCH within 3 uV of the run at the deck's 1e-4. benches/search.py now runs the search transient at 1e-3 first and falls back to 1e-4 only where that run stalls, and the operating points keep 1e-4.
+  The fine search added 4 us and five AZ and LATCH pairs to the search transient, and the fine DAC 130 devices to the core, so the search at typical took 222 s of CPU against 107 s before, on the schematic on the same machine, and the 16 mismatch seeds at three corners would have doubled their share of CI. The time points gather at the AZ and LATCH edges, about a hundred at each, and at the clock's analog edges; at ngspice's default reltol of 1e-3 the search takes half the points and reads VREFP at every LATCH within 3 uV of the run at the deck's 1e-4. benches/search.py now runs the search transient at 1e-3 first and falls back to 1e-4 only where that run stalls, and the operating points keep 1e-4. mira_cal's d_cosim model now takes CLK as a digital node, so neither the search nor the system testbench has an analog clock edge every 50 ns: with both changes the search at typical took 85 s (dcsearch on the schematic, same machine), and the system testbench kept its figures within 0.01 mV.
 
 Segment mirrors off vgn
   The first drawing of the fine DAC's segment cell left out the via from each mirror's gate contact to the row's vgn bus, and signoff's LVS (`signoff extract signoff/core.toml`) found six sg13_hv_nmos gates missing from vgn. The segment cell now takes the trim cell's vgn contact.
