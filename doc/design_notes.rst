@@ -389,3 +389,6 @@ Fine-step deck run time and resolution
 
 Core testbench at slow_cold with the fine DAC
   With the fine DAC drawn, the first operating point of core_trim at slow_cold failed in dynamic and true gmin stepping and in source stepping, and ngspice's transient operating point had not finished after 19 minutes when the run was stopped (`signoff run signoff/core.toml`). The fine DAC adds many nodes that only off switches hold, like those of the switched-off trim cells in "Cold operating points". The deck now sets rshunt to 1e12 ohm, as the search and kick decks do, and its run at slow_cold took 65 s (`signoff sim signoff/core.toml core_trim --corner slow_cold`).
+
+Divider row drawn for the old cascodes
+  With the branch cascodes at 1u/2u and the divider row's offsets still those of the 2u/10u devices, DRC found 32 M1.b, 32 M2.b, 16 V2.c1 and one M3.c1 errors in the row, and LVS left fine_divide and every branch's two cascode sources open (`signoff run signoff/core.toml --only lvs,drc`). The straps from the cascode sources to the switches stood 0.14 um off the narrower sources, and the divide track, 4 um under the row's centre, now fell below the switches, so its metal2 rose 0.2 um from the inverters' lines to the switch gates. The row is now sized from its devices. The cascodes stand w/2 + 1 um from the branch centre, which keeps the vcn contacts where they were and makes a branch 6 um wide, the source straps run down from the sources' inner edges, the divide track lies over the branch sources, and the vfb and avdd tracks clear the taller of the branch and shared cascodes, now the 5 um shared ones. The core's area fell from 51,539 to 49,974 um2.

@@ -721,7 +721,8 @@ set segment_inverters 5
 set x_divider [expr {$x_inv + 3.0 * ($coarse_inverters + $segment_inverters - 1) + 2.5}]
 set shared_dump_hx [expr {$shared_dump_w / 2.0 + 0.37}]
 set shared_out_hx [expr {$shared_out_w / 2.0 + 0.37}]
-set branch_hx [expr {2.0 + $branch_w / 2.0 + 0.37}]
+set branch_dx [expr {1.0 + $branch_w / 2.0}]
+set branch_hx [expr {$branch_dx + $branch_w / 2.0 + 0.37}]
 set branch_gap 1.26
 set branch_pitch [expr {2 * $branch_hx + $branch_gap}]
 set x_shared_dump [expr {$x_divider + $shared_dump_hx}]
@@ -890,22 +891,24 @@ foreach line $lines {
     cut 3 $x $ycol($sig)
 }
 
-# divider row: cascodes turned a quarter so the branches stand at 8 um, drains on the vfb and
-# avdd tracks over them, vcn across their middle, divide below them, the switches under that
+# divider row: cascodes turned a quarter so the branches stand at 6 um, drains on the vfb and
+# avdd tracks over the taller of the branch and shared cascodes, vcn across their middle, divide
+# over the branches' sources, the switches under them
 set half_branch [expr {$branch_l / 2.0 + 0.34}]
-set yd [expr {$ycol([lindex $collected end]) - 1.25 - 7.0}]
-set y_vfb_d [expr {$yd + 6.3}]
-set y_avdd_d [expr {$yd + 7.0}]
-set y_divide_d [expr {$yd - 4.0}]
+set half_row [expr {max($half_branch, $shared_l / 2.0 + 0.34)}]
+set yd [expr {$ycol([lindex $collected end]) - 1.25 - $half_row - 1.66}]
+set y_vfb_d [expr {$yd + $half_row + 0.96}]
+set y_avdd_d [expr {$yd + $half_row + 1.66}]
+set y_divide_d [expr {$yd - $half_branch}]
 set y_switch_d [expr {$yd - $half_branch - 1.0 - ($switch_w / 2.0 + 0.18)}]
 set y_gate_d [expr {$y_switch_d - $gs - 0.07}]
 set y_tap_d [expr {$y_switch_d - 1.25}]
 set x_branch_east [expr {$x_branch_west + ($branches + 1) * $branch_pitch}]
 
 proc branch {xb en enb} {
-    global branch_cascode open_switch switch_shift branch_w half_branch yd y_vfb_d y_avdd_d y_divide_d y_switch_d y_gate_d y_tap_d gs ds
-    set xl [expr {$xb - 2.0}]
-    set xr [expr {$xb + 2.0}]
+    global branch_cascode open_switch switch_shift branch_w branch_dx half_branch yd y_vfb_d y_avdd_d y_divide_d y_switch_d y_gate_d y_tap_d gs ds
+    set xl [expr {$xb - $branch_dx}]
+    set xr [expr {$xb + $branch_dx}]
     set sl [expr {$xb - 0.65}]
     set sr [expr {$xb + 0.65}]
     set y $y_switch_d
@@ -925,7 +928,7 @@ proc branch {xb en enb} {
 
     # cascode sources down to the switches' outer sides, divide between the switches
     foreach xc [list $xl $xr] xs [list $sl $sr] side {-1 1} {
-        set xv [expr {$xc - $side * 0.7}]
+        set xv [expr {$xc - $side * ($reach - 0.13)}]
         set xo [expr {$xs + $side * $ds}]
         rect m1 [expr {$xv - 0.13}] [expr {$y - 0.18}] [expr {$xv + 0.13}] [expr {$yd - $edge}]
         rect m1 [expr {min($xv, $xo) - 0.13}] [expr {$y - 0.18}] [expr {max($xv, $xo) + 0.13}] [expr {$y + 0.18}]
@@ -1006,9 +1009,9 @@ for {set j 0} {$j < $branches} {incr j} {
 }
 
 # divider tracks: vfb from the spine, avdd and vcn from theirs, divide from its landing
-rect m3 [expr {$x_shared_out - 0.3}] [expr {$y_vfb_d - 0.2}] [expr {$xb_last + 2.3}] [expr {$y_vfb_d + 0.2}]
+rect m3 [expr {$x_shared_out - 0.3}] [expr {$y_vfb_d - 0.2}] [expr {$xb_last + $branch_dx + 0.3}] [expr {$y_vfb_d + 0.2}]
 stack 0 $y_vfb_d 3 5
-rect m3 [expr {$x_avdd - 0.3}] [expr {$y_avdd_d - 0.2}] [expr {$xb_last - 1.7}] [expr {$y_avdd_d + 0.2}]
+rect m3 [expr {$x_avdd - 0.3}] [expr {$y_avdd_d - 0.2}] [expr {$xb_last - $branch_dx + 0.3}] [expr {$y_avdd_d + 0.2}]
 cut 3 $x_avdd $y_avdd_d
 rect m3 [expr {$x_vcn - 0.3}] [expr {$yd - 0.25}] [expr {$xb_last + 1.2}] [expr {$yd + 0.25}]
 cut 3 $x_vcn $yd

@@ -80,21 +80,21 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 
 ## Layout
 
-mira_core is drawn by layout/mira_core.tcl from the kit's device generators in Magic as one common-centroid array of 51,539 um2 (signoff/core.toml, mira_core.area_um2). The nine follower units stand in one row with the replica in the middle (M M M M R M M M M) and a dummy at each end, and their cascoded sinks repeat that order below them. The row sits in one deep n-well on AVDD, and every unit stands on its own isolated p-well tied to its source, so no follower's body sees the substrate. Every unit meets the VREFP bus at the same point of its spine, and the replica is sensed at that point on a line of its own. A TopMetal1 bar over the sinks ties their AVSS strap at both ends and beside every unit. The 63 trim units and the half-LSB cell form an 8 by 8 array on the same axis, with the binary groups interleaved by column about its centre.
+mira_core is drawn by layout/mira_core.tcl from the kit's device generators in Magic as one common-centroid array of 49,974 um2 (signoff/core.toml, mira_core.area_um2). The nine follower units stand in one row with the replica in the middle (M M M M R M M M M) and a dummy at each end, and their cascoded sinks repeat that order below them. The row sits in one deep n-well on AVDD, and every unit stands on its own isolated p-well tied to its source, so no follower's body sees the substrate. Every unit meets the VREFP bus at the same point of its spine, and the replica is sensed at that point on a line of its own. A TopMetal1 bar over the sinks ties their AVSS strap at both ends and beside every unit. The 63 trim units and the half-LSB cell form an 8 by 8 array on the same axis, with the binary groups interleaved by column about its centre.
 
-A segment row through the centre of the array parts the trim rows, four above it and four below. It holds the fine DAC's six segment mirrors, which are trim units, in pairs about the centre (segments 4, 2 and 0 to the west, 1, 3 and 5 to the east), and one unit of the mid-scale source on the centre itself. The other 34 mid-scale units fill two rows above and two below the trim rows, eight in each outer row and nine in each inner one, so the centroid of all 35 lies on the array's centre, which an odd count cannot reach in rows of even length. A dummy row ends the array at the top and at the bottom, and dummies end every row. The mid-scale PMOS mirror (28 um a side) sits east of the array, away from every sink, with its diode and output interleaved. The trim resistor sits under the replica, between the follower row and the array. Under the array and the collectors of its code lines, the sixteen divider branches stand in one row between two dummies, with the shared output and dump cascodes at its west end. The branches are placed centre-out in code order (branch 0 just east of the row's centre, branch 1 just west of it, and so on), so that a gradient along the row does not add up over the fine code, and their cascodes are turned a quarter so that a branch is 8 um wide. The segment row's full, divide and dump tracks reach the divider on Metal5. The 27 code inverters form one row under the divider: the seven of the trim code and the five of the segment lines to the west, and each divider inverter under its own branch.
+A segment row through the centre of the array parts the trim rows, four above it and four below. It holds the fine DAC's six segment mirrors, which are trim units, in pairs about the centre (segments 4, 2 and 0 to the west, 1, 3 and 5 to the east), and one unit of the mid-scale source on the centre itself. The other 34 mid-scale units fill two rows above and two below the trim rows, eight in each outer row and nine in each inner one, so the centroid of all 35 lies on the array's centre, which an odd count cannot reach in rows of even length. A dummy row ends the array at the top and at the bottom, and dummies end every row. The mid-scale PMOS mirror (28 um a side) sits east of the array, away from every sink, with its diode and output interleaved. The trim resistor sits under the replica, between the follower row and the array. Under the array and the collectors of its code lines, the sixteen divider branches stand in one row between two dummies, with the shared output and dump cascodes at its west end. The branches are placed centre-out in code order (branch 0 just east of the row's centre, branch 1 just west of it, and so on), so that a gradient along the row does not add up over the fine code, and their cascodes are turned a quarter so that a branch is 6 um wide. The segment row's full, divide and dump tracks reach the divider on Metal5. The 27 code inverters form one row under the divider: the seven of the trim code and the five of the segment lines to the west, and each divider inverter under its own branch.
 
-The core passes the kit's DRC deck with no error and matches its schematic in LVS. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (504 devices, 5,487 fF of wiring, from `make layout`). core_trim finds the level where VFB meets VREF_IN on the drawn core alone, for trim codes 31 to 33 and for the fine codes at both ends and on each side of every segment handover. The figures below come from one `signoff run signoff/core.toml` on this layout, without mismatch, which ended in SIGNOFF PASS and gave the area above.
+The core passes the kit's DRC deck with no error and matches its schematic in LVS. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (504 devices, 5,368 fF of wiring, from `make layout`). core_trim finds the level where VFB meets VREF_IN on the drawn core alone, for trim codes 31 to 33 and for the fine codes at both ends and on each side of every segment handover. The figures below come from one `signoff run signoff/core.toml` on this layout, without mismatch, which ended in SIGNOFF PASS and gave the area above.
 
 | Figure (mV) | Typical | slow_cold | slow_hot | fast_hot | Limit |
 |---|---|---|---|---|---|
 | trim step about code 32 | 0.996 | 0.974 | 1.160 | 1.048 | 0.65 to 1.3 |
 | VREFP at code 32 against VREF_IN | -0.007 | -0.027 | -0.045 | -0.029 | reported |
-| fine step, mean from code 0 to 95 | 0.0623 | 0.0608 | 0.0725 | 0.0656 | at most 0.1 |
-| largest fine step at a segment handover or 48 to 49 | 0.0641 | 0.0613 | 0.0732 | 0.0671 | at most 0.1 |
-| smallest of those steps | 0.0587 | 0.0601 | 0.0672 | 0.0509 | at least 0.001 |
+| fine step, mean from code 0 to 95 | 0.0622 | 0.0608 | 0.0725 | 0.0655 | at most 0.1 |
+| largest fine step at a segment handover or 48 to 49 | 0.0718 | 0.0622 | 0.0742 | 0.0772 | at most 0.1 |
+| smallest of those steps | 0.0540 | 0.0597 | 0.0682 | 0.0555 | at least 0.001 |
 | reach from fine code 48 down to 0 | 2.997 | 2.924 | 3.490 | 3.164 | at least 2.5 |
-| reach from fine code 48 up to 95 | 2.918 | 2.855 | 3.397 | 3.066 | at least 2.5 |
+| reach from fine code 48 up to 95 | 2.911 | 2.854 | 3.396 | 3.056 | at least 2.5 |
 
 ![mira_core layout](doc/mira_core_layout.png)
 
