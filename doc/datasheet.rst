@@ -294,29 +294,29 @@ The fine DAC tracks VREFP after READY and finishes the power-up search. Its 96 c
 .. list-table::
    :header-rows: 1
 
-   * - Fine DAC, drawn core alone (core_trim)
+   * - Fine DAC, drawn core alone (core_trim in signoff/core.toml, `signoff run` of the drawn core on this revision)
      - typical
      - slow_cold
      - slow_hot
      - fast_hot
      - Limit
    * - Mean step from code 0 to 95
-     - @FS_TYP@
-     - @FS_SC@
-     - @FS_SH@
-     - @FS_FH@
+     - 0.062 mV
+     - 0.061 mV
+     - 0.073 mV
+     - 0.066 mV
      - 0.1 mV
    * - Largest and smallest step at the segment handovers and at 48 to 49
-     - @FM_TYP@
-     - @FM_SC@
-     - @FM_SH@
-     - @FM_FH@
+     - 0.072 and 0.054 mV
+     - 0.062 and 0.060 mV
+     - 0.074 and 0.068 mV
+     - 0.077 and 0.056 mV
      - 0.1 mV, above 0
    * - Reach from code 48, down and up
-     - @FR_TYP@
-     - @FR_SC@
-     - @FR_SH@
-     - @FR_FH@
+     - 3.00 and 2.91 mV
+     - 2.92 and 2.85 mV
+     - 3.49 and 3.40 mV
+     - 3.16 and 3.06 mV
      - 2.5 mV each way
 
 DC level over temperature
