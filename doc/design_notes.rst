@@ -346,4 +346,4 @@ Ground and supply paths to VREFP and VREF_IN
 
   From AVDD the gain sat near -31 dB at every corner (-30.6 to -31.3 dB on the schematic with the four cuts, -31.2 to -31.9 dB on the extracted core with the input capacitor too), and with the followers' drains on a separate ideal supply it fell to -60.4 dB, so the path left is the followers' drain overlap onto G (about 1 pF into some 15 pF) and their output conductance, above the loop's crossing and below the decap's pole. A cascode between AVDD and the followers' drains, biased from AVSS, would cut it; it is not built, and psr_avdd_db meets -30 dB by 1.2 dB at slow_hot on the extracted core (1.1 dB at the worst of four mismatch seeds). The wells' own junctions (p-well to deep n-well, deep n-well to substrate) are not in Magic's extraction. Added to the schematic as isolbox elements of the units' size (eight of 16 um by 23 um on VREFP, one on SR), they moved every gain by less than 0.15 dB.
 
-  `bash .ci/run` on a clean clone of 42fc99c gave SIGNOFF PASS on both configurations in 48.6 minutes and 289.5 CPU-minutes, with other simulations on the same eight cores for most of the run. On that machine the same day, the kick testbench at typical took 105 s of CPU on 42fc99c and 82 s on 802f594, the commit before these cuts, against 39 s in the CI run of 643130e, so the machine was slower and the new circuit costs about a quarter more a transient. Runs of the kick deck with the decap's isolbox left out, with the followers' bodies on AVSS, with the decap's bulk on AVSS, and with the compensation capacitor on AVSS or the OTA's input capacitor left out each took the same time within 10%, so the cost was not traced to one change.
+  `bash .ci/run` on a clean clone of 42fc99c gave SIGNOFF PASS on both configurations in 48.6 minutes and 289.5 CPU-minutes, with other simulations on the same eight cores for most of the run. On that machine the same day, the kick testbench at typical took 105 s of CPU on 42fc99c and 82 s on 802f594, the commit before these cuts, against 39 s in the CI run of 643130e, so the machine was slower and the new circuit costs about a quarter more a transient. Runs of the kick deck with the decap's isolbox left out, with the followers' bodies on AVSS, with the decap's bulk on AVSS, and with the compensation capacitor on AVSS or the OTA's input capacitor left out each took the same time within 10%, so the cost was not traced to one change. Run again on a clean clone of ef0d072 with nothing else on the machine, it gave SIGNOFF PASS in 42.9 minutes and 262.4 CPU-minutes. On the idle machine the kick testbench of 802f594 took 93.6 s and its drift testbench 36.3 s at typical, against 39 s in the CI run of 643130e, so the machine ran these decks about 2.4 times slower than the one that measured 119.2 CPU-minutes, and the run corresponds to about 110 CPU-minutes there. The limit of 150 CPU-minutes is not met as measured on this machine.

@@ -64,7 +64,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 
 dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39 (the same circuits and layout, with the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again. The frozen code does not hold ±1.5 mV over the whole temperature range at every seed (two of 100 at slow_cold read at 125 C); background tracking, still to be built (signoff/pending), is what is to hold it. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
-`bash .ci/run` on a clean clone of 42fc99c with an empty HOME gave SIGNOFF PASS on both configurations and took 48.6 minutes and 289.5 CPU-minutes (user plus system time) while other simulations shared the machine, against 21.1 minutes and 119.2 CPU-minutes for 643130e on an idle one. That run does not show the limit of 30 minutes and 150 CPU-minutes met; doc/design_notes.rst gives the comparison at one testbench.
+`bash .ci/run` on a clean clone of ef0d072 with an empty HOME and no other work on the machine gave SIGNOFF PASS on both configurations in 42.9 minutes and 262.4 CPU-minutes (user plus system time). That is over the limit of 30 minutes and 150 CPU-minutes as measured. The machine was slower than the one that measured 119.2 CPU-minutes for 643130e: the kick testbench of 802f594, the commit before the rejection work, took 93.6 s of CPU at typical on it, idle, against 39 s in that earlier CI run, so at the earlier speed the run would take about 110 CPU-minutes and 18 minutes (doc/design_notes.rst).
 
 ## Planted faults
 
