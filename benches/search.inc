@@ -6,6 +6,12 @@
 * analog clock edge every 50 ns holds the whole circuit to picosecond steps
 aclock [clock] search_clock
 .model search_clock d_source(input_file="clock.txt")
+* mira_cal's model takes it back through an analog edge, because a digital clock straight
+* into d_cosim stopped mismatch searches with "time reversal" when the solver backed up
+aclockdrive [clock] [clk] search_clock_drive
+.model search_clock_drive dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.1n t_fall=0.1n)
+aclockin [%vd(clk 0)] [clock_back] search_clock_back
+.model search_clock_back adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 
 * reset spans the first clock edge, which loads the nominal code
 vreset reset_source 0 pwl(0 0 {release} 0 {release+0.1n} {dvdd})
@@ -14,7 +20,7 @@ xbreset rst_n reset_in dvdd 0 sg13g2_buf_1
 
 * tracking stays off, so the comparator powers down once READY rises
 vtrack track 0 0
-xcal dvdd 0 clock rst_n comp track cal0 cal1 cal2 cal3 cal4 cal5 cal_half
+xcal dvdd 0 clock_back rst_n comp track cal0 cal1 cal2 cal3 cal4 cal5 cal_half
 + calfine_seg0 calfine_seg1 calfine_seg2 calfine_seg3 calfine_seg4
 + calfine_div0 calfine_div1 calfine_div2 calfine_div3 calfine_div4 calfine_div5 calfine_div6 calfine_div7 calfine_div8 calfine_div9 calfine_div10 calfine_div11 calfine_div12 calfine_div13 calfine_div14
 + az latch ready track_limit comp_on mira_cal_cosim

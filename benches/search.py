@@ -269,7 +269,7 @@ class Bench:
                           f"found at ngspice's default reltol, see {name}_start.log")
                     sets = self.start_sets(name)
                     continue
-                stalled = "timestep too small" in text
+                stalled = "timestep too small" in text or "time reversal" in text
                 if not stalled or attempt == len(ATTEMPTS) - 1:
                     raise
                 relaxed = " and the default reltol" if tolerance else ""
