@@ -5,6 +5,7 @@ MIRA kick of 12 back-to-back conversions at 10 MS/s from the operating point
 .include benches/code.inc
 .include benches/idle.inc
 .include tests/cases/kick_pattern.inc
+.include benches/hold.inc
 .param cdac_t0=0.6u
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half

@@ -5,6 +5,7 @@ MIRA kick of the 12 conversions of the kick pattern from the operating point, th
 .include benches/code.inc
 .include benches/idle.inc
 .include tests/cases/kick_pattern.inc
+.include benches/hold.inc
 .param cdac_t0=0.3u
 
 xmira avdd 0 dvdd ibias vref_in vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_half

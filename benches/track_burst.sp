@@ -4,6 +4,7 @@ MIRA fine trim steps during back-to-back conversions at 10 MS/s, with the tracki
 .include benches/fixture.inc
 .include benches/code.inc
 .include tests/cases/track_pattern.inc
+.include benches/hold.inc
 .param cdac_t0=0.6u
 
 * conversions start on the clock edges every 100 ns from 0.6 us, and the fine code steps

@@ -392,3 +392,6 @@ Core testbench at slow_cold with the fine DAC
 
 Divider row drawn for the old cascodes
   With the branch cascodes at 1u/2u and the divider row's offsets still those of the 2u/10u devices, DRC found 32 M1.b, 32 M2.b, 16 V2.c1 and one M3.c1 errors in the row, and LVS left fine_divide and every branch's two cascode sources open (`signoff run signoff/core.toml --only lvs,drc`). The straps from the cascode sources to the switches stood 0.14 um off the narrower sources, and the divide track, 4 um under the row's centre, now fell below the switches, so its metal2 rose 0.2 um from the inverters' lines to the switch gates. The row is now sized from its devices. The cascodes stand w/2 + 1 um from the branch centre, which keeps the vcn contacts where they were and makes a branch 6 um wide, the source straps run down from the sources' inner edges, the divide track lies over the branch sources, and the vfb and avdd tracks clear the taller of the branch and shared cascodes, now the 5 um shared ones. The core's area fell from 51,539 to 49,974 um2.
+
+Comparator hold latch at the operating point
+  The project's CI run of 1f0da77 failed the rows settling (kick) and model_decap (model), while `bash .ci/run` on a clean clone of the same commit passed every row on this machine. Both benches run the same transistor deck, the kick pattern from an operating point with the comparator idle and trapezoidal integration, and that operating point finds the NOR hold latch at its balanced state, both outputs at 1.40 to 1.76 V depending on the corner (see "Comparator current at power-down read from an operating point"). A transient from it leaves that state at an instant set by round-off. With gmin set to 1.1e-12 in place of ngspice's 1e-12, which is the same circuit with other round-off, the kick deck at fast_hot stopped at 23.5 ns with "timestep too small" (trouble with node avdd) while the latch's outputs split from 1.76 V to 1.41 and 2.12 V; the runs at the other corners, and at reltol 0.9e-3, passed. benches/hold.inc now holds the latch's cout low by .ic through the transient's operating point, so the transient starts from a decision; kick, the model's transistor kick and track_burst take it. The same perturbed run at fast_hot then passed, and the kick's bit-window deviation there moved from 0.2957 to 0.2954 mV (schematic blocks, extracted core, runs outside signoff in the same folder).
