@@ -116,7 +116,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 42fc99c with an empty HOME, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
+Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from the spec check of one `bash .ci/run` on a clean clone of commit 1f0da77 with an empty HOME on this machine, which runs `signoff run` whole; that spec check met every row, and its faults check did not finish. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -132,21 +132,31 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - 0.8 mV
      - kick
    * - Same, whole circuit from the supply ramp after calibration
-     - 0.280 mV
-     - 0.371 mV (slow_hot)
+     - 0.273 mV
+     - 0.354 mV (slow_hot)
      - 0.8 mV
      - system
-   * - DC error after calibration, CDAC idle
-     - -0.464 mV
-     - +0.561 mV (slow_hot)
+   * - DC error after calibration (coarse and fine search), CDAC idle
+     - -0.066 mV
+     - -0.066 mV (typical); -0.059 to +0.004 mV at the others
      - ±1.5 mV
      - system
+   * - DC error after the coarse bits and TRIM_HALF, before the fine bits
+     - -0.464 mV
+     - +0.558 mV (slow_hot)
+     - reported
+     - dcsearch
    * - DC error after the trim search, 16 mismatch seeds a corner
-     - -0.563 to +0.405 mV
-     - -0.659 to +0.413 mV (fast_hot)
+     - -0.132 to +0.055 mV
+     - -0.191 to +0.150 mV (fast_hot)
      - ±1.5 mV
      - dcsearch
-   * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI on 45b6b39
+   * - Same, read before the fine bits
+     - -0.552 to +0.390 mV
+     - -0.433 to +0.525 mV (fast_hot)
+     - reported
+     - dcsearch
+   * - DC error after the trim search, 100 mismatch seeds, `make mismatch` outside CI on 45b6b39, before the fine DAC
      - mean -0.059 mV, sigma 0.287 mV, worst -0.596 mV (99 seeds; seed 35 alone -0.443 mV)
      - worst -0.501 mV at slow_cold (mean -0.028 mV, sigma 0.271 mV)
      - ±1.5 mV
@@ -157,37 +167,37 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - dcsearch
    * - DC error before trim, at code 32
-     - -0.009 mV
-     - -0.146 mV (slow_hot)
+     - -0.021 mV
+     - -0.174 mV (slow_hot)
      - reported
      - system
-   * - DC error before trim, at code 32, with the core's wire resistance extracted, `make wiring` outside CI on e2adb0e
+   * - DC error before trim, at code 32, with the core's wire resistance extracted, `make wiring` outside CI on e2adb0e, before the fine DAC
      - +0.018 mV
      - -0.052 mV (slow_hot); no figure at fast_hot, where the operating point did not converge
      - reported
      - wiring
    * - Mean shift of VREFP under the 10 MS/s load
-     - -0.173 mV
-     - -0.240 mV (slow_hot)
+     - -0.166 mV
+     - -0.222 mV (slow_hot)
      - reported
      - system
    * - READY after the start of the supply ramp
-     - 16.65 us
-     - 16.65 us
+     - 19.05 us
+     - 19.05 us
      - 20 us
      - system
    * - VREFP at READY against its final value
-     - 0.0000 mV
-     - 0.0000 mV
+     - 0.007 mV
+     - 0.059 mV (slow_hot)
      - 1 mV
      - system
-   * - AVDD power with the CDAC converting at 10 MS/s
-     - 7.30 mW
-     - 8.09 mW (fast_hot)
+   * - AVDD power with the CDAC converting at 10 MS/s, TRACK low
+     - 7.10 mW
+     - 7.88 mW (fast_hot)
      - 8 mW at typical
      - system
    * - Phase margin of the replica loop
-     - 80.1 deg
+     - 80.0 deg
      - 79.7 deg (slow_cold)
      - 60 deg
      - loop
@@ -207,8 +217,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - reported
      - kick
    * - Excursion of VREF_IN at the auto-zero edges, through 10 kohm
-     - 0.038 mV
-     - 0.052 mV (fast_hot)
+     - 0.047 mV
+     - 0.058 mV (fast_hot)
      - reported
      - system
    * - Comparator noise referred to its input, estimated from .noise
@@ -216,14 +226,19 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - 93.7 uV (fast_hot)
      - reported
      - comp_noise
+   * - Comparator AVDD current with its enable low, after its last decision
+     - 0.0018 uA
+     - 0.0066 uA (fast_hot)
+     - 0.1 uA
+     - comp
    * - Largest voltage across any terminal pair of the core's lv devices that reaches a node no supply or gate drives, held for 10 ns, over the supply ramp, calibration and conversions
-     - 1.125 V
-     - 1.187 V (slow_hot)
+     - 1.200 V
+     - 1.320 V (fast_hot, DVDD 1.32 V)
      - 1.32 V
      - system
    * - Same between DVDD-domain nets, held for 10 ns, and the instantaneous peak of any pair
-     - 1.200 and 1.384 V
-     - 1.320 and 1.485 V (fast_hot, DVDD 1.32 V)
+     - 1.200 and 1.380 V
+     - 1.320 V (fast_hot, DVDD 1.32 V) and 1.535 V (slow_cold)
      - reported
      - system
 
@@ -322,7 +337,7 @@ The fine DAC tracks VREFP after READY and finishes the power-up search. Its 96 c
 DC level over temperature
 -------------------------
 
-The mid-scale current that centres the trim DAC on code 32 is taken from 32 copies of the trim unit's mirror and returned into VFB by a 1:1 PMOS mirror, so 32 unit currents less the mid-scale current stay near zero at every temperature, and a trimmed code keeps its level while the die heats or cools. What still moves is the trim step, which grows by about 16% from -40 C to 125 C, so a code far from 32 moves by that share of its distance from 32. The figures below come from the drift and dcsearch testbenches of the CI run of 643130e (core extracted) and from `make mismatch` on 45b6b39.
+The mid-scale current that centres the trim DAC on code 32 is taken from 35 copies of the trim unit's mirror and returned into VFB by a 1:1 PMOS mirror, so the 32 unit currents of code 32 and the three full fine segments of fine code 48, less the mid-scale current, stay near zero at every temperature, and a trimmed code keeps its level while the die heats or cools. What still moves is the trim step, which grows by about 16% from -40 C to 125 C, so a code far from 32 moves by that share of its distance from 32. The figures below come from the drift and dcsearch testbenches of the spec check of `bash .ci/run` on 1f0da77 (core extracted) and from `make mismatch` on 45b6b39, before the fine DAC.
 
 .. list-table::
    :header-rows: 1
@@ -333,9 +348,9 @@ The mid-scale current that centres the trim DAC on code 32 is taken from 32 copi
      - fast_hot
      - Limit
    * - Change of VREFP - VREF_IN at code 32 from -40 C to 125 C, no mismatch (drift)
-     - +0.074 mV
-     - +0.019 mV
-     - +0.162 mV
+     - +0.078 mV
+     - +0.020 mV
+     - +0.169 mV
      - ±0.5 mV
    * - Trim step at -40 C and at 125 C (drift)
      - 0.918 and 1.094 mV
@@ -348,7 +363,7 @@ The mid-scale current that centres the trim DAC on code 32 is taken from 32 copi
      - 19.6%
      - reported
 
-The searched code held and read at the other end of the range, with the CDAC idle (dcsearch, one operating point a seed after the search):
+The searched code and fine code held and read at the other end of the range, with the CDAC idle (dcsearch, one operating point a seed after the search):
 
 .. list-table::
    :header-rows: 1
@@ -357,25 +372,25 @@ The searched code held and read at the other end of the range, with the CDAC idl
      - DC error at the far end
      - Testbench
    * - Searched at 27 C (typical), read at -40 C and at 125 C, 16 seeds
-     - -0.734 to +0.602 mV and -0.869 to +0.842 mV
+     - -0.220 to +0.594 mV and -1.084 to +0.415 mV
      - dcsearch
    * - Searched at -40 C (slow_cold), read at 125 C, 16 seeds
-     - -0.987 to +0.753 mV
+     - -1.526 to +0.507 mV
      - dcsearch
    * - Searched at 125 C (fast_hot), read at -40 C, 16 seeds
-     - -0.929 to +1.142 mV
+     - -0.691 to +1.595 mV
      - dcsearch
-   * - Searched at -40 C (slow_cold), read at 125 C, 100 seeds, `make mismatch` outside CI
+   * - Searched at -40 C (slow_cold), read at 125 C, 100 seeds, `make mismatch` outside CI on 45b6b39, before the fine DAC
      - mean +0.013 mV, sigma 0.630 mV, worst +1.900 mV; 2 seeds beyond 1.5 mV
      - dcsearch
-   * - Searched at 27 C (typical), 99 seeds, `make mismatch` outside CI, read at -40 C and at 125 C
+   * - Searched at 27 C (typical), 99 seeds, `make mismatch` outside CI on 45b6b39, before the fine DAC, read at -40 C and at 125 C
      - sigma 0.372 and 0.450 mV, worst -0.922 and -1.215 mV
      - dcsearch
    * - -10 mV at the OTA input, searched at -40 C (slow_cold) and read at 125 C, and searched at 125 C (slow_hot) and read at -40 C, no mismatch
-     - +2.090 and -1.798 mV
+     - +1.870 and -1.622 mV
      - offset10
 
-The held code stays within ±1.5 mV at most seeds, but not at all: the seeds with the largest error before trim sit eight or nine codes from 32, where the 19% growth of the step adds about 1.6 mV. With TRACK high, background tracking holds the level after READY while the converter runs (Tracking on the model); with TRACK low the code stays as searched, and a converter that needs ±1.5 mV over the whole range must then trim again after a large change of temperature.
+The held code stays within ±1.5 mV at most seeds, but not at all: two of the 48 seeds above read -1.53 and +1.60 mV at the far end, and in the 100-seed run before the fine DAC the seeds with the largest error before trim sat eight or nine codes from 32, where the 19% growth of the step adds about 1.6 mV. With TRACK high, background tracking holds the level after READY while the converter runs (Tracking on the model); with TRACK low the code stays as searched, and a converter that needs ±1.5 mV over the whole range must then trim again after a large change of temperature.
 
 Calibration
 -----------
@@ -469,7 +484,7 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
 
-The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of the CI run of 42fc99c, with the core extracted.
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench in the spec check of `bash .ci/run` on 1f0da77, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -486,13 +501,13 @@ The model testbench takes every parameter from block runs of the transistors at 
      - 25.96
    * - tau_loop (ns)
      - 37.4
-     - 31.9
+     - 31.8
      - 46.0
-     - 47.7
+     - 47.6
    * - coupling (%)
      - 21.5
      - 22.5
-     - 21.0
+     - 21.1
      - 20.8
    * - cdecap (nF)
      - 2.109
@@ -505,15 +520,20 @@ The model testbench takes every parameter from block runs of the transistors at 
      - 0.103
      - 0.103
    * - offset at code 32 (mV)
-     - 0.061
-     - -0.015
-     - 0.005
-     - 0.258
+     - 0.064
+     - -0.017
+     - 0.003
+     - 0.268
    * - lsb (mV)
      - 0.996
      - 0.974
      - 1.161
      - 1.048
+   * - fine_lsb (uV)
+     - 62.2
+     - 60.8
+     - 72.5
+     - 65.5
    * - VREFP noise, transistors and model's .noise (mV rms)
      - 0.0318
      - 0.0285
@@ -525,15 +545,15 @@ The model testbench takes every parameter from block runs of the transistors at 
      - 0.1454 and 0.1453
      - 0.1159 and 0.1154
    * - msb_error_pct (limit 25% at typical)
-     - 0.135
-     - 0.082
-     - 0.036
-     - 0.438
+     - 0.133
+     - 0.084
+     - 0.035
+     - 0.436
    * - Signed bit-window deviation over the kick pattern, transistors and model (mV)
      - -0.2801 and -0.2827
      - -0.2836 and -0.2857
      - -0.3712 and -0.3747
-     - -0.2961 and -0.3010
+     - -0.2961 and -0.3011
    * - pattern_error_pct (limit 25% at every corner)
      - 0.94
      - 0.72
@@ -554,14 +574,14 @@ The left plot shows VREFP through the first conversion on the transistors and on
 ENOB on the model
 -----------------
 
-The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.90 bits (SINAD 61.38 dB, SFDR 77.1 dB, enob testbench in the CI run of 643130e), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
+The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.90 bits (SINAD 61.36 dB, SFDR 76.9 dB, enob testbench in the spec check of `bash .ci/run` on 1f0da77), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
 
 .. image:: mira_spectrum.png
 
 Tracking on the model
 ---------------------
 
-The track testbench runs background tracking on the Verilog-A model across the whole temperature range, for a record too long for the transistors. Its cards come from block runs of the transistors at -40 C and at 125 C at the corner's process and supplies, and 10 mV is added to the offset at both ends, an error before trim of about ten coarse codes. mira_cal runs through d_cosim, and a bench comparator takes the sign of VREFP - VREF_IN when LATCH rises. The power-up search runs with the CDAC idle on the levels of one end. At 18 us, after READY, the level changes to the other end's and TRACK rises, and 3,000 conversions follow at 10 MS/s, each drawing the bench CDAC's charge for the codes of the system pattern. LATCH rises 50 ns into every conversion, near the deepest point of its droop, so tracking holds that instant at VREF_IN and the mean a conversion settles about 0.1 mV above it. The record runs once in each direction. The figures below are model figures, from `signoff sim signoff/mira.toml track --schematic` at each corner on the schematic core, because the core's layout is being redrawn.
+The track testbench runs background tracking on the Verilog-A model across the whole temperature range, for a record too long for the transistors. Its cards come from block runs of the transistors at -40 C and at 125 C at the corner's process and supplies, and 10 mV is added to the offset at both ends, an error before trim of about ten coarse codes. mira_cal runs through d_cosim, and a bench comparator takes the sign of VREFP - VREF_IN when LATCH rises. The power-up search runs with the CDAC idle on the levels of one end. At 18 us, after READY, the level changes to the other end's and TRACK rises, and 3,000 conversions follow at 10 MS/s, each drawing the bench CDAC's charge for the codes of the system pattern. LATCH rises 50 ns into every conversion, near the deepest point of its droop, so tracking holds that instant at VREF_IN and the mean a conversion settles about 0.1 mV above it. The record runs once in each direction. The figures below are model figures, from the track testbench in the spec check of `bash .ci/run` on 1f0da77, whose block runs take the core as its extracted layout. slow_cold runs the same two records as slow_hot, since both ends of the range are run at the corner's process and supplies.
 
 .. list-table::
    :header-rows: 1
@@ -569,34 +589,42 @@ The track testbench runs background tracking on the Verilog-A model across the w
    * - Figure (model)
      - typical
      - slow_hot
+     - fast_hot
      - Limit
    * - Coarse step at -40 C and at 125 C (mV)
      - 0.924 and 1.105
      - 0.974 and 1.161
+     - 0.873 and 1.048
      -
    * - Fine step at -40 C and at 125 C (uV)
      - 57.7 and 69.0
-     - 60.8 and 72.5
+     - 60.8 and 72.4
+     - 54.5 and 65.4
      -
    * - Coarse and fine code searched at -40 C, and VREFP's step at the handover to 125 C
      - 21 and 42, -1.89 mV
      - 21 and 52, -1.90 mV
+     - 20 and 46, -1.86 mV
      -
    * - Coarse and fine code searched at 125 C, and VREFP's step at the handover to -40 C
      - 22 and 53, +1.58 mV
      - 23 and 46, +1.59 mV
+     - 22 and 43, +1.55 mV
      -
    * - Conversions from the handover until the mean a conversion stays within ±0.5 mV, searched cold and searched hot
      - 1,538 and 1,073
      - 1,531 and 1,017
+     - 1,666 and 1,153
      - reported
    * - Mean of VREFP - VREF_IN over the last 100 conversions, searched cold and searched hot (mV)
-     - +0.113 and +0.070
-     - +0.129 and +0.091
+     - +0.114 and +0.070
+     - +0.135 and +0.091
+     - +0.064 and +0.105
      - ±0.5 mV
    * - Fine code at the end, and its peak-to-peak over the last 500 conversions
      - 75 and 30, 1
-     - 84 and 24, 1
+     - 83 and 24, 1
+     - 80 and 20, 1
      - at most 2
 
 The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch) the fine code ran to 0 and to 95, and the mean read -5.03 mV at typical.
@@ -616,17 +644,17 @@ mira_cal is synthesisable SystemVerilog. Its testbenches run without a corner.
    * - Check
      - Result
      - Testbench
-   * - 43 calibrations around the model through d_cosim: errors over the trim range in both directions, both sides of the 15 to 16, 31 to 32 and 47 to 48 carries, and one LSB in 0.1 LSB steps, with the final code, the residual, TRIM_HALF, AZ, LATCH and READY checked
+   * - 50 cases around the model through d_cosim: 43 calibrations (errors over the trim range in both directions, both sides of the 15 to 16, 31 to 32 and 47 to 48 carries, and one LSB in 0.1 LSB steps) with the final code, the fine code, the residual, TRIM_HALF, AZ, LATCH and READY checked, and seven tracking cases (a drift of one fine step and of a quarter step, a swing inside the count, both ends of the fine range with TRACK_LIMIT and a reset at the top, and TRACK toggled during the search, during tracking and between decisions)
      - 0 failures
      - logic
-   * - Reset asserted at 17 seeded times in the hold, the search and after READY, with every output checked for unknown values and the search for a restart from code 32
-     - 0 failures in 128 checks
+   * - Reset asserted at 30 seeded times in the hold, the coarse and the fine search, tracking with TRACK high and low, TRACK toggled, at a fine-code step and at both ends of the fine range, with every output checked for unknown values and the search for a restart from code 32 with READY low
+     - 0 failures in 268 checks
      - reset (Icarus)
    * - Stock OpenROAD flow (ihp-sg13g2), 10 MHz, slow and fast Liberty with a 5% derate
-     - 0 routing violations, 0 max slew, 0 max capacitance and 0 max fanout violations at either corner, setup slack 79.24 ns (slow), hold slack 0.109 ns (fast)
+     - 0 routing violations, 0 max slew, 0 max capacitance and 0 max fanout violations at either corner, setup slack 79.18 ns (slow), hold slack 0.102 ns (fast)
      - flow
 
-The flow places 27 flip-flops on a die of 125 um by 125 um (3,014 um2 of cells). Both corners are timed on the flow's one extracted parasitics file. The figures come from the logic, reset and flow testbenches of the CI run of 643130e.
+The flow places 60 flip-flops on a die of 171 um by 171 um (7,368 um2 of cells, 41% of the core). Both corners are timed on the flow's one extracted parasitics file. The figures come from the logic, reset and flow testbenches in the spec check of `bash .ci/run` on 1f0da77.
 
 Layout
 ------

@@ -22,51 +22,58 @@ An OTA forces the replica follower's feedback node VFB to VREF_IN through the ga
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, calibration timing, model and curves.
 
-Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 42fc99c with an empty HOME, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
+Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from the spec check of one `bash .ci/run` on a clean clone of commit 1f0da77 with an empty HOME on this machine, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. That run's spec check ended with every row met, and its faults check did not finish. The commit after it starts the kick and track_burst transients from a decided hold latch (doc/design_notes.rst, "Comparator hold latch at the operating point"), which moved the kick and burst figures by at most 0.3 uV in `signoff sim` at every corner. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
 
 | Figure | Typical | Worst over the corners | Limit | Testbench |
 |---|---|---|---|---|
 | bit-window deviation, 12 conversions from the operating point | 0.280 mV | 0.371 mV (slow_hot) | 0.8 mV | kick |
-| bit-window deviation, whole circuit after calibration | 0.280 mV | 0.371 mV (slow_hot) | 0.8 mV | system |
-| DC error after calibration | -0.464 mV | +0.561 mV (slow_hot) | ±1.5 mV | system |
-| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.563 to +0.405 mV | -0.659 mV (fast_hot seed) | ±1.5 mV | dcsearch |
-| DC error after the search, 100 seeds at typical and slow_cold, outside CI (mean, sigma, worst) | -0.059, 0.287, -0.596 mV (99 seeds) | -0.501 mV (slow_cold, 100 seeds) | ±1.5 mV | dcsearch, `make mismatch` |
-| VREFP at LATCH against its settled level | 0.021 mV | 0.027 mV (search48, slow_cold) | 0.05 mV | dcsearch |
-| DC error, balance near code 48 | | -0.341 mV (slow_hot) | ±1.5 mV | search48 |
-| change of VREFP - VREF_IN at code 32 from -40 C to 125 C | +0.074 mV | +0.162 mV (fast_hot) | ±0.5 mV | drift |
+| bit-window deviation, whole circuit after calibration | 0.273 mV | 0.354 mV (slow_hot) | 0.8 mV | system |
+| DC error after calibration, coarse and fine search | -0.066 mV | -0.066 mV (typical); -0.059 to +0.004 mV at the others | ±1.5 mV | system |
+| DC error after the coarse bits and TRIM_HALF, before the fine bits | -0.464 mV | +0.558 mV (slow_hot) | reported | dcsearch |
+| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.132 to +0.055 mV | -0.191 mV (fast_hot seed) | ±1.5 mV | dcsearch |
+| the same read before the fine bits, 16 seeds a corner | -0.552 to +0.390 mV | -0.552 mV (typical seed) | reported | dcsearch |
+| DC error after the search, 100 seeds at typical and slow_cold, outside CI, before the fine DAC (mean, sigma, worst) | -0.059, 0.287, -0.596 mV (99 seeds) | -0.501 mV (slow_cold, 100 seeds) | ±1.5 mV | dcsearch, `make mismatch` on 45b6b39 |
+| VREFP at LATCH against its settled level | 0.021 mV | 0.024 mV (slow_hot) | 0.05 mV | dcsearch |
+| DC error, balance near code 48 | | -0.060 mV (slow_hot) | ±1.5 mV | search48 |
+| change of VREFP - VREF_IN at code 32 from -40 C to 125 C | +0.078 mV | +0.169 mV (fast_hot) | ±0.5 mV | drift |
 | trim step at -40 C and at 125 C, and its growth | 0.918 and 1.094 mV, +19.1% | 0.967 and 1.150 mV (slow), +19.6% (fast_hot) | reported | drift |
-| DC error at the far end of the range with the searched code held, 16 seeds (typical column: read at -40 C and 125 C) | -0.869 to +0.842 mV | +1.142 mV (searched at fast_hot, read at -40 C) | reported | dcsearch |
-| same, 100 seeds outside CI, searched at slow_cold and read at 125 C (mean, sigma, worst) | | +0.013, 0.630, +1.900 mV; 2 seeds beyond 1.5 mV | reported | dcsearch, `make mismatch` |
-| same with -10 mV at the OTA input | | +2.090 mV (searched at slow_cold, read at 125 C) | reported | offset10 |
-| error before trim at code 32 | -0.009 mV | -0.146 mV (slow_hot) | reported | system |
-| error before trim at code 32 with the core's wire resistance, outside CI | +0.018 mV | -0.052 mV (slow_hot; no figure at fast_hot) | reported | wiring, `make wiring` |
-| load shift at 10 MS/s | -0.173 mV | -0.240 mV (slow_hot) | reported | system |
-| READY after the supply ramp | 16.65 us | 16.65 us (every corner) | 20 us | system |
-| VREFP at READY against its final value | 0.0000 mV | 0.0000 mV | 1 mV | system |
-| AVDD power with the CDAC converting | 7.30 mW | 8.09 mW (fast_hot) | 8 mW at typical | system |
-| largest voltage across an lv device of the core, held 10 ns | 1.125 V | 1.187 V (slow_hot) | 1.32 V | system |
-| VREF_IN kick at the auto-zero edges | 0.038 mV | 0.052 mV (fast_hot) | reported | system |
-| phase margin of the replica loop | 80.1 deg | 79.7 deg (slow_cold) | 60 deg | loop |
+| DC error at the far end of the range with the searched code and fine code held, 16 seeds (typical column: read at -40 C and 125 C) | -1.084 to +0.594 mV | +1.595 mV (searched at fast_hot, read at -40 C), -1.526 mV (searched at slow_cold, read at 125 C) | reported | dcsearch |
+| same, 100 seeds outside CI, before the fine DAC, searched at slow_cold and read at 125 C (mean, sigma, worst) | | +0.013, 0.630, +1.900 mV; 2 seeds beyond 1.5 mV | reported | dcsearch, `make mismatch` on 45b6b39 |
+| same with -10 mV at the OTA input | | +1.870 mV (searched at slow_cold, read at 125 C) | reported | offset10 |
+| error before trim at code 32 | -0.021 mV | -0.174 mV (slow_hot) | reported | system |
+| error before trim at code 32 with the core's wire resistance, outside CI, before the fine DAC | +0.018 mV | -0.052 mV (slow_hot; no figure at fast_hot) | reported | wiring, `make wiring` on e2adb0e |
+| load shift at 10 MS/s | -0.166 mV | -0.222 mV (slow_hot) | reported | system |
+| READY after the supply ramp | 19.05 us | 19.05 us (every corner) | 20 us | system |
+| VREFP at READY against its final value | 0.007 mV | 0.059 mV (slow_hot) | 1 mV | system |
+| AVDD power with the CDAC converting, TRACK low | 7.10 mW | 7.88 mW (fast_hot) | 8 mW at typical | system |
+| largest voltage across an lv device of the core, held 10 ns | 1.200 V | 1.320 V (fast_hot, DVDD 1.32 V) | 1.32 V | system |
+| VREF_IN kick at the auto-zero edges | 0.047 mV | 0.058 mV (fast_hot) | reported | system |
+| phase margin of the replica loop | 80.0 deg | 79.7 deg (slow_cold) | 60 deg | loop |
 | VREFP noise, 1 kHz to 1 GHz, from .noise | 0.032 mV rms | 0.038 mV rms (slow_hot) | 0.3 mV | noise |
-| gain from AVSS to VREFP, worst from 1 kHz to 100 MHz, VREFN as the reference | -40.2 dB | -39.1 dB (fast_hot); -39.2 dB at the worst of 4 seeds at slow_hot | -30 dB | psr |
-| gain from AVDD to VREFP, worst from 1 kHz to 100 MHz | -31.7 dB | -31.2 dB (slow_hot); -31.1 dB at the worst of 4 seeds there | -30 dB | psr |
-| gain from AVSS and from AVDD to VREF_IN, worst from 1 kHz to 100 MHz | -40.5 and -45.0 dB | -38.6 dB (fast_hot) and -44.8 dB (slow_cold) | reported | psr |
+| gain from AVSS to VREFP, worst from 1 kHz to 100 MHz, VREFN as the reference | -40.3 dB | -39.1 dB (fast_hot); -39.4 dB at the worst of 4 seeds at slow_hot | -30 dB | psr |
+| gain from AVDD to VREFP, worst from 1 kHz to 100 MHz | -31.8 dB | -31.3 dB (slow_hot); -31.2 dB at the worst of 4 seeds there | -30 dB | psr |
+| gain from AVSS and from AVDD to VREF_IN, worst from 1 kHz to 100 MHz | -40.0 and -44.3 dB | -38.1 dB (fast_hot) and -44.2 dB (slow_cold) | reported | psr |
 | comparator input noise, from .noise | 72.4 uV | 93.7 uV (fast_hot) | reported | comp_noise |
+| comparator AVDD current with its enable low | 0.0018 uA | 0.0066 uA (fast_hot) | 0.1 uA | comp |
 | trim reach from code 32, down and up | 32.5 and 30.4 mV | 31.6 and 29.8 mV (slow_cold) | 20 mV | trim |
-| trim step of the drawn core alone | 1.00 mV | 0.97 to 1.16 mV | 0.65 to 1.3 mV | core_trim (signoff/core.toml) |
+| trim step and fine step of the drawn core alone | 1.00 and 0.062 mV | 0.97 to 1.16 mV and at most 0.077 mV | 0.65 to 1.3 mV and 0.1 mV | core_trim (signoff/core.toml) |
 | charge of the worst conversion (codes 510 to 513) | 0.653 pC | 0.711 pC (slow_hot) | reported | kick |
-| model against transistors, settling error at the end of the MSB window | 0.135% | 0.438% (fast_hot) | 25% at typical | model |
+| bit-window deviation while the fine code steps at conversion edges and an MSB switch, 20 conversions | 0.359 mV | 0.442 mV (slow_hot) | 0.8 mV | track_burst |
+| change of VREFP for one fine step, whole buffer | 0.069 mV | 0.073 mV (slow_hot) | 0.1 mV | track_burst |
+| VREFP's mean over the last 100 of 3,000 conversions after the search at one end of -40 to 125 C and tracking at the other (model) | +0.114 mV | +0.135 mV (slow_hot) | ±0.5 mV | track |
+| fine code peak-to-peak over the last 500 conversions, and conversions until within 0.5 mV (model) | 1 code, 1,538 | 1 code, 1,666 | 2 codes; reported | track |
+| model against transistors, settling error at the end of the MSB window | 0.133% | | 25% at typical | model |
 | model against transistors, signed bit-window deviation over the kick pattern | 0.94% | 1.67% (fast_hot) | 25% | model |
 | model's bit-window deviation, 200 conversions (model) | 0.281 mV | 0.372 mV (slow_hot) | 0.8 mV | model |
 | decap fitted to the output impedance | 2.109 nF | 1.996 nF (slow_hot) | at least 1.8 nF | model |
 | ENOB at a Nyquist input, 1,024 conversions (model) | 9.90 bits | | 9.5 bits, stretch | enob |
-| calibration logic around the model, 43 cases (model) | 0 failures | | 0 | logic |
-| reset test of mira_cal in Icarus, 128 checks | 0 failures | | 0 | reset |
-| stock OpenROAD flow of mira_cal: routing, slew, capacitance and fanout violations, setup and hold slack with a 5% derate | 0, 0, 0, 0, 79.24 ns (slow), 0.109 ns (fast) | | 0, 0, 0, 0, 0 ns, 0 ns | flow |
+| calibration logic around the model, 50 cases with tracking (model) | 0 failures | | 0 | logic |
+| reset test of mira_cal in Icarus, 268 checks | 0 failures | | 0 | reset |
+| stock OpenROAD flow of mira_cal (60 flip-flops): routing, slew, capacitance and fanout violations, setup and hold slack with a 5% derate | 0, 0, 0, 0, 79.18 ns (slow), 0.102 ns (fast) | | 0, 0, 0, 0, 0 ns, 0 ns | flow |
 
-dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39 (the same circuits and layout, with the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again. The frozen code does not hold ±1.5 mV over the whole temperature range at every seed (two of 100 at slow_cold read at 125 C); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
+dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39, before the fine DAC (the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again; they were not run again with the fine DAC. With the code and the fine code held, the level does not stay within ±1.5 mV over the whole temperature range at every seed (two of 48 seeds in the run above); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
-`bash .ci/run` on a clean clone of ef0d072 with an empty HOME and no other work on the machine gave SIGNOFF PASS on both configurations in 42.9 minutes and 262.4 CPU-minutes (user plus system time). That is over the limit of 30 minutes and 150 CPU-minutes as measured. The machine was slower than the one that measured 119.2 CPU-minutes for 643130e: the kick testbench of 802f594, the commit before the rejection work, took 93.6 s of CPU at typical on it, idle, against 39 s in that earlier CI run, so at the earlier speed the run would take about 110 CPU-minutes and 18 minutes (doc/design_notes.rst).
+@CI_PARAGRAPH@
 
 ## Planted faults
 
