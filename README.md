@@ -73,7 +73,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 
 dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39, before the fine DAC (the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again; they were not run again with the fine DAC. With the code and the fine code held, the level does not stay within ±1.5 mV over the whole temperature range at every seed (two of 48 seeds in the run above); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
-@CI_PARAGRAPH@
+`bash .ci/run` on a clean clone of 1f0da77 with an empty HOME on this machine met every row in its spec check (2,561 s of the run) and was stopped in its faults check when the session that ran it ended, so its last line, time and CPU were not seen. The project's CI run of the same commit failed settling and model_decap: the kick transient, which the model testbench also runs, left the comparator's balanced hold latch at an instant set by round-off and could stop with "timestep too small" (doc/design_notes.rst, "Comparator hold latch at the operating point"). The run before it, of e5448d8, which failed on time reversal in the mismatch searches, took 52.5 minutes and 302.6 CPU-minutes (user plus system time), over the limit of 30 minutes and 150 CPU-minutes as measured; the mismatch searches of dcsearch, 48 seeds of about 200 s of CPU each, take 60% of it.
 
 ## Planted faults
 
