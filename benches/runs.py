@@ -33,13 +33,29 @@ def check_log(name, text, failure=FAILURE):
             raise BenchError(f"{name}: {line.strip()}")
 
 
+def messages_of(log):
+    """The file beside a run's log that holds ngspice's messages on standard error."""
+    return log.with_suffix(".err")
+
+
 def ngspice(folder, deck, log, failure=FAILURE):
-    """Run a deck in batch mode in its folder, and return its log once it is clean."""
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+    """Run a deck in batch mode in its folder, and return its log once it is clean.
+
+    The log holds ngspice's standard output, which the benches parse, and its messages on
+    standard error go to a file of their own: written into one file, a message such as the
+    listing's truncation warning landed inside a printed line wherever the output's buffer
+    ended, which moved with the length of the run's folder path."""
+    messages = messages_of(log)
+    with log.open("w") as output, messages.open("w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log} and {messages}")
     check_log(log.name, text, failure)
+    check_log(messages.name, messages.read_text(errors="replace"), failure)
     return text
+
+
+def run_text(log):
+    """A run's output and its messages together, for the checks that look for either."""
+    return log.read_text(errors="replace") + messages_of(log).read_text(errors="replace")

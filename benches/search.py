@@ -29,7 +29,7 @@ from measure.search import (
     trial_steps,
 )
 from measure.waveform import read_wrdata
-from runs import BenchError, cpu_seconds, environment, ngspice
+from runs import BenchError, cpu_seconds, environment, ngspice, run_text
 
 NOMINAL = 32
 CLOCK_PERIOD = 100e-9
@@ -40,8 +40,10 @@ FIRST_EDGE = 50e-9
 STOP = 17.2e-6
 # the search transient runs first at ngspice's default reltol, which reads VREFP at every
 # LATCH within a few microvolts of the deck's reltol of 1e-4 in half the time; a search
-# that stops with "timestep too small" in a latch decision is run again at the deck's
-# reltol and then at the next maximum step, because the stall depends on where the steps fall
+# that stops with "timestep too small" in a latch decision, or with d_cosim's "time reversal"
+# where ngspice stepped back behind a clock edge that mira_cal had already taken, is run again
+# at the deck's reltol and then at the next maximum step, because both depend on where the
+# steps fall
 RELAXED = ".option reltol=1e-3\n"
 ATTEMPTS = ((RELAXED, 50e-9), ("", 50e-9), ("", 10e-9), ("", 20e-9))
 
@@ -61,9 +63,10 @@ LEVEL_WINDOW = (0.9, 1.1)
 # settles a quarter LSB above VREF_IN
 BALANCE_MARGIN = 0.25e-3
 
-# the fine search tries offsets from FINE_LOW, from FINE_FIRST down
-FINE_LOW = 32
+# the fine search tries offsets from FINE_LOW, from FINE_FIRST down, so its first trial is
+# the centre code
 FINE_FIRST = 16
+FINE_LOW = FINE_CENTRE - FINE_FIRST
 
 # --held reads the searched code again at each end of the temperature range that the
 # search did not run at
@@ -257,7 +260,7 @@ class Bench:
                                                      no_transient_op=NO_TRANSIENT_OP))
                 break
             except BenchError:
-                text = (self.folder / f"{name}.log").read_text(errors="replace").lower()
+                text = run_text(self.folder / f"{name}.log").lower()
                 first = "initial transient solution" not in text
                 if first and klu:
                     print(f"search: the first operating point failed with KLU, see {name}.log; "

@@ -395,3 +395,6 @@ Divider row drawn for the old cascodes
 
 Comparator hold latch at the operating point
   The project's CI run of 1f0da77 failed the rows settling (kick) and model_decap (model), while `bash .ci/run` on a clean clone of the same commit passed every row on this machine. Both benches run the same transistor deck, the kick pattern from an operating point with the comparator idle and trapezoidal integration, and that operating point finds the NOR hold latch at its balanced state, both outputs at 1.40 to 1.76 V depending on the corner (see "Comparator current at power-down read from an operating point"). A transient from it leaves that state at an instant set by round-off. With gmin set to 1.1e-12 in place of ngspice's 1e-12, which is the same circuit with other round-off, the kick deck at fast_hot stopped at 23.5 ns with "timestep too small" (trouble with node avdd) while the latch's outputs split from 1.76 V to 1.41 and 2.12 V; the runs at the other corners, and at reltol 0.9e-3, passed. benches/hold.inc now holds the latch's cout low by .ic through the transient's operating point, so the transient starts from a decision; kick, the model's transistor kick and track_burst take it. The same perturbed run at fast_hot then passed, and the kick's bit-window deviation there moved from 0.2957 to 0.2954 mV (schematic blocks, extracted core, runs outside signoff in the same folder).
+
+ngspice's messages inside its listing
+  The system testbench run for the datasheet's plot (`signoff sim doc/plots.toml system`) stopped on an unparsed device line: ngspice's warning that the listing's long model lines would be truncated, which it writes to standard error, had landed between a listed line's number and its text. benches/runs.py wrote ngspice's standard output and standard error into one log, so a message landed wherever the output's buffer ended, and that moved with the length of the run's folder path; the same commit's system run in CI had read its listing whole. The level, solution and listing readers of every command testbench parse that log. ngspice's standard output, which holds the listing, the printed values and the initial solution, now has the log to itself, its messages go to a file beside it (.err), and both are checked for failures.
