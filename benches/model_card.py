@@ -115,6 +115,23 @@ def fit_response(folder, impedance="impedance.txt", loop="loop.txt"):
     return freq, gm, tau, coupling, cdecap, rdecap, fit_error
 
 
+def card_parameters(offset, lsb, fine_lsb, gm, tau, coupling, cdecap, rdecap):
+    """The model's parameters from the fitted figures, less its noise."""
+    return {
+        "offset": offset,
+        "lsb": lsb,
+        "nominal_code": NOMINAL,
+        "fine_lsb": fine_lsb,
+        "fine_centre": FINE_CENTRE,
+        "vlogic": float(environment("SIGNOFF_DVDD")),
+        "gm": gm,
+        "tau_loop": tau,
+        "coupling": coupling,
+        "cdecap": cdecap,
+        "rdecap": rdecap,
+    }
+
+
 def model_card(folder, name="mira_vrefp"):
     """Run the block simulations in folder at the corner of the SIGNOFF_* environment and fit the card."""
     folder = Path(folder)
@@ -149,21 +166,8 @@ def model_card(folder, name="mira_vrefp"):
     except ValueError as error:
         raise BenchError(str(error)) from None
 
-    parameters = {
-        "offset": offset,
-        "lsb": lsb,
-        "nominal_code": NOMINAL,
-        "fine_lsb": fine_lsb,
-        "fine_centre": FINE_CENTRE,
-        "vlogic": float(environment("SIGNOFF_DVDD")),
-        "gm": gm,
-        "tau_loop": tau,
-        "coupling": coupling,
-        "cdecap": cdecap,
-        "rdecap": rdecap,
-        "noise_white": white,
-        "noise_flicker": flicker,
-    }
+    parameters = card_parameters(offset, lsb, fine_lsb, gm, tau, coupling, cdecap, rdecap)
+    parameters.update(noise_white=white, noise_flicker=flicker)
     figures = {
         "model_offset_mv": offset * 1e3,
         "model_lsb_mv": lsb * 1e3,

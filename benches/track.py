@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import patterns
 from logic import FAILURE as COSIM_FAILURE, compile_logic
-from model_card import OSDI, ModelCard, fit_response, osdi_line
+from model_card import NOMINAL, OSDI, ModelCard, card_parameters, fit_response, osdi_line
 from measure.model import fine_step, parse_fine_levels, parse_levels
 from measure.search import analysis_temperatures, initial_solution
 from measure.settling import time_mean
@@ -35,8 +35,6 @@ DIRECTIONS = (("cold", "hot"), ("hot", "cold"))
 # error before trim, about ten coarse codes, so that the step's growth leaves about 1.5 mV
 PRETRIM = 10e-3
 
-NOMINAL = 32
-FINE_CENTRE = 48
 LOW_CODE, HIGH_CODE = 16, 48
 FINE_LOW, FINE_HIGH = 32, 64
 
@@ -181,19 +179,7 @@ def end_card(folder, end):
                          "are no trim and fine steps")
     _, gm, tau, coupling, cdecap, rdecap, _ = fit_response(folder, f"impedance_{end}.txt", f"loop_{end}.txt")
 
-    parameters = {
-        "offset": offset + PRETRIM,
-        "lsb": lsb,
-        "nominal_code": NOMINAL,
-        "fine_lsb": fine_lsb,
-        "fine_centre": FINE_CENTRE,
-        "vlogic": float(environment("SIGNOFF_DVDD")),
-        "gm": gm,
-        "tau_loop": tau,
-        "coupling": coupling,
-        "cdecap": cdecap,
-        "rdecap": rdecap,
-    }
+    parameters = card_parameters(offset + PRETRIM, lsb, fine_lsb, gm, tau, coupling, cdecap, rdecap)
     figures = {
         f"offset_{end}_mv": offset * 1e3,
         f"lsb_{end}_mv": lsb * 1e3,
