@@ -246,16 +246,16 @@ ngspice has no periodic noise analysis, so both noise figures are estimates from
 
 .. image:: mira_loop.png
 
-The replica loop's gain by Tian's method at the OTA's feedback input, the figure behind the phase-margin row (loop testbench, typical corner, extracted core, `make plots` on 643130e).
+The replica loop's gain by Tian's method at the OTA's feedback input, the figure behind the phase-margin row (loop testbench, typical corner, extracted core, `make plots` runs on 850529b).
 
 .. image:: mira_noise.png
 
-The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots` on 643130e).
+The noise density of VREFP against VREFN with the comparator idle, the spectrum whose integral from 1 kHz to 1 GHz is the noise row (noise testbench, typical corner, extracted core, `make plots` runs on 850529b).
 
 Supply and ground rejection
 ---------------------------
 
-AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, CI run of commit 42fc99c).
+AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, spec check of `bash .ci/run` on 1f0da77).
 
 .. list-table::
    :header-rows: 1
@@ -265,44 +265,42 @@ AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet
      - Worst corner
      - Limit
    * - AVSS to VREFP, worst from 1 kHz to 100 MHz
-     - -40.2 dB at 2.8 MHz
+     - -40.3 dB at 2.8 MHz
      - -39.1 dB at 2.2 MHz (fast_hot)
      - -30 dB
    * - AVDD to VREFP, worst from 1 kHz to 100 MHz
-     - -31.7 dB at 3.2 MHz
-     - -31.2 dB at 2.5 MHz (slow_hot); -31.1 dB at the worst of four mismatch seeds there
+     - -31.8 dB at 3.2 MHz
+     - -31.3 dB at 2.5 MHz (slow_hot); -31.2 dB at the worst of four mismatch seeds there
      - -30 dB
    * - AVSS to VREFP at 10 kHz, 1 MHz, 10 MHz, 100 MHz and 1 GHz
-     - -82.5, -44.0, -46.1, -62.2 and -59.9 dB
+     - -80.2, -44.1, -46.2, -62.2 and -59.9 dB
      -
      - reported
    * - AVDD to VREFP at the same frequencies
-     - -74.3, -36.6, -36.9, -56.3 and -74.0 dB
+     - -75.3, -36.7, -37.0, -56.2 and -74.0 dB
      -
      - reported
    * - AVSS to VREF_IN, worst from 1 kHz to 100 MHz
-     - -40.5 dB
-     - -38.6 dB (fast_hot)
+     - -40.0 dB
+     - -38.1 dB (fast_hot)
      - reported
    * - AVDD to VREF_IN, worst from 1 kHz to 100 MHz
-     - -45.0 dB
-     - -44.8 dB (slow_cold)
+     - -44.3 dB
+     - -44.2 dB (slow_cold)
      - reported
 
 The gain from AVDD peaks near the loop's crossing, where the followers' drain overlap moves G and neither the loop nor the decap holds VREFP yet. Below about 100 kHz the loop removes every path, and above about 10 MHz the decap does.
 
-The plot shows the gains at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `signoff sim doc/plots.toml psr` and doc/plots.py on 42fc99c).
-
 .. image:: mira_rejection.png
 
-The gain from AVSS and AVDD to VREFP, and from AVSS to VREF_IN, at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `make plots`).
+The gain from AVSS and AVDD to VREFP, and from AVSS to VREF_IN, at typical and at slow_hot, the corner of the lowest rejection from AVDD (psr testbench, extracted core, `make plots` runs on 850529b).
 
 Trim DAC
 --------
 
 .. image:: mira_trim.png
 
-VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots` on 643130e). At typical the steps run from 0.93 to 0.98 mV and shrink slowly towards the top codes, so the curve is monotonic and the search with the half-LSB cell leaves at most half a step, 0.49 mV, before the comparator's own error. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
+VREFP at each of the 64 trim codes with the replica loop closed, and the step from each code to the next (trimcurve testbench in doc/plots.toml, typical corner, extracted core, `make plots` runs on 850529b). At typical the steps run from 0.97 to 1.04 mV and shrink slowly towards the top codes, so the curve is monotonic and the coarse search with the half-LSB cell leaves at most half a step, about 0.52 mV, which the fine search then brings within one fine step. The trim testbench in CI measures the reach and the two end steps at every corner, not the whole curve, because the 64 operating points took four minutes at typical.
 
 The fine DAC tracks VREFP after READY and finishes the power-up search. Its 96 codes step a sixteenth of the coarse step and never carry into the coarse cells. Six segments, each a trim unit's mirror, go to VFB below the code's upper part (FINE_SEG), the segment at it feeds a divider of sixteen branches, of which the code's lower part (FINE_DIV) reach VFB, and the segments above it dump. A step therefore adds or removes one branch, or hands the divided segment to VFB together with its last branch, so the DAC is monotonic whatever the mismatch. Three more mid-scale units cancel the three full segments of the centre code 48, which keeps the centre on code 32's level at any temperature. A code change steers current between VFB and AVDD, as the coarse cells do, and disturbs no bias line.
 
@@ -446,16 +444,16 @@ With TRACK low after READY, the fine code is held, AZ and LATCH stay low, the co
 
 .. image:: mira_calibration.png
 
-The plot shows VREFP against VREF_IN through the supply ramp, the hold and the six steps, then 20 conversions after READY (system testbench, typical corner, extracted core, `make plots` on 643130e).
+The plot shows VREFP against VREF_IN through the supply ramp, the hold, the six coarse and five fine steps, then 20 conversions after READY (system testbench, typical corner, extracted core, `make plots` run on 7c808b0).
 
 Kick recovery
 -------------
 
-Every bit window draws the charge of the CDAC groups that switch in it, 0.65 pC for the worst conversion (codes 510 to 513) at typical. The decap takes the charge at once and the main follower returns it within the window, so VREFP at the end of each window stays within 0.8 mV of its quiet level. Back-to-back conversions leave a standing droop of about 0.15 mV.
+Every bit window draws the charge of the CDAC groups that switch in it, 0.65 pC for the worst conversion (codes 510 to 513) at typical. The decap takes the charge at once and the main follower returns it within the window, so VREFP at the end of each window stays within 0.8 mV of its quiet level. Back-to-back conversions leave a standing droop of about 0.17 mV at typical (load shift, system testbench).
 
 .. image:: mira_kick.png
 
-The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window at slow_hot, the corner with the largest deviation (kick testbench, extracted core, `make plots` on 643130e).
+The plot shows VREFP over 12 back-to-back conversions at 10 MS/s and its value at the end of every bit window at slow_hot, the corner with the largest deviation (kick testbench, extracted core, `make plots` runs on 850529b).
 
 Verilog-A model
 ---------------
@@ -569,7 +567,7 @@ In the test of the measurement (tests/test_measure.py, test_pattern_agreement_ne
 
 .. image:: mira_model.png
 
-The left plot shows VREFP through the first conversion on the transistors and on the model driven by the same CDAC current, with the end of the MSB window dotted. The right plot shows the output impedance with the loop closed and the model's (model testbench, typical corner, `make plots` on 643130e).
+The left plot shows VREFP through the first conversion on the transistors and on the model driven by the same CDAC current, with the end of the MSB window dotted. The right plot shows the output impedance with the loop closed and the model's (model testbench, typical corner, `make plots` runs on 850529b).
 
 ENOB on the model
 -----------------
@@ -631,7 +629,7 @@ The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the ha
 
 .. image:: mira_tracking.png
 
-The plot shows VREFP's mean a conversion and the fine code from the handover, in both directions (track testbench, typical corner, schematic core).
+The plot shows VREFP's mean a conversion and the fine code from the handover, in both directions (track testbench, typical corner, cards from block runs with the core extracted, `make plots` runs on 850529b).
 
 Calibration logic
 -----------------
