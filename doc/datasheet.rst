@@ -116,7 +116,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from the spec check of one `bash .ci/run` on a clean clone of commit 1f0da77 with an empty HOME on this machine, which runs `signoff run` whole; that spec check met every row, and its faults check did not finish. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
+Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - dcsearch
    * - DC error after the trim search, 16 mismatch seeds a corner
      - -0.132 to +0.055 mV
-     - -0.191 to +0.150 mV (fast_hot)
+     - -0.120 to +0.150 mV (fast_hot)
      - ±1.5 mV
      - dcsearch
    * - Same, read before the fine bits
@@ -232,8 +232,8 @@ Figures from the transistors were taken with the core as its extracted layout (c
      - 0.1 uA
      - comp
    * - Largest voltage across any terminal pair of the core's lv devices that reaches a node no supply or gate drives, held for 10 ns, over the supply ramp, calibration and conversions
-     - 1.200 V
-     - 1.320 V (fast_hot, DVDD 1.32 V)
+     - 1.131 V
+     - 1.247 V (fast_hot)
      - 1.32 V
      - system
    * - Same between DVDD-domain nets, held for 10 ns, and the instantaneous peak of any pair
@@ -255,7 +255,7 @@ The noise density of VREFP against VREFN with the comparator idle, the spectrum 
 Supply and ground rejection
 ---------------------------
 
-AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, spec check of `bash .ci/run` on 1f0da77).
+AVSS is taken as the processor's noisy ground and VREFN as the converter's quiet one, so everything that holds VREFP or VREF_IN returns to VREFN: the decap, the loop compensation capacitor on G, the comparator's reference filter and a 5 pF capacitor at the OTA's input. The followers and the replica stand in isolated p-wells tied to their own sources, and the decap's quadrants in p-wells on VREFN, each in a deep n-well on AVDD, so the substrate reaches neither a body nor a plate of VREFP. The gain is measured with the loop closed, from an AC source between the bench ground and AVSS with VREFN on the bench ground through 0.1 ohm, and from one in series with AVDD, reading VREFP and VREF_IN against VREFN (psr testbench, extracted core, `bash .ci/run` on 33706b9).
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ The fine DAC tracks VREFP after READY and finishes the power-up search. Its 96 c
 DC level over temperature
 -------------------------
 
-The mid-scale current that centres the trim DAC on code 32 is taken from 35 copies of the trim unit's mirror and returned into VFB by a 1:1 PMOS mirror, so the 32 unit currents of code 32 and the three full fine segments of fine code 48, less the mid-scale current, stay near zero at every temperature, and a trimmed code keeps its level while the die heats or cools. What still moves is the trim step, which grows by about 16% from -40 C to 125 C, so a code far from 32 moves by that share of its distance from 32. The figures below come from the drift and dcsearch testbenches of the spec check of `bash .ci/run` on 1f0da77 (core extracted) and from `make mismatch` on 45b6b39, before the fine DAC.
+The mid-scale current that centres the trim DAC on code 32 is taken from 35 copies of the trim unit's mirror and returned into VFB by a 1:1 PMOS mirror, so the 32 unit currents of code 32 and the three full fine segments of fine code 48, less the mid-scale current, stay near zero at every temperature, and a trimmed code keeps its level while the die heats or cools. What still moves is the trim step, which grows by about 16% from -40 C to 125 C, so a code far from 32 moves by that share of its distance from 32. The figures below come from the drift and dcsearch testbenches of `bash .ci/run` on 33706b9 (core extracted) and from `make mismatch` on 45b6b39, before the fine DAC.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +482,7 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
 
-The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench in the spec check of `bash .ci/run` on 1f0da77, with the core extracted.
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of `bash .ci/run` on 33706b9, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -538,25 +538,30 @@ The model testbench takes every parameter from block runs of the transistors at 
      - 0.0378
      - 0.0356
    * - MSB settling error, transistors and model (mV)
-     - 0.1260 and 0.1258
-     - 0.1375 and 0.1376
-     - 0.1454 and 0.1453
-     - 0.1159 and 0.1154
+     - 0.1256 and 0.1258
+     - 0.1373 and 0.1376
+     - 0.1451 and 0.1453
+     - 0.1153 and 0.1154
    * - msb_error_pct (limit 25% at typical)
-     - 0.133
-     - 0.084
-     - 0.035
-     - 0.436
+     - 0.174
+     - 0.229
+     - 0.140
+     - 0.085
    * - Signed bit-window deviation over the kick pattern, transistors and model (mV)
-     - -0.2801 and -0.2827
-     - -0.2836 and -0.2857
-     - -0.3712 and -0.3747
-     - -0.2961 and -0.3011
+     - -0.2797 and -0.2827
+     - -0.2834 and -0.2857
+     - -0.3710 and -0.3747
+     - -0.2954 and -0.3011
    * - pattern_error_pct (limit 25% at every corner)
-     - 0.94
-     - 0.72
-     - 0.93
-     - 1.67
+     - 1.09
+     - 0.79
+     - 1.01
+     - 1.92
+   * - Largest difference at any bit-window end of the pattern, in percent of the transistors' signed deviation (reported)
+     - 2.76
+     - 1.59
+     - 1.69
+     - 4.12
    * - Bit-window deviation of the model, 200 conversions (limit 0.8 mV)
      - 0.281
      - 0.285
@@ -572,14 +577,14 @@ The left plot shows VREFP through the first conversion on the transistors and on
 ENOB on the model
 -----------------
 
-The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.90 bits (SINAD 61.36 dB, SFDR 76.9 dB, enob testbench in the spec check of `bash .ci/run` on 1f0da77), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
+The enob testbench lets the model, with its parameters from block runs at the corner, drive an ideal 10-bit charge-redistribution CDAC with XSPICE SAR logic and a bench comparator. Every gate and bridge has its own delays. A sine near full scale at 511 cycles in 1,024 conversions, at 10 MS/s, gives the spectrum below. At typical it reached 9.90 bits (SINAD 61.36 dB, SFDR 76.9 dB, enob testbench of `bash .ci/run` on 33706b9), against 9.92 bits for an ideal quantiser at the same input level and a stretch goal of 9.5 bits.
 
 .. image:: mira_spectrum.png
 
 Tracking on the model
 ---------------------
 
-The track testbench runs background tracking on the Verilog-A model across the whole temperature range, for a record too long for the transistors. Its cards come from block runs of the transistors at -40 C and at 125 C at the corner's process and supplies, and 10 mV is added to the offset at both ends, an error before trim of about ten coarse codes. mira_cal runs through d_cosim, and a bench comparator takes the sign of VREFP - VREF_IN when LATCH rises. The power-up search runs with the CDAC idle on the levels of one end. At 18 us, after READY, the level changes to the other end's and TRACK rises, and 3,000 conversions follow at 10 MS/s, each drawing the bench CDAC's charge for the codes of the system pattern. LATCH rises 50 ns into every conversion, near the deepest point of its droop, so tracking holds that instant at VREF_IN and the mean a conversion settles about 0.1 mV above it. The record runs once in each direction. The figures below are model figures, from the track testbench in the spec check of `bash .ci/run` on 1f0da77, whose block runs take the core as its extracted layout. slow_cold runs the same two records as slow_hot, since both ends of the range are run at the corner's process and supplies.
+The track testbench runs background tracking on the Verilog-A model across the whole temperature range, for a record too long for the transistors. Its cards come from block runs of the transistors at -40 C and at 125 C at the corner's process and supplies, and 10 mV is added to the offset at both ends, an error before trim of about ten coarse codes. mira_cal runs through d_cosim, and a bench comparator takes the sign of VREFP - VREF_IN when LATCH rises. The power-up search runs with the CDAC idle on the levels of one end. At 18 us, after READY, the level changes to the other end's and TRACK rises, and 3,000 conversions follow at 10 MS/s, each drawing the bench CDAC's charge for the codes of the system pattern. LATCH rises 50 ns into every conversion, near the deepest point of its droop, so tracking holds that instant at VREF_IN and the mean a conversion settles about 0.1 mV above it. The record runs once in each direction. The figures below are model figures, from the track testbench of `bash .ci/run` on 33706b9, whose block runs take the core as its extracted layout. slow_cold runs the same two records as slow_hot, since both ends of the range are run at the corner's process and supplies.
 
 .. list-table::
    :header-rows: 1
@@ -625,7 +630,7 @@ The track testbench runs background tracking on the Verilog-A model across the w
      - 80 and 20, 1
      - at most 2
 
-The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch) the fine code ran to 0 and to 95, and the mean read -5.03 mV at typical.
+The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch, the faults check of the same CI run) the fine code ran to 0 and to 95 with TRACK_LIMIT high at typical, and the mean read -5.03, -5.46 and -5.11 mV at typical, slow_hot and fast_hot.
 
 .. image:: mira_tracking.png
 
@@ -652,7 +657,7 @@ mira_cal is synthesisable SystemVerilog. Its testbenches run without a corner.
      - 0 routing violations, 0 max slew, 0 max capacitance and 0 max fanout violations at either corner, setup slack 79.18 ns (slow), hold slack 0.102 ns (fast)
      - flow
 
-The flow places 60 flip-flops on a die of 171 um by 171 um (7,368 um2 of cells, 41% of the core). Both corners are timed on the flow's one extracted parasitics file. The figures come from the logic, reset and flow testbenches in the spec check of `bash .ci/run` on 1f0da77.
+The flow places 60 flip-flops on a die of 171 um by 171 um (7,368 um2 of cells, 41% of the core). Both corners are timed on the flow's one extracted parasitics file. The figures come from the logic, reset and flow testbenches of `bash .ci/run` on 33706b9.
 
 Layout
 ------

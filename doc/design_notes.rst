@@ -394,7 +394,7 @@ Divider row drawn for the old cascodes
   With the branch cascodes at 1u/2u and the divider row's offsets still those of the 2u/10u devices, DRC found 32 M1.b, 32 M2.b, 16 V2.c1 and one M3.c1 errors in the row, and LVS left fine_divide and every branch's two cascode sources open (`signoff run signoff/core.toml --only lvs,drc`). The straps from the cascode sources to the switches stood 0.14 um off the narrower sources, and the divide track, 4 um under the row's centre, now fell below the switches, so its metal2 rose 0.2 um from the inverters' lines to the switch gates. The row is now sized from its devices. The cascodes stand w/2 + 1 um from the branch centre, which keeps the vcn contacts where they were and makes a branch 6 um wide, the source straps run down from the sources' inner edges, the divide track lies over the branch sources, and the vfb and avdd tracks clear the taller of the branch and shared cascodes, now the 5 um shared ones. The core's area fell from 51,539 to 49,974 um2.
 
 Comparator hold latch at the operating point
-  The project's CI run of 1f0da77 failed the rows settling (kick) and model_decap (model), while `bash .ci/run` on a clean clone of the same commit passed every row on this machine. Both benches run the same transistor deck, the kick pattern from an operating point with the comparator idle and trapezoidal integration, and that operating point finds the NOR hold latch at its balanced state, both outputs at 1.40 to 1.76 V depending on the corner (see "Comparator current at power-down read from an operating point"). A transient from it leaves that state at an instant set by round-off. With gmin set to 1.1e-12 in place of ngspice's 1e-12, which is the same circuit with other round-off, the kick deck at fast_hot stopped at 23.5 ns with "timestep too small" (trouble with node avdd) while the latch's outputs split from 1.76 V to 1.41 and 2.12 V; the runs at the other corners, and at reltol 0.9e-3, passed. benches/hold.inc now holds the latch's cout low by .ic through the transient's operating point, so the transient starts from a decision; kick, the model's transistor kick and track_burst take it. The same perturbed run at fast_hot then passed, and the kick's bit-window deviation there moved from 0.2957 to 0.2954 mV (schematic blocks, extracted core, runs outside signoff in the same folder).
+  The project's CI run of 1f0da77 failed the rows settling (kick) and model_decap (model), while `bash .ci/run` on a clean clone of the same commit passed every row on this machine. Both benches run the same transistor deck, the kick pattern from an operating point with the comparator idle and trapezoidal integration, and that operating point finds the NOR hold latch at its balanced state, both outputs at 1.40 to 1.76 V depending on the corner (see "Comparator current at power-down read from an operating point"). A transient from it leaves that state at an instant set by round-off. With gmin set to 1.1e-12 in place of ngspice's 1e-12, which is the same circuit with other round-off, the kick deck at fast_hot stopped at 23.5 ns with "timestep too small" (trouble with node avdd) while the latch's outputs split from 1.76 V to 1.41 and 2.12 V; the runs at the other corners, and at reltol 0.9e-3, passed. benches/hold.inc now holds the latch's cout low by .ic through the transient's operating point, so the transient starts from a decision; kick, the model's transistor kick and track_burst take it. The same perturbed run at fast_hot then passed, and so did kick and track_burst at every corner with gmin at 0.9e-12 and 1.1e-12 and with reltol at 0.9e-3, 24 runs. The kick's bit-window deviation at fast_hot moved from 0.2957 to 0.2954 mV, and the transistors' MSB settling error in the model testbench by at most 0.6 uV, which took msb_error_pct at typical from 0.133 to 0.174% (CI runs of 1f0da77 and 33706b9).
 
 ngspice's messages inside its listing
-  The system testbench run for the datasheet's plot (`signoff sim doc/plots.toml system`) stopped on an unparsed device line: ngspice's warning that the listing's long model lines would be truncated, which it writes to standard error, had landed between a listed line's number and its text. benches/runs.py wrote ngspice's standard output and standard error into one log, so a message landed wherever the output's buffer ended, and that moved with the length of the run's folder path; the same commit's system run in CI had read its listing whole. The level, solution and listing readers of every command testbench parse that log. ngspice's standard output, which holds the listing, the printed values and the initial solution, now has the log to itself, its messages go to a file beside it (.err), and both are checked for failures.
+  The system testbench run for the datasheet's plot (`signoff sim doc/plots.toml system`) stopped on an unparsed device line: ngspice's warning that the listing's long model lines would be truncated, which it writes to standard error, had landed between a listed line's number and its text. benches/runs.py wrote ngspice's standard output and standard error into one log, so a message landed wherever the output's buffer ended, and that moved with the length of the run's folder path; the same commit's system run in CI had read its listing whole. The level, solution and listing readers of every command testbench parse that log. ngspice's standard output, which holds the listing, the printed values and the initial solution, now has the log to itself, its messages go to a file beside it (.err), and both are checked for failures. The listing had lost lines this way without a parse error too, where a message split a line so that neither part held both the core's path and the device's model: with the messages apart the system testbench finds 238 lv devices in the core against 231, and 136 of their net pairs in the DVDD domain against 131, so lv_stress no longer reads DVDD-domain pairs, whose PMOS had been lost, as inner nodes (1.131, 1.063, 1.193 and 1.247 V at typical, slow_cold, slow_hot and fast_hot in the CI run of 33706b9, against 1.200, 1.080, 1.193 and 1.320 V in that of 1f0da77).

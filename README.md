@@ -22,7 +22,7 @@ An OTA forces the replica follower's feedback node VFB to VREF_IN through the ga
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, calibration timing, model and curves.
 
-Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from the spec check of one `bash .ci/run` on a clean clone of commit 1f0da77 with an empty HOME on this machine, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. That run's spec check ended with every row met, and its faults check did not finish. The commit after it starts the kick and track_burst transients from a decided hold latch (doc/design_notes.rst, "Comparator hold latch at the operating point"), which moved the kick and burst figures by at most 0.3 uV in `signoff sim` at every corner. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
+Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
 
 | Figure | Typical | Worst over the corners | Limit | Testbench |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | bit-window deviation, whole circuit after calibration | 0.273 mV | 0.354 mV (slow_hot) | 0.8 mV | system |
 | DC error after calibration, coarse and fine search | -0.066 mV | -0.066 mV (typical); -0.059 to +0.004 mV at the others | ±1.5 mV | system |
 | DC error after the coarse bits and TRIM_HALF, before the fine bits | -0.464 mV | +0.558 mV (slow_hot) | reported | dcsearch |
-| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.132 to +0.055 mV | -0.191 mV (fast_hot seed) | ±1.5 mV | dcsearch |
+| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.132 to +0.055 mV | +0.150 mV (fast_hot seed) | ±1.5 mV | dcsearch |
 | the same read before the fine bits, 16 seeds a corner | -0.552 to +0.390 mV | -0.552 mV (typical seed) | reported | dcsearch |
 | DC error after the search, 100 seeds at typical and slow_cold, outside CI, before the fine DAC (mean, sigma, worst) | -0.059, 0.287, -0.596 mV (99 seeds) | -0.501 mV (slow_cold, 100 seeds) | ±1.5 mV | dcsearch, `make mismatch` on 45b6b39 |
 | VREFP at LATCH against its settled level | 0.021 mV | 0.024 mV (slow_hot) | 0.05 mV | dcsearch |
@@ -46,7 +46,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | READY after the supply ramp | 19.05 us | 19.05 us (every corner) | 20 us | system |
 | VREFP at READY against its final value | 0.007 mV | 0.059 mV (slow_hot) | 1 mV | system |
 | AVDD power with the CDAC converting, TRACK low | 7.10 mW | 7.88 mW (fast_hot) | 8 mW at typical | system |
-| largest voltage across an lv device of the core, held 10 ns | 1.200 V | 1.320 V (fast_hot, DVDD 1.32 V) | 1.32 V | system |
+| largest voltage across an lv device of the core, held 10 ns | 1.131 V | 1.247 V (fast_hot) | 1.32 V | system |
 | VREF_IN kick at the auto-zero edges | 0.047 mV | 0.058 mV (fast_hot) | reported | system |
 | phase margin of the replica loop | 80.0 deg | 79.7 deg (slow_cold) | 60 deg | loop |
 | VREFP noise, 1 kHz to 1 GHz, from .noise | 0.032 mV rms | 0.038 mV rms (slow_hot) | 0.3 mV | noise |
@@ -62,8 +62,9 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | change of VREFP for one fine step, whole buffer | 0.069 mV | 0.073 mV (slow_hot) | 0.1 mV | track_burst |
 | VREFP's mean over the last 100 of 3,000 conversions after the search at one end of -40 to 125 C and tracking at the other (model) | +0.114 mV | +0.135 mV (slow_hot) | ±0.5 mV | track |
 | fine code peak-to-peak over the last 500 conversions, and conversions until within 0.5 mV (model) | 1 code, 1,538 | 1 code, 1,666 | 2 codes; reported | track |
-| model against transistors, settling error at the end of the MSB window | 0.133% | | 25% at typical | model |
-| model against transistors, signed bit-window deviation over the kick pattern | 0.94% | 1.67% (fast_hot) | 25% | model |
+| model against transistors, settling error at the end of the MSB window | 0.174% | | 25% at typical | model |
+| model against transistors, signed bit-window deviation over the kick pattern | 1.09% | 1.92% (fast_hot) | 25% | model |
+| model against transistors, largest difference at any bit-window end of the kick pattern | 2.76% | 4.12% (fast_hot) | reported | model |
 | model's bit-window deviation, 200 conversions (model) | 0.281 mV | 0.372 mV (slow_hot) | 0.8 mV | model |
 | decap fitted to the output impedance | 2.109 nF | 1.996 nF (slow_hot) | at least 1.8 nF | model |
 | ENOB at a Nyquist input, 1,024 conversions (model) | 9.90 bits | | 9.5 bits, stretch | enob |
@@ -73,7 +74,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 
 dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39, before the fine DAC (the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again; they were not run again with the fine DAC. With the code and the fine code held, the level does not stay within ±1.5 mV over the whole temperature range at every seed (two of 48 seeds in the run above); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
-`bash .ci/run` on a clean clone of 1f0da77 with an empty HOME on this machine met every row in its spec check (2,561 s of the run) and was stopped in its faults check when the session that ran it ended, so its last line, time and CPU were not seen. The project's CI run of the same commit failed settling and model_decap: the kick transient, which the model testbench also runs, left the comparator's balanced hold latch at an instant set by round-off and could stop with "timestep too small" (doc/design_notes.rst, "Comparator hold latch at the operating point"). The run before it, of e5448d8, which failed on time reversal in the mismatch searches, took 52.5 minutes and 302.6 CPU-minutes (user plus system time), over the limit of 30 minutes and 150 CPU-minutes as measured; the mismatch searches of dcsearch, 48 seeds of about 200 s of CPU each, take 60% of it.
+`bash .ci/run` on a clean clone of 33706b9 with an empty HOME and no other work on this machine gave SIGNOFF PASS on signoff/core.toml and on signoff/mira.toml (40 of 40 spec items, 5 of 5 faults) with 271 pytest tests, in 64.3 minutes and 381.7 CPU-minutes (user 378.7, system 3.0). That is over the limit of 30 minutes and 150 CPU-minutes, and signoff/pending lists it. The 48 mismatch searches and four nominal searches of dcsearch took 205 CPU-minutes of ngspice, the model testbench 20, track 14 and search48 11; the whole search transient with the fine bits costs 160 to 390 s a seed on the extracted core. The project's CI run of the commit before these, 1f0da77, failed settling and model_decap, because the kick transient, which the model testbench also runs, could stop where the comparator's balanced hold latch fell over (doc/design_notes.rst, "Comparator hold latch at the operating point").
 
 ## Planted faults
 
