@@ -630,7 +630,7 @@ The track testbench runs background tracking on the Verilog-A model across the w
      - 80 and 20, 1
      - at most 2
 
-The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch, the faults check of the same CI run) the fine code ran to 0 and to 95 with TRACK_LIMIT high at typical, and the mean read -5.03, -5.46 and -5.11 mV at typical, slow_hot and fast_hot.
+The fine code moves one step in 64 cycles at most, so a step of 1.9 mV at the handover takes about 1,500 conversions to come within 0.5 mV, and in the last 500 conversions the code alternates between two neighbours. TRACK_LIMIT stayed low in every record. With the counting direction slipped (tests/faults/track_direction.patch, in the faults check of the same CI run), the fine code ran to 0 and to 95 at typical with TRACK_LIMIT high, and the mean read -5.03, -5.46 and -5.11 mV at typical, slow_hot and fast_hot.
 
 .. image:: mira_tracking.png
 
