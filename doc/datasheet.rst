@@ -482,7 +482,7 @@ ip/mira_model.va describes VREFP as the CDAC sees it, and `make model` compiles 
      - input
      - transient noise voltage added at the follower's gate, tied to zero when unused
 
-The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as |model - transistors| / |transistors| (pattern_error_pct). The figures below come from the model testbench of `bash .ci/run` on 33706b9, with the core extracted.
+The model testbench takes every parameter from block runs of the transistors at its own corner: the output impedance and the gate's share of VREFP with the loop closed, the loop's response to VREF_IN, .noise of VREFP, and operating points at codes 16, 32 and 48 and along a six-step search. It then drives the model with the CDAC current recorded on the transistors through the 12 conversions of the kick pattern and compares the settling error at the end of the MSB window, the second window of the first conversion, and the signed bit-window deviation over the whole pattern: VREFP at the end of the bit window of largest magnitude less the quiet level, sign kept, as ``|model - transistors| / |transistors|`` (pattern_error_pct). The figures below come from the model testbench of `bash .ci/run` on 33706b9, with the core extracted.
 
 .. list-table::
    :header-rows: 1
