@@ -117,7 +117,7 @@ The first landing (schematic, four corners, 16 seeds at typical) and the trim-re
      - comp_noise at every corner, and doc/design_notes.rst.
 
 Review of the drawn core, the model and the logic, and of the plan beyond the specification
-------------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------------
 
 The landing that met every row of the specification with the core drawn and extracted was read again by blocks (analog blocks and testbenches, the drawn core and its extraction, the model and the logic), with short decks of their own run one corner at a time, and the plan for temperature-stable trim, background tracking, power-down, supply rejection and more drawn blocks was read against it. T1 to T8 concern the landing, TA1 to TA5 the plan.
 
