@@ -1,4 +1,4 @@
-* mira_cal through d_cosim, with a bench code on kit muxes for the operating points
+* mira_cal through d_cosim, with a bench code for the operating points
 .include build/rtl/cal_cosim.inc
 .param release=100n handover=200n
 
@@ -26,7 +26,10 @@ xcal dvdd 0 clock_back rst_n comp track cal0 cal1 cal2 cal3 cal4 cal5 cal_half
 + az latch ready track_limit comp_on mira_cal_cosim
 
 * bench code, bit 6 turns the half-lsb cell on
-* the muxes pass it until mira_cal holds the nominal code, and in every operating point
+* the select lines pass it until mira_cal holds the nominal code, and in every operating point;
+* the switches are behavioural, as the fine lines' are, because seven kit muxes were 84 of
+* the 761 kit devices that each iteration evaluates; mira_cal's kit buffers still shape
+* each edge of the code lines
 vselect select 0 pwl(0 {dvdd} {handover} {dvdd} {handover+0.1n} 0)
 vcode code 0 dc 32
 bbench0 bench0 0 v = {dvdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
@@ -36,13 +39,13 @@ bbench3 bench3 0 v = {dvdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 bbench4 bench4 0 v = {dvdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 bbench5 bench5 0 v = {dvdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 bbenchh bench_half 0 v = {dvdd}*floor((v(code)+0.5)/64)
-xmux0 trim0 cal0 bench0 select dvdd 0 sg13g2_mux2_1
-xmux1 trim1 cal1 bench1 select dvdd 0 sg13g2_mux2_1
-xmux2 trim2 cal2 bench2 select dvdd 0 sg13g2_mux2_1
-xmux3 trim3 cal3 bench3 select dvdd 0 sg13g2_mux2_1
-xmux4 trim4 cal4 bench4 select dvdd 0 sg13g2_mux2_1
-xmux5 trim5 cal5 bench5 select dvdd 0 sg13g2_mux2_1
-xmuxh trim_half cal_half bench_half select dvdd 0 sg13g2_mux2_1
+bmux0 trim0 0 v = v(select) > {dvdd/2} ? v(bench0) : v(cal0)
+bmux1 trim1 0 v = v(select) > {dvdd/2} ? v(bench1) : v(cal1)
+bmux2 trim2 0 v = v(select) > {dvdd/2} ? v(bench2) : v(cal2)
+bmux3 trim3 0 v = v(select) > {dvdd/2} ? v(bench3) : v(cal3)
+bmux4 trim4 0 v = v(select) > {dvdd/2} ? v(bench4) : v(cal4)
+bmux5 trim5 0 v = v(select) > {dvdd/2} ? v(bench5) : v(cal5)
+bmuxh trim_half 0 v = v(select) > {dvdd/2} ? v(bench_half) : v(cal_half)
 
 * bench fine code, sixteen counts a segment line and one a divider line, passed by
 * behavioural switches on the same handover as the muxes, because the fine lines have

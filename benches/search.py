@@ -21,6 +21,7 @@ from measure.search import (
     STEPS,
     analysis_temperatures,
     codes_at,
+    end_state,
     fine_codes_at,
     initial_solution,
     parse_levels,
@@ -89,6 +90,7 @@ set xtrtol=7
 {no_transient_op}
 {prelude}save {traces}
 tran 1n {stop} 0 {step}
+wrnodev {name}_end.ic
 wrdata {name}.txt {traces}
 .endc
 .end
@@ -122,7 +124,14 @@ print v(vrefp) v(vref_in)
 # the bench's code lines and the logic are left free, and each trim cell takes the
 # voltages of a cell in the same state at the nominal code; the fine dac's lines and
 # cells are left free, since their states follow the fine code
-SKIPPED = re.compile(r"#|^xcal\.|^xmux|(^|\.)(trim|trimb|cal|bench|fine)\w*$|\.xf[sd]\d+\.")
+SKIPPED = re.compile(r"#|^xcal\.|(^|\.)(trim|trimb|cal|bench|fine)\w*$|\.xf[sd]\d+\.")
+# the extracted core's nets that Magic named are flat and pair with no cell, so they take
+# node sets only at the code of the solution that they come from
+FLAT = re.compile(r"\.[aw]_n?\d+_n?\d+$")
+# node sets from the search's end state serve the levels at the searched code and fine
+# code, where every cell is in the state that it ends in, so only the driven lines and the
+# logic are left free
+DRIVEN = re.compile(r"#|^xcal\.|(^|\.)(trim|trimb|cal|bench|fine)\w*$")
 CELL = re.compile(r"\.xtc(\d)_\d+\.(\w+)$")
 HALF_CELL = re.compile(r"\.xth\.(\w+)$")
 
@@ -149,7 +158,7 @@ def node_sets(solution, code, nominal):
 
     sets = {}
     for name, value in solution.items():
-        if SKIPPED.search(name):
+        if SKIPPED.search(name) or (code != nominal and FLAT.search(name)):
             continue
         cell = CELL.search(name)
         half = HALF_CELL.search(name)
@@ -163,6 +172,11 @@ def node_sets(solution, code, nominal):
         if inner in template:
             sets[name] = template[inner]
     return sets
+
+
+def same_state_sets(state):
+    """Node sets for an operating point in the state that a run ended in."""
+    return {name: value for name, value in state.items() if not DRIVEN.search(name)}
 
 
 def nodeset_lines(sets):
@@ -205,10 +219,15 @@ class Bench:
             lines += f"alter voffset dc = {self.offset:.7g}\n"
         return lines
 
-    def level(self, code, solution=None, name="level", fine=FINE_CENTRE):
-        """Settled VREFP and VREF_IN at one code and fine code, by an operating point."""
+    def level(self, code, solution=None, name="level", fine=FINE_CENTRE, state=None):
+        """Settled VREFP and VREF_IN at one code and fine code, by an operating point.
+
+        Node sets come from the state at the end of the search where that is given, at the
+        searched code, and otherwise from the solution at the nominal code, cell by cell."""
         sets = ""
-        if solution is not None:
+        if state is not None:
+            sets = nodeset_lines(same_state_sets(state))
+        elif solution is not None:
             sets = nodeset_lines(node_sets(solution, code, NOMINAL))
         control = LEVEL_CONTROL.format(prelude=self.prelude, code=code, fine=fine, no_transient_op=NO_TRANSIENT_OP)
         label = f"{name}_{code}" if fine == FINE_CENTRE else f"{name}_{code}_{fine}"
@@ -314,7 +333,11 @@ class Bench:
         settings = [(int(code), FINE_CENTRE) for code in codes[:STEPS]]
         settings += [(final + HALF, int(fine)) for fine in fines[STEPS:]]
         start = (trace["v(vrefp)"][0], trace["v(vref_in)"][0])
-        return latches, settings, at_latch, (final, final_fine), coarse_error, start, initial_solution(log)
+        try:
+            state = end_state((self.folder / f"{name}_end.ic").read_text())
+        except ValueError as error:
+            raise BenchError(f"{name}_end.ic: {error}") from None
+        return latches, settings, at_latch, (final, final_fine), coarse_error, start, initial_solution(log), state
 
 
 def main():
@@ -344,7 +367,7 @@ def main():
             bench.offset = arguments.offset
         balanced = cpu_seconds()
 
-        latches, settings, at_latch, (final, final_fine), coarse_error, start, solution = bench.search()
+        latches, settings, at_latch, (final, final_fine), coarse_error, start, solution, state = bench.search()
         searched = cpu_seconds() - balanced
 
         nominal = (NOMINAL, FINE_CENTRE)
@@ -354,7 +377,8 @@ def main():
         else:
             trials = [] if sampled else [nominal]
         levels = {setting: bench.level(setting[0], solution, fine=setting[1])
-                  for setting in trials + [searched_setting]}
+                  for setting in trials if setting != searched_setting}
+        levels[searched_setting] = bench.level(searched_setting[0], fine=searched_setting[1], state=state)
         if nominal in levels and abs(levels[nominal][0] - start[0]) > SAME_LEVEL:
             raise BenchError(f"level at code {NOMINAL} is {levels[nominal][0]:.7f} V in its own run "
                              f"and {start[0]:.7f} V in the search run")
@@ -369,7 +393,7 @@ def main():
             for end, temperature in ENDS.items():
                 if abs(temperature - own) > 1:
                     bench.temperature = temperature
-                    held[end] = bench.level(final + HALF, solution, name=f"held_{end}", fine=final_fine)
+                    held[end] = bench.level(final + HALF, name=f"held_{end}", fine=final_fine, state=state)
         leveled = cpu_seconds() - searched - balanced
     except (BenchError, OSError, ValueError) as error:
         sys.exit(f"search: {error}")

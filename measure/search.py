@@ -130,6 +130,27 @@ def initial_solution(text):
     return nodes
 
 
+END_STATE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
+
+
+def end_state(text):
+    """Node voltages of a file that ngspice's wrnodev wrote, the state at the end of a run."""
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = END_STATE.match(line.strip())
+        if not found:
+            raise ValueError(f"unparsed line in the end state: {line.strip()!r}")
+        try:
+            nodes[found[1]] = float(found[2])
+        except ValueError:
+            raise ValueError(f"unparsed line in the end state: {line.strip()!r}") from None
+    if not nodes:
+        raise ValueError("empty end state")
+    return nodes
+
+
 def settle_at_latch(at_latch, settled):
     """Largest absolute difference between VREFP at LATCH and its settled level, and every difference."""
     at_latch = np.asarray(at_latch, dtype=float)

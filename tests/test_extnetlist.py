@@ -65,6 +65,20 @@ def test_single_units_and_dummies_kept(tmp_path):
     assert len(found) == 6
 
 
+def test_magic_net_names_lose_their_hash(tmp_path):
+    inner = EXTRACTED.replace("X2 vrefp vgn avss", "X2 a_10_n20# vgn avss").replace("C0 vrefp avss", "C0 a_10_n20# avss")
+    lines = run(tmp_path, inner)
+    assert devices(lines)["X2"][1] == "a_10_n20"
+    assert ["C0", "a_10_n20", "avss", "1.5f"] in lines
+    assert not any("#" in word for words in lines for word in words)
+
+
+def test_magic_net_name_clash_fails(tmp_path):
+    clash = EXTRACTED.replace("X2 vrefp vgn avss", "X2 vgn# vgn avss")
+    with pytest.raises(SystemExit):
+        run(tmp_path, clash)
+
+
 def test_other_length_not_split(tmp_path):
     found = devices(run(tmp_path, EXTRACTED.replace("w=20u l=0.45u M=64", "w=20u l=0.5u M=64")))
     assert multiplier(found["X0"]) == 64

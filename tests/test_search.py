@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure.search import (
     analysis_temperatures,
     codes_at,
+    end_state,
     fine_codes_at,
     initial_solution,
     parse_levels,
@@ -21,7 +22,7 @@ from measure.search import (
     trial_steps,
 )
 from runs import check_log
-from search import KLU, Bench, BenchError, clock_source, node_sets
+from search import KLU, Bench, BenchError, clock_source, node_sets, same_state_sets
 
 DVDD = 1.2
 THRESHOLD = DVDD / 2
@@ -242,6 +243,46 @@ def test_node_sets_follow_the_code():
     assert node_sets(nodes, 32, 32)["xmira.xcore.xtc4_1.a"] == pytest.approx(0.972993)
 
 
+END_STATE = """* Intermediate Transient Solution
+* Circuit: trim search
+* Recorded at simulation time: 1.72e-05
+.ic v(vrefp) = 0.999949
+.ic v(trim5) = 1.2
+.ic v(xmira.xcore.a_1762_n25072) = 0.43
+.ic v(xmira.xcore.xfs2.b) = 2.1
+.ic v(xcal.state) = 0
+"""
+
+
+def test_end_state():
+    state = end_state(END_STATE)
+    assert state["vrefp"] == pytest.approx(0.999949)
+    assert state["xmira.xcore.a_1762_n25072"] == pytest.approx(0.43)
+    assert len(state) == 5
+
+
+@pytest.mark.parametrize("text", [
+    "* only comments\n",
+    END_STATE.replace(".ic v(vrefp) = 0.999949", ".ic v(vrefp) = 0.99x"),
+    END_STATE.replace(".ic v(vrefp) = 0.999949", "v(vrefp) 0.999949"),
+])
+def test_end_state_garbled(text):
+    with pytest.raises(ValueError):
+        end_state(text)
+
+
+def test_same_state_sets_keep_every_cell_and_leave_the_driven_lines_free():
+    sets = same_state_sets(end_state(END_STATE))
+    assert set(sets) == {"vrefp", "xmira.xcore.a_1762_n25072", "xmira.xcore.xfs2.b"}
+
+
+def test_node_sets_take_the_flat_nets_only_at_their_own_code():
+    nodes = dict(initial_solution(SOLUTION), **{"xmira.xcore.a_1762_n25072": 0.43, "xmira.xcore.w_n100_200": 3.3})
+    assert node_sets(nodes, 32, 32)["xmira.xcore.a_1762_n25072"] == pytest.approx(0.43)
+    assert "xmira.xcore.a_1762_n25072" not in node_sets(nodes, 16, 32)
+    assert "xmira.xcore.w_n100_200" not in node_sets(nodes, 16, 32)
+
+
 class ScriptedBench(Bench):
     """A Bench whose ngspice runs are replaced by given outcomes, in order."""
 
@@ -288,6 +329,13 @@ def test_level_runs_with_klu_and_node_sets_first():
     bench = ScriptedBench([LEVEL_40])
     bench.level(40, initial_solution(SOLUTION))
     assert bench.extras[0].startswith(KLU) and ".nodeset v(vrefp)=1.00154" in bench.extras[0]
+
+
+def test_level_in_the_end_state_takes_its_node_sets():
+    bench = ScriptedBench([LEVEL_40])
+    bench.level(40, initial_solution(SOLUTION), state=end_state(END_STATE))
+    assert ".nodeset v(xmira.xcore.a_1762_n25072)=0.43" in bench.extras[0]
+    assert ".nodeset v(xmira.xcore.xtc5_0.a)" not in bench.extras[0]
 
 
 def test_start_sets_come_from_the_default_reltol_run():
