@@ -400,8 +400,10 @@ ngspice's messages inside its listing
   The system testbench run for the datasheet's plot (`signoff sim doc/plots.toml system`) stopped on an unparsed device line: ngspice's warning that the listing's long model lines would be truncated, which it writes to standard error, had landed between a listed line's number and its text. benches/runs.py wrote ngspice's standard output and standard error into one log, so a message landed wherever the output's buffer ended, and that moved with the length of the run's folder path; the same commit's system run in CI had read its listing whole. The level, solution and listing readers of every command testbench parse that log. ngspice's standard output, which holds the listing, the printed values and the initial solution, now has the log to itself, its messages go to a file beside it (.err), and both are checked for failures. The listing had lost lines this way without a parse error too, where a message split a line so that neither part held both the core's path and the device's model: with the messages apart the system testbench finds 238 lv devices in the core against 231, and 136 of their net pairs in the DVDD domain against 131, so lv_stress no longer reads DVDD-domain pairs, whose PMOS had been lost, as inner nodes (1.131, 1.063, 1.193 and 1.247 V at typical, slow_cold, slow_hot and fast_hot in the CI run of 33706b9, against 1.200, 1.080, 1.193 and 1.320 V in that of 1f0da77).
 
 Levels of the search from the state it ends in
-  In the CI run of 33706b9 dcsearch took 205 of the 382 CPU-minutes. On a run of signoff/mira.toml of the same code with six jobs on the eight cores (`signoff run signoff/mira.toml -j 6`), a mismatch seed took 105 to 135 s of search transient and 35 to 67 s for its three operating points, the level at the searched code and the held code at the two ends of the temperature range. Each of those points fell into gmin stepping, because their node sets came from the solution at code 32 cell by cell, and ngspice leaves every net whose name holds '#' out of its listing of the initial solution: Magic names every unnamed net of the extracted core a_X_Y#, so the node sets held 115 nets and none of the core's. ngspice's own wrnodev, which writes the state at the end of a run, leaves those nets out too. layout/extnetlist.py now drops the '#' from Magic's names (and fails where a name would then clash), the search writes its end state with wrnodev, and the level at the searched code and the held levels take node sets of every net from that state, at the very code and fine code they are read at. The trial levels of the runs without mismatch keep the cell-by-cell node sets, without the flat nets, which pair with no cell. At typical with two seeds (`signoff sim signoff/mira.toml dcsearch --corner typical --samples 2 -j 3`), the three levels of a seed took 8.1 and 10.0 s against 66.6 and 35.3 s, and every figure agreed within 0.1 uV.
+  In the CI run of 33706b9 dcsearch took 205 of the 382 CPU-minutes. In a run of signoff/mira.toml of the same code with six jobs on the eight cores (`signoff run signoff/mira.toml -j 6`), a mismatch seed took 105 to 135 s of search transient and 35 to 67 s for its three operating points, the level at the searched code and the held code at the two ends of the temperature range. Each of those points fell into gmin stepping. Their node sets came from the solution at code 32, cell by cell, and ngspice leaves every net whose name holds '#' out of its listing of the initial solution. Magic names every unnamed net of the extracted core a_X_Y#, so the node sets held 115 nets and none inside the core. ngspice's wrnodev, which writes the state at the end of a run, leaves those nets out as well. layout/extnetlist.py now drops the '#' from Magic's names and fails where a name would then clash with another. The search writes its end state with wrnodev, and the level at the searched code and the held levels take node sets of every net from that state, at the code and fine code they are read at. The trial levels of the runs without mismatch keep the cell-by-cell node sets without the flat nets, which pair with no cell. At typical with two seeds (`signoff sim signoff/mira.toml dcsearch --corner typical --samples 2 -j 3`) the three levels of a seed took 8.1 and 10.0 s against 66.6 and 35.3 s, and every figure agreed within 0.1 uV.
 
-  The search bench also drove the trim lines through seven kit muxes, which chose between the bench code for the operating points and mira_cal's outputs: 84 of the 761 kit device instances (transistors and resistors, counted in the expanded listing) that every Newton iteration evaluates (ngspice's rusage: 65 of the search transient's 76 s went into loading the matrix, 16,763 iterations at 4,297 time points). They are now behavioural switches like the fine lines', behind mira_cal's kit buffers, and the search transient at typical took 77 s a seed against 97 s. Every instance takes its mismatch draw in netlist order, so without the muxes' transistors the 16 seeds of each corner are a new draw: the dcsearch figures of the README come from the CI run that names them, not from the draw before.
+  The search bench also drove the trim lines through seven kit muxes, which chose between the bench code of the operating points and mira_cal's outputs. They held 84 of the 761 kit device instances (transistors and resistors, counted in the expanded listing) that every Newton iteration evaluates, and ngspice's rusage put 65 of the search transient's 76 s into loading the matrix (16,763 iterations at 4,297 time points). The code lines now switch behaviourally, as the fine lines do, behind mira_cal's kit buffers, and the search transient of a seed at typical took 77 s against 97 s. Every instance takes its mismatch draw in netlist order, so without the muxes' transistors the 16 seeds of each corner are a new draw, and the dcsearch figures in the README come from the CI run that names them.
 
-  dcsearch, search48 and offset10 together, with eight jobs on the eight cores (`signoff sim signoff/mira.toml dcsearch search48 offset10 -j 8`), then took 102 CPU-minutes of ngspice for dcsearch (5,511 s of search transient and 620 s of levels) against 124 (5,985 and 1,470 s) in the run with six jobs, and every row was met. With eight jobs a seed's search took 92 to 105 s against 77 s with three, so the machine runs the same deck about a third slower when all its cores are busy. Five of the 52 searches stopped with "timestep too small" at ngspice's default reltol and ran again at the deck's 1e-4, each costing about 130 s more. In the one examined (fast_hot, seed 2) ngspice named the decap's isolbox junction diodes (dinrevh at 14.4 us with a maximum step of 50 ns, dinner at 6.4 us with 20 ns), so another maximum step does not avoid it; that retry was left as it is. A digital clock straight into mira_cal's model, which cut the search to 85 s on the schematic, had been taken back because mismatch searches stopped with d_cosim's "time reversal" (1f0da77), and a maximum step of 10 ns in place of 2 ns in the system testbench stopped it the same way at its first clock edge, so both keep their steps.
+  dcsearch, search48 and offset10 together with eight jobs on the eight cores (`signoff sim signoff/mira.toml dcsearch search48 offset10 -j 8`) then took 102 CPU-minutes of ngspice for dcsearch (5,511 s of search transient and 620 s of levels), against 124 minutes (5,985 and 1,470 s) in the run with six jobs, and every row was met. With eight jobs a seed's search took 92 to 105 s against 77 s with three, so this machine runs the same deck about a third slower when all its cores are busy.
+
+  Five of those 52 searches stopped with "timestep too small" at ngspice's default reltol and ran again at the deck's 1e-4, which cost each about 130 s more. In the one examined (fast_hot, seed 2) ngspice named the decap's isolbox junction diodes, dinrevh at 14.4 us with a maximum step of 50 ns and dinner at 6.4 us with 20 ns, so another maximum step does not avoid the stop, and the retry is left as it is. A digital clock straight into mira_cal's model had cut the search to 85 s on the schematic, but it was taken back because mismatch searches stopped with d_cosim's "time reversal" (1f0da77). A maximum step of 10 ns in place of 2 ns in the system testbench stopped there the same way at the first clock edge, so both testbenches keep their steps.
