@@ -116,7 +116,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row.
+Figures from the transistors were taken with the core as its extracted layout (capacitance only) and the other blocks as schematics, from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole. Rows marked `make mismatch` or `make wiring` come from those runs outside CI, named in the row. Commit 11dbf2a removed the search bench's kit muxes, which draws the mismatch seeds of dcsearch anew, and the README gives that draw's figures; the seed rows here are from the draw of 33706b9.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ An OTA forces the replica follower's feedback node VFB to VREF_IN through the ga
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, calibration timing, model and curves.
 
-Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
+Each figure names the testbench that made it. The core is simulated as its extracted layout (capacitance only, build/layout/mira_core.spice) and the other blocks as schematics, except where a row says model. Typical is tt, AVDD 3.3 V, DVDD 1.2 V and 27 C. Both columns come from one `bash .ci/run` on a clean clone of commit 33706b9 with an empty HOME on this machine, which runs `signoff run` whole on signoff/mira.toml and signoff/core.toml (build/signoff/mira/spec/values.csv of that run); the worst column is the worst corner over typical, slow_cold, slow_hot and fast_hot. Rows marked "run of 11dbf2a" come from `signoff sim signoff/mira.toml dcsearch search48 offset10 -j 8` on commit 11dbf2a, whose search bench draws the mismatch seeds anew (doc/design_notes.rst, "Levels of the search from the state it ends in"); at typical its figures without mismatch agree within 0.1 uV with a run of the code before it. Rows marked model come from the Verilog-A model, whose parameters come from block runs of the transistors at the same corner.
 
 | Figure | Typical | Worst over the corners | Limit | Testbench |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | bit-window deviation, whole circuit after calibration | 0.273 mV | 0.354 mV (slow_hot) | 0.8 mV | system |
 | DC error after calibration, coarse and fine search | -0.066 mV | -0.066 mV (typical); -0.059 to +0.004 mV at the others | ±1.5 mV | system |
 | DC error after the coarse bits and TRIM_HALF, before the fine bits | -0.464 mV | +0.558 mV (slow_hot) | reported | dcsearch |
-| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.132 to +0.055 mV | +0.150 mV (fast_hot seed) | ±1.5 mV | dcsearch |
-| the same read before the fine bits, 16 seeds a corner | -0.552 to +0.390 mV | -0.552 mV (typical seed) | reported | dcsearch |
+| DC error after the search, 16 seeds a corner (typical column over the seeds) | -0.102 to +0.108 mV | +0.293 mV (fast_hot seed) | ±1.5 mV | dcsearch, run of 11dbf2a |
+| the same read before the fine bits, 16 seeds a corner | -0.459 to +0.255 mV | +0.544 mV (fast_hot seed) | reported | dcsearch, run of 11dbf2a |
 | DC error after the search, 100 seeds at typical and slow_cold, outside CI, before the fine DAC (mean, sigma, worst) | -0.059, 0.287, -0.596 mV (99 seeds) | -0.501 mV (slow_cold, 100 seeds) | ±1.5 mV | dcsearch, `make mismatch` on 45b6b39 |
 | VREFP at LATCH against its settled level | 0.021 mV | 0.024 mV (slow_hot) | 0.05 mV | dcsearch |
 | DC error, balance near code 48 | | -0.060 mV (slow_hot) | ±1.5 mV | search48 |
 | change of VREFP - VREF_IN at code 32 from -40 C to 125 C | +0.078 mV | +0.169 mV (fast_hot) | ±0.5 mV | drift |
 | trim step at -40 C and at 125 C, and its growth | 0.918 and 1.094 mV, +19.1% | 0.967 and 1.150 mV (slow), +19.6% (fast_hot) | reported | drift |
-| DC error at the far end of the range with the searched code and fine code held, 16 seeds (typical column: read at -40 C and 125 C) | -1.084 to +0.594 mV | +1.595 mV (searched at fast_hot, read at -40 C), -1.526 mV (searched at slow_cold, read at 125 C) | reported | dcsearch |
+| DC error at the far end of the range with the searched code and fine code held, 16 seeds (typical column: read at -40 C and 125 C) | -0.754 to +0.748 mV | -1.473 mV (searched at fast_hot, read at -40 C), -1.230 mV (searched at slow_cold, read at 125 C) | reported | dcsearch, run of 11dbf2a |
 | same, 100 seeds outside CI, before the fine DAC, searched at slow_cold and read at 125 C (mean, sigma, worst) | | +0.013, 0.630, +1.900 mV; 2 seeds beyond 1.5 mV | reported | dcsearch, `make mismatch` on 45b6b39 |
 | same with -10 mV at the OTA input | | +1.870 mV (searched at slow_cold, read at 125 C) | reported | offset10 |
 | error before trim at code 32 | -0.021 mV | -0.174 mV (slow_hot) | reported | system |
@@ -72,7 +72,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | reset test of mira_cal in Icarus, 268 checks | 0 failures | | 0 | reset |
 | stock OpenROAD flow of mira_cal (60 flip-flops): routing, slew, capacitance and fanout violations, setup and hold slack with a 5% derate | 0, 0, 0, 0, 79.18 ns (slow), 0.102 ns (fast) | | 0, 0, 0, 0, 0 ns, 0 ns | flow |
 
-dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39, before the fine DAC (the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again; they were not run again with the fine DAC. With the code and the fine code held, the level does not stay within ±1.5 mV over the whole temperature range at every seed (two of 48 seeds in the run above); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
+dcsearch runs 16 fixed mismatch seeds at typical, slow_cold and fast_hot and one run without mismatch at every corner; each reads the searched code again at the ends of the temperature range its corner did not run at. The comparator's noise is an estimate from .noise at its compare phase, as ngspice has no periodic noise analysis. Power is held at typical only. The 100-seed rows come from `make mismatch JOBS=7` on commit 45b6b39, before the fine DAC (the trim search of that commit, before KLU), read by benches/mismatch.py: at typical 99 seeds gave a result, and seed 35, whose first operating point failed there, gave -0.443 mV when run alone after benches/search.py learned to find that point again; they were not run again with the fine DAC. With the code and the fine code held, the level does not stay within ±1.5 mV over the whole temperature range at every seed (none of the 48 seeds of 11dbf2a's draw, worst -1.473 mV, but two of the 48 seeds of the draw before it and two of 100 in the run before the fine DAC); background tracking (TRACK high) is what holds it, shown on the model by the track testbench. The wiring row comes from `make wiring` with signoff's extraction of wire resistance (doc/wiring.toml), where the operating point at fast_hot did not converge. The crossings of the supply, temperature and passive ranges, the mismatch and wiring runs and the CPU of every testbench are recorded in doc/design_notes.rst, and the faults found in the plan and in the landings in doc/design_review.rst.
 
 `bash .ci/run` on a clean clone of 33706b9 with an empty HOME and no other work on this machine gave SIGNOFF PASS on signoff/core.toml and on signoff/mira.toml (40 of 40 spec items, 5 of 5 faults) with 271 pytest tests, in 64.3 minutes and 381.7 CPU-minutes (user 378.7, system 3.0). That is over the limit of 30 minutes and 150 CPU-minutes, and signoff/pending lists it. The 48 mismatch searches and four nominal searches of dcsearch took 205 CPU-minutes of ngspice, the model testbench 20, track 14 and search48 11; the whole search transient with the fine bits costs 160 to 390 s a seed on the extracted core. The project's CI run of the commit before these, 1f0da77, failed settling and model_decap, because the kick transient, which the model testbench also runs, could stop where the comparator's balanced hold latch fell over (doc/design_notes.rst, "Comparator hold latch at the operating point").
 
