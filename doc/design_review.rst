@@ -119,7 +119,7 @@ The first landing (schematic, four corners, 16 seeds at typical) and the trim-re
 Review of the drawn core, the model and the logic, and of the plan beyond the specification
 -------------------------------------------------------------------------------------------
 
-The landing that met every row of the specification with the core drawn and extracted was read again by blocks (analog blocks and testbenches, the drawn core and its extraction, the model and the logic), with short decks of their own run one corner at a time, and the plan for temperature-stable trim, background tracking, power-down, supply rejection and more drawn blocks was read against it. T1 to T8 concern the landing, TA1 to TA5 the plan.
+The landing that met every row of the specification with the core drawn and extracted was read again by blocks (analog blocks and testbenches, the drawn core and its extraction, the model and the logic), with short decks of their own run one corner at a time, and the plan for temperature-stable trim, background tracking, power-down, supply rejection and more drawn blocks was read against it. T1 to T8 concern the landing, T9 its documents as read later, and TA1 to TA5 the plan.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,11 @@ The landing that met every row of the specification with the core drawn and extr
      - high
      - Every path from AVSS and AVDD to VREFP and VREF_IN cut at its cause, at most -30 dB from 1 kHz to 100 MHz.
      - Fixed. The compensation capacitor and the comparator's filter return to VREFN, the followers stand in isolated p-wells tied to their sources, the decap's quadrants in p-wells on VREFN in a deep n-well, and a 5 pF capacitor to VREFN holds the OTA's input, whose pair had moved VREF_IN. psr testbench at every corner (rows psr_avss_db and psr_avdd_db, at most -30 dB, with four mismatch seeds at slow_hot) and the planted fault tests/faults/comp_cap_on_avss.patch; the path left from AVDD, the followers' drain overlap onto G, is in doc/design_notes.rst ("Ground and supply paths to VREFP and VREF_IN").
+   * - T9
+     - The 19.05 us READY figure held for RST_N released 2 us into the supply ramp, and no document said so.
+     - low
+     - The READY rows name the release, and Calibration gives its 2.9 us limit.
+     - Fixed. system testbench (row ready_time).
    * - TA1
      - Tracking that starts after the power-up search works off up to half a coarse LSB (+0.55 mV at slow_hot) during the first burst, and two steps on top of the 0.32 mV deviation gave 0.86 to 0.92 mV against the quiet level.
      - high

@@ -43,7 +43,7 @@ Each figure names the testbench that made it. The core is simulated as its extra
 | error before trim at code 32 | -0.021 mV | -0.174 mV (slow_hot) | reported | system |
 | error before trim at code 32 with the core's wire resistance, outside CI, before the fine DAC | +0.018 mV | -0.052 mV (slow_hot; no figure at fast_hot) | reported | wiring, `make wiring` on e2adb0e |
 | load shift at 10 MS/s | -0.166 mV | -0.222 mV (slow_hot) | reported | system |
-| READY after the supply ramp | 19.05 us | 19.05 us (every corner) | 20 us | system |
+| READY after the start of a 1 us supply ramp, RST_N released 2 us after its start | 19.05 us | 19.05 us (every corner) | 20 us | system |
 | VREFP at READY against its final value | 0.007 mV | 0.059 mV (slow_hot) | 1 mV | system |
 | AVDD power with the CDAC converting, TRACK low | 7.10 mW | 7.88 mW (fast_hot) | 8 mW at typical | system |
 | largest voltage across an lv device of the core, held 10 ns | 1.131 V | 1.247 V (fast_hot) | 1.32 V | system |
