@@ -395,7 +395,7 @@ Calibration
 
 mira_cal runs on CLK at 10 MHz, and its cycles are counted from the first rising CLK edge after RST_N is released. RST_N is asserted asynchronously and released through two flip-flops. The coarse code is held at its nominal value of 32 and the fine code at its centre of 48, with the half-LSB cell off, for 32 cycles while the supply, bias and loop settle. COMP_ON rises in cycle 2 and keeps the comparator on through the search. A successive-approximation search then takes six coarse steps of 16 cycles each, from the MSB down. A coarse step sets its trial bit in cycle 0, asserts AZ in cycles 6 to 9 and fires LATCH in cycle 12, and cycle 15 clears the trial bit when COMP is high. The coarse search ends at the largest code whose VREFP lies below VREF_IN.
 
-TRIM_HALF then adds half an LSB, and a fine search of five steps of 8 cycles sets the fine code, whose step is a sixteenth of the coarse step. Its trials cover codes 32 to 63, and the first is the centre code 48, which leaves VREFP where the coarse search put it. A fine step sets its trial bit and asserts AZ in cycles 0 and 1, fires LATCH in cycle 4 and clears the trial bit in cycle 7 when COMP is high. READY rises after the last fine decision, 170 cycles after reset is released, with VREFP less than one fine step below VREF_IN. READY therefore follows the release of RST_N by 17.0 to 17.1 us with CLK at 10 MHz, the wait for the first rising CLK edge and 170 cycles (17.05 us in the system testbench), so RST_N must be released within 2.9 us of the start of the supply ramp for READY within 20 us. The system testbench releases RST_N 1 us after the end of its 1 us ramp, and no earlier release was simulated.
+TRIM_HALF then adds half an LSB, and a fine search of five steps of 8 cycles sets the fine code, whose step is a sixteenth of the coarse step. Its trials cover codes 32 to 63, and the first is the centre code 48, which leaves VREFP where the coarse search put it. A fine step sets its trial bit and asserts AZ in cycles 0 and 1, fires LATCH in cycle 4 and clears the trial bit in cycle 7 when COMP is high. READY rises after the last fine decision, 170 cycles after reset is released, with VREFP less than one fine step below VREF_IN. With the wait for the first rising CLK edge, READY follows the release of RST_N by 17.0 to 17.1 us at 10 MHz (17.05 us in the system testbench), so RST_N must be released within 2.9 us of the start of the supply ramp for READY within 20 us. The system testbench releases RST_N 1 us after the end of its 1 us ramp, and no earlier release was simulated.
 
 .. list-table::
    :header-rows: 1
