@@ -766,10 +766,12 @@ foreach entry $plan y0 $row_ys {
     cut 3 $x_vgn [expr {$tm + 0.2}]
 
     if {$kind eq "mid"} {
-        # dvdd for the switches, the units' three nodes out to their links
+        # dvdd for the switches, the units' three nodes out to their links; mrm is 0.34 um
+        # wide, under the 0.39 um of a wide line, as it runs 0.25 um from vgn and 0.26 um
+        # from mrd, both 0.5 um wide, where a wide neighbour needs 0.24 um (M3.e)
         rect m3 [expr {$x_dvdd - 0.3}] [expr {$y + $ya - 0.2}] $east [expr {$y + $ya + 0.2}]
         cut 3 $x_dvdd [expr {$y + $ya}]
-        foreach {x yl half} [list $x_mrm_link [expr {$y0 + $y_mrm}] 0.2 $x_mrs_link [expr {$y0 + $y_mrs}] 0.2 $x_mrd_link [expr {$y - 0.25}] 0.25] {
+        foreach {x yl half} [list $x_mrm_link [expr {$y0 + $y_mrm}] 0.17 $x_mrs_link [expr {$y0 + $y_mrs}] 0.2 $x_mrd_link [expr {$y - 0.25}] 0.25] {
             rect m3 $west [expr {$yl - $half}] [expr {$x + 0.3}] [expr {$yl + $half}]
             cut 3 $x $yl
         }
