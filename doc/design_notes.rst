@@ -407,3 +407,6 @@ Levels of the search from the state it ends in
   dcsearch, search48 and offset10 together with eight jobs on the eight cores (`signoff sim signoff/mira.toml dcsearch search48 offset10 -j 8`) then took 102 CPU-minutes of ngspice for dcsearch (5,511 s of search transient and 620 s of levels), against 124 minutes (5,985 and 1,470 s) in the run with six jobs, and every row was met. With eight jobs a seed's search took 92 to 105 s against 77 s with three, so this machine runs the same deck about a third slower when all its cores are busy.
 
   Five of those 52 searches stopped with "timestep too small" at ngspice's default reltol and ran again at the deck's 1e-4, which cost each about 130 s more. In the one examined (fast_hot, seed 2) ngspice named the decap's isolbox junction diodes, dinrevh at 14.4 us with a maximum step of 50 ns and dinner at 6.4 us with 20 ns, so another maximum step does not avoid the stop, and the retry is left as it is. A digital clock straight into mira_cal's model had cut the search to 85 s on the schematic, but it was taken back because mismatch searches stopped with d_cosim's "time reversal" (1f0da77). A maximum step of 10 ns in place of 2 ns in the system testbench stopped there the same way at the first clock edge, so both testbenches keep their steps.
+
+Space beside the mid rows' wide Metal3 lines
+  The mrm line of each of the four mid rows was 0.4 um wide, itself over the 0.39 um of a wide line, and ran 0.22 um from the 0.5 um vgn bus and 0.23 um from the 0.5 um mrd line over the whole row, against the 0.24 um that M3.e asks beside a wide line over a run of more than 1 um: eight breaks. `signoff run signoff/core.toml` passed DRC on it, because the kit's deck measures each metal against its own wide part and KLayout's default shielding by the coinciding edges hides the short space; on Metal3 of that layout the deck's form of the check gave no edge pair with shielding and 16 without. The mrm line is now 0.34 um wide on the same centre, 0.25 um from vgn and 0.26 um from mrd. A space check of Metal1 to Metal5 by the rules' own widths, spaces and runs (M1.e, M1.f, Mn.e, Mn.f), run once with KLayout's Python module outside CI, found the eight breaks before and none after, and `signoff run signoff/core.toml` on the new layout passed with the core_trim figures of the README's table unchanged in their last digit and the extracted wiring at 5,332.3 against 5,367.7 fF (extracted layout).

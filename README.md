@@ -95,7 +95,7 @@ mira_core is drawn by layout/mira_core.tcl from the kit's device generators in M
 
 A segment row through the centre of the array parts the trim rows, four above it and four below. It holds the fine DAC's six segment mirrors, which are trim units, in pairs about the centre (segments 4, 2 and 0 to the west, 1, 3 and 5 to the east), and one unit of the mid-scale source on the centre itself. The other 34 mid-scale units fill two rows above and two below the trim rows, eight in each outer row and nine in each inner one, so the centroid of all 35 lies on the array's centre, which an odd count cannot reach in rows of even length. A dummy row ends the array at the top and at the bottom, and dummies end every row. The mid-scale PMOS mirror (28 um a side) sits east of the array, away from every sink, with its diode and output interleaved. The trim resistor sits under the replica, between the follower row and the array. Under the array and the collectors of its code lines, the sixteen divider branches stand in one row between two dummies, with the shared output and dump cascodes at its west end. The branches are placed centre-out in code order (branch 0 just east of the row's centre, branch 1 just west of it, and so on), so that a gradient along the row does not add up over the fine code, and their cascodes are turned a quarter so that a branch is 6 um wide. The segment row's full, divide and dump tracks reach the divider on Metal5. The 27 code inverters form one row under the divider: the seven of the trim code and the five of the segment lines to the west, and each divider inverter under its own branch.
 
-The core passes the kit's DRC deck with no error and matches its schematic in LVS. That deck measures the space beside a metal line wider than 0.39 um (M2.e to M5.e, 0.24 um over a run of more than 1 um) against the metal's own wide part, where KLayout's shielding by the coinciding edges keeps it from reporting a short space, so it does not show a break of that rule. A space check of Metal1 to Metal5 by the rules' own widths, spaces and runs (M1.e, M1.f, Mn.e, Mn.f), run once on this layout with KLayout's Python module and not part of CI, finds no short space; the mid rows' mrm lines are 0.34 um wide for it, 0.25 um from vgn and 0.26 um from mrd, both 0.5 um wide. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (504 devices, 5,332 fF of wiring, from `make layout`). core_trim finds the level where VFB meets VREF_IN on the drawn core alone, for trim codes 31 to 33 and for the fine codes at both ends and on each side of every segment handover. The figures below come from one `signoff run signoff/core.toml` on this layout, without mismatch, which ended in SIGNOFF PASS and gave the area above.
+The core passes the kit's DRC deck with no error and matches its schematic in LVS. That deck measures the space beside a metal line wider than 0.39 um (M2.e to M5.e, 0.24 um over a run of more than 1 um) against the metal's own wide part, and KLayout's default shielding by the coinciding edges hides a short space there: on Metal3, the one metal where that was tried, its form of the check reported none of the short spaces that the same check without shielding finds (doc/design_notes.rst, "Space beside the mid rows' wide Metal3 lines"). A space check of Metal1 to Metal5 by the rules' own widths, spaces and runs (M1.e, M1.f, Mn.e, Mn.f), run once on this layout with KLayout's Python module and not part of CI, finds no short space; the mid rows' mrm lines are 0.34 um wide for it, 0.25 um from vgn and 0.26 um from mrd, both 0.5 um wide. The testbenches simulate a capacitance-only extraction by Magic in which parallel fingers are merged, merged units split again into the schematic's instances so that each keeps its own mismatch draw, and shorted dummies left out (504 devices, 5,332 fF of wiring, from `make layout`). core_trim finds the level where VFB meets VREF_IN on the drawn core alone, for trim codes 31 to 33 and for the fine codes at both ends and on each side of every segment handover. The figures below come from one `signoff run signoff/core.toml` on this layout, without mismatch, which ended in SIGNOFF PASS and gave the area above.
 
 | Figure (mV) | Typical | slow_cold | slow_hot | fast_hot | Limit |
 |---|---|---|---|---|---|
